@@ -59,21 +59,24 @@
 
 .subckt pisco_flip in out pa pb vref itest ten vbp phr phrb phe pheb phi phib vdd vss
 
-* ---- unity-gain short on phe: in-out, only ever closed at vref (reset) ----
+* unity-gain short on phr, only ever closed at vref
 * C on `in` about 10.5 pF (photodiode): 80 um nfet gives about 0.65 kohm at 0.81 V,
 * ss_cold (Ron x C about 7 ns; its pole near 25 MHz keeps the reset loop's phase);
 * 40 um pfet for the transient from full scale and to cancel part of the nfet's
 * clock feedthrough. Drains (fewer stripes) on `in`.
-xmshort_n in phe  out vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmshort_p in pheb out vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmshort_n in phr  out vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmshort_p in phrb out vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* ---- reset on phr: pa-out and pb-vref, settled at vref ----
-* each in series with Cint (up to 4.64 pF): 40 um nfet, about 1.3 kohm at 0.81 V
-* ss_cold; 20 um pfet for the start of reset, when out (and pb) come from full scale
+* reset: pa-out on phr, pb-vref on phe
+* pb-vref opens first, while the short still closes the loop, so Cint is sampled
+* in closed loop and the open-loop gap before phr opens reaches Cint only through
+* pb's bottom-plate parasitic. Each in series with Cint (up to 4.64 pF): 40 um
+* nfet, about 1.3 kohm at 0.81 V ss_cold; 20 um pfet for the start of reset, when
+* out (and pb) come from full scale
 xmra_n pa phr  out vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmra_p pa phrb out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmrb_n pb phr  vref vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmrb_p pb phrb vref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmrb_n pb phe  vref vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmrb_p pb pheb vref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * ---- integrate on phi: pa-in (in sits within vref - 0.14 V .. vref) ----
 * 40 um nfet as for reset; 20 um pfet matches the reset pair's loading on pa
