@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 SIMS    := chan cycle stab noise phase
 
-.PHONY: sim test unit signoff pending clean
+.PHONY: sim test unit signoff pending clean crossings
 
 # every bench runs, whatever the others gave; the exit status is non-zero when any
 # `signoff sim` was (a missed row, such as the pending noise row, or a failed run)
@@ -28,3 +28,18 @@ test: unit signoff pending
 
 clean:
 	rm -rf build
+
+# crossings: each block's shortest bench at the corners of signoff/dev_crossings.toml,
+# once, outside CI; logs in build/crossings/, table in doc/crossings.rst
+CROSS_CORNERS := ff_lowv_hot ss_cold_caplow ff_hot_caphigh sf_cold sf_hot fs_cold fs_hot
+CROSS_BENCHES := ota phase trimcap cycle
+
+crossings:
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do \
+	  ( for c in $(CROSS_CORNERS); do \
+	      $(SIGNOFF) sim signoff/dev_crossings.toml $$b --corner $$c --samples 0 > build/crossings/$$b.$$c.log 2>&1; \
+	      echo "exit $$?" >> build/crossings/$$b.$$c.log; \
+	    done ) & \
+	done; wait
+	$(PYTHON) docs/crossings.py build/crossings doc/crossings.rst

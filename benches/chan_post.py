@@ -17,18 +17,23 @@ def figures(path):
     t, v = pm.read_wrdata(path, ["outp", "outn", "vref", "isup"])
     vout = v["outp"] - v["outn"]
     cm = (v["outp"] + v["outn"]) / 2 - v["vref"]
-    read = {n: pm.sample(t, vout, pm.end_of_integrate(n, PERIOD)) for n in (30, 31, 32, 33)}
+    read = {n: pm.sample(t, vout, pm.end_of_integrate(n, PERIOD)) for n in (30, 31, 32, 33, 35, 36)}
+    half = read[32] - read[30]
+    if half < 0.1:
+        raise pm.MeasureError(f"2 pC reads {half:.3g} V: the channel is not integrating")
     sel = (t >= 29 * PERIOD) & (t <= 30 * PERIOD)
     if np.count_nonzero(sel) < 10:
         raise pm.MeasureError("too few samples in the supply-current cycle")
     idd = -np.trapezoid(v["isup"][sel], t[sel]) / PERIOD
     return {
         "fs_v": read[31] - read[30],
-        "half_v": read[32] - read[30],
+        "half_v": half,
         "zero_mv": read[30] * 1e3,
         "idd_ua": (idd + IBIAS) * 1e6,
         "start_cycles": pm.start_cycles(t, cm, PERIOD, WARMUP, 0.050),
         "ten_zero_mv": (read[33] - read[30]) * 1e3,
+        "amb_err_pct": ((read[36] - read[35]) / half - 1) * 100,
+        "amb_v": read[35] - read[30],
     }
 
 

@@ -1,38 +1,148 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-Cases found by reading the plan and the specification, entered here where they
-held for the plan. Each names the change it brought and the row that keeps it.
-The first review's findings R1 to R13 are in ``docs/review.md``.
+Every finding against the plan of PISCO, from the reviews of the plan (R1 to
+R13, then R14 to R18 after the first cut had been measured), the second review's
+two cases, and the findings of later reviewers of changed plans. Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Figures stand in the README's table of results, which names
+the run that made them; a row of this table names the row or test that holds the
+case, not a figure.
 
-Case 1: the ADC had no track signal of the channel's own
----------------------------------------------------------
+Severity: *serious* means a case that breaks a row of the specification or the
+chip's use of the channel; *moderate* a case that breaks a bench's meaning or a
+budget; *minor* a case that leaves every row met but hides a failure.
 
-The chip sees only ``clk``; ``phi`` is internal. An ADC switch that follows
-``clk`` closes while ``phr`` still holds plate A on the output and plate B on
-``vref``, so its 2 pF, still holding the last sample (about 0.5 V per side at full
-scale), shares charge with the integration capacitor in reset. The flip keeps
-that charge, and the next reading moves by a large part of the last sample
-against a 6 mV offset limit. A bench that drove its ADC switch from the internal
-``phi`` would pass while the chip could not copy it.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
 
-Change: ``pisco_chan`` has an output pin ``trk``, made by ``pisco_phase``: it
-rises after ``phi`` has closed and falls before ``phi`` opens. Every channel
-bench drives its ADC sampling switches from ``trk`` (``benches/pisco_tb.inc``).
-Rows: ``trk_after_phi`` and ``trk_before_phi`` (``phase.trk_lag_ns``,
-``phase.trk_lead_ns``, at least 3 ns at every corner); ``cycle.vos_mv`` reads a
-0 pC cycle right after a full-scale one, and ``cycle.ts_us`` includes the flip
-while the ADC's capacitors still hold full scale.
-
-Case 2: light lasting to the end of integrate reads low
---------------------------------------------------------
-
-With 0.8 uA for the whole 5 us integrate phase (also 4 pC) the output ramps at
-0.2 V/us and lags by the closed-loop time constant when the ADC samples: 18 mV
-(1.8 %) at the budgeted 90 ns, a gain error that trim (which uses a short,
-settled pulse) cannot remove.
-
-Change: the ``pd`` pin contract (README, Pins) states that signal light flows
-only during integrate and ends at least 1 us before ``clk`` rises. The gain
-benches (``chan``, ``cycle``, ``trim``) put their 1 us pulse at its latest
-allowed end: from 3 us to 4 us into the 5 us integrate phase.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The tester's 2 pF on ``pd`` during the window: the input common mode falls
+       0.13 V, the test path reads 6.6 % low and the trim lands near +7 %.
+     - serious
+     - Regulated common-gate test cell with break-before-make steering inside
+       ``pisco_flip``, matched devices on the dummy side, a 0 pC reading with the
+       same window at zero current.
+     - Row ``trim_path`` (tt); the trim bench at 2 pF and 30 pF; row ``gain_trim``.
+   * - R2
+     - The stability and noise benches had no DC operating point in integrate.
+     - moderate
+     - Bench-only noiseless DC paths at the settled transient's levels (100 Mohm,
+       not 1 Tohm: ``notes/stab-dc-path.md``); the bench stops unless its operating
+       point matches within 5 mV.
+     - ``stab.op_err_mv`` and ``noise.op_err_mv`` in every run.
+   * - R3
+     - The CMFB's Cs were refreshed in reset and never joined to the outputs.
+     - serious
+     - Cs refreshed in integrate, in parallel with Cc in reset.
+     - Rows ``cm_mc`` and ``pm_cm``.
+   * - R4
+     - The CMFB starts with empty capacitors; early cycles are not settled.
+     - moderate
+     - 30 warm-up cycles in every channel bench.
+     - Row ``startup``.
+   * - R5
+     - The MIM perimeter term moves the 40 fF unit more than the plate; a
+       one-point trim misses by a code.
+     - serious
+     - The trim reads codes 15 and 31, solves for the fixed part and the step,
+       and closes out at its code and the neighbours.
+     - ``tests/test_trim.py``; rows ``function`` and ``gain_trim``; rows
+       ``trim_step_min`` and ``trim_step_max``.
+   * - R6
+     - The PMOS pair leaves the tail no margin at ss, 0 C, 1.62 V.
+     - serious
+     - A weak-inversion pair does not fit this kit's pfet threshold
+       (``notes/ota-input-pair.md``): a short-channel pair with cascodes instead.
+     - Row ``ota_in_margin``.
+   * - R7
+     - Output headroom was counted once and spent three times.
+     - serious
+     - Low-saturation output stack with a stated 40 mV bias margin.
+     - Row ``ota_out_margin``.
+   * - R8
+     - Slow corners never reach the product's swing.
+     - moderate
+     - ``cycle`` scales its charge to 1.0 V at the bench's code.
+     - ``cycle.swing_v`` in every run.
+   * - R9
+     - The noise recipe gave the reset sample weight 1.
+     - moderate
+     - Printed parts: integrate with CDS weighting of the slow part, reset at the
+       summing node times (1/beta)^2, 2 kT/Cint.
+     - ``noise.vn_int_uv``, ``vn_rst_uv``, ``vn_ktc_uv``; row ``noise``.
+   * - R10
+     - ``tenb`` had no driver; the dummy pair could join ``pd`` to ``vref``.
+     - serious
+     - Inverter and break-before-make logic inside ``pisco_flip``; the dummy
+       side's input switch held off.
+     - ``chan.ten_zero_mv`` (a cycle with ``test_en`` toggled and no current).
+   * - R11
+     - The gain-after-trim budget did not close at MIM high.
+     - serious
+     - Measured close-out of the trim; open-loop gain at least 73 dB.
+     - Rows ``gain_trim`` and ``ota_gain``.
+   * - R12
+     - Settling arithmetic: tau 92 ns, branches slewing at 15 uA.
+     - moderate
+     - Settling held at the worst corner and every mismatch seed.
+     - Rows ``settling`` and ``settling_mc``.
+   * - R13
+     - Removing the non-overlap gap may move no locked row.
+     - minor
+     - The project's own row on the gap.
+     - Row ``phase_gap``; the planted fault ``tests/faults/phase_no_gap.patch``.
+   * - R14
+     - The noise budget was itself over the limit, and its target misstated.
+     - serious
+     - Parts at 160 uV each, the target stated as each part's total power; the
+       OTA redesigned to it (``notes/noise-split.md``).
+     - Row ``noise`` at every corner, its parts printed; the device split in
+       ``notes/noise-split.md``.
+   * - R15
+     - The lever table's flicker effects held only at constant gate area.
+     - serious
+     - Levers taken with thermal and flicker apart, at stated gate areas.
+     - The device split, before and after, in ``notes/noise-split.md``.
+   * - R16
+     - Ambient light was unbounded: 0.2 uA over 5 us is 1 pC on top of a 4 pC
+       signal.
+     - serious
+     - The ``pd`` contract counts ambient charge over integrate in the 4 pC full
+       scale.
+     - ``chan.amb_err_pct``, row ``amb_err`` at every corner.
+   * - R17
+     - The test cell's loop cannot hold its margin over 0 to 4 uA and 2 to 30 pF.
+     - serious
+     - A defined minimum current in the common-gate device.
+     - ``stab.pm_test_deg``, row ``pm_test`` at every corner.
+   * - R18
+     - The estimate missed the open-loop gap between ``phe`` and ``phr``, frozen
+       on Cint at weight 1.
+     - minor
+     - Phases reordered: plate B leaves ``vref`` on ``phe`` while the unity-gain
+       short on ``phr`` still closes the loop, so Cint is sampled in closed loop;
+       the gap reaches Cint only through plate B's bottom-plate parasitic, about
+       2 % of Cint, and no gap term is printed.
+     - Row ``noise``; rows ``offset`` and ``settling`` for the reordered edges.
+   * - Second review, case 1
+     - The ADC had no track signal of its own: a switch that follows ``clk``
+       shares its held charge with Cint in reset.
+     - serious
+     - Output pin ``trk`` from ``pisco_phase``, inside ``phi`` by at least 3 ns
+       each side; every channel bench drives its ADC switches from it.
+     - Rows ``trk_after_phi`` and ``trk_before_phi``; ``cycle.vos_mv`` reads a
+       0 pC cycle right after full scale.
+   * - Second review, case 2
+     - Light lasting to the end of integrate reads 1.8 % low at 90 ns of
+       closed-loop time constant.
+     - moderate
+     - The ``pd`` contract: signal light ends at least 1 us before ``clk`` rises;
+       the gain benches put their pulse at that latest end.
+     - ``chan``, ``cycle`` and ``trim`` stimuli; row ``function``.

@@ -24,19 +24,25 @@ def write(path, t, cols):
             f.write(" ".join(f"{t[k]:.12e} {c[k]:.12e}" for c in cols) + "\n")
 
 
-def test_chan_post_known_answer(tmp_path):
-    t = np.linspace(0, 340e-6, 34001)
+def _chan_wave(per_cycle):
+    t = np.linspace(0, 370e-6, 37001)
     # each cycle's value holds until 1 us after its clk rises, as a real output does
-    cyc = np.minimum(((t - 1e-6) / T).astype(int), 33)
-    per_cycle = {30: 0.002, 31: 1.002, 32: 0.502, 33: 0.004}
+    cyc = np.minimum(((t - 1e-6) / T).astype(int), 36)
     vout = np.array([per_cycle.get(n, 0.0) for n in cyc])
     cm = np.where(cyc < 5, 0.2, 0.01)
     vref = np.full_like(t, 0.9)
     outp = vref + cm + vout / 2
     outn = vref + cm - vout / 2
     isup = np.full_like(t, -90e-6)
+    return t, [outp, outn, vref, isup]
+
+
+def test_chan_post_known_answer(tmp_path):
+    # 2 pC reads 0.500 V alone (0.502 - 0.002) and 0.502 V on top of ambient
+    # (0.756 - 0.254): +0.4 %
+    per_cycle = {30: 0.002, 31: 1.002, 32: 0.502, 33: 0.004, 35: 0.254, 36: 0.756}
     path = tmp_path / "chan.dat"
-    write(path, t, [outp, outn, vref, isup])
+    write(path, *_chan_wave(per_cycle))
     f = chan_post.figures(str(path))
     assert f["fs_v"] == pytest.approx(1.0, abs=1e-6)
     assert f["half_v"] == pytest.approx(0.5, abs=1e-6)
@@ -44,6 +50,23 @@ def test_chan_post_known_answer(tmp_path):
     assert f["idd_ua"] == pytest.approx(100.0, rel=1e-3)
     assert f["start_cycles"] == 5
     assert f["ten_zero_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert f["amb_err_pct"] == pytest.approx(0.4, abs=1e-4)
+    assert f["amb_v"] == pytest.approx(0.252, abs=1e-6)
+
+
+def test_chan_post_ambient_low_reads_negative(tmp_path):
+    # compression on top of ambient: 0.49 V against 0.5 V is -2 %
+    per_cycle = {30: 0.0, 31: 1.0, 32: 0.5, 35: 0.25, 36: 0.74}
+    path = tmp_path / "chan.dat"
+    write(path, *_chan_wave(per_cycle))
+    assert chan_post.figures(str(path))["amb_err_pct"] == pytest.approx(-2.0, abs=1e-4)
+
+
+def test_chan_post_dead_channel_fails(tmp_path):
+    path = tmp_path / "chan.dat"
+    write(path, *_chan_wave({30: 0.001, 32: 0.001}))
+    with pytest.raises(pm.MeasureError):
+        chan_post.figures(str(path))
 
 
 def test_chan_post_missing_file_fails(tmp_path):
