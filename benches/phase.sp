@@ -1,8 +1,10 @@
 PISCO phase bench: non-overlap gaps and the ADC track margins of pisco_phase
 * pisco_phase driven from the bench clock (1 kohm, 2 ns edges, 100 kHz, 50 %) with its
 * real loads: both pisco_flip and both pisco_trimcap wired as in pisco_chan, the
-* CMFB's switch gates (another block) as stated bench capacitors, the top level's
-* estimated phase-line wires, and the ADC's track switch as in the bench fixture.
+* pisco_cmfb, the top level's estimated phase-line wires, and the ADC's track switch
+* and 2 pF kit MIM per output as in the bench fixture. The OTA is not in this bench:
+* its outputs are held at vref through 1 kohm, and the CMFB's vcmfb and vbn_ref at
+* 0.6 V (their settled level, 0.57 to 0.64 V over the corners) through 1 kohm each.
 * The supply ramps from zero over the first 10 us with every node at zero; the
 * edges measured are clk rising at 30 us (integrate -> reset) and clk falling at
 * 35 us (reset -> integrate).
@@ -19,31 +21,34 @@ PISCO phase bench: non-overlap gaps and the ADC track margins of pisco_phase
 *   trk_lag_ns  phi's first opening crossing minus trk falling through vdd/2 (clk rising)
 *   skew_ns     the largest |phase - complement| crossing difference of the six edges
 *   idd_phase_ua   mean current of pisco_phase's supply over the cycle 30 to 40 us
-*   idd_sw_ua      mean current of the flips' and trim arrays' supply, same cycle
+*   idd_sw_ua      mean current of the flips', trim arrays' and CMFB's supply, same cycle
 * The deck fails (exit 1, no figures) unless every phase and trk sit at the right
 * level in the middle of the reset and integrate phases around the measured edges.
 
-* ---- supplies: the phase generator on its own source so its current can be read;
-* both ramp as the bench fixture's supply, 1 ohm of wiring each ----
+* supplies
+* the phase generator on its own source so that its current can be read; both ramp
+* as the bench fixture's supply, 1 ohm of wiring each
 Vsup vdd_src 0 pwl(0 0 10u {vdd})
 Vmph vdd_src vdd_ph_m 0
 Rsph vdd_ph_m vdd_ph 1
 Vmsw vdd_src vdd_sw_m 0
 Rssw vdd_sw_m vdd_sw 1
 
-* ---- reference vdd/2 from the chip's buffer: 50 ohm and 100 pF ----
+* reference
+* vdd/2 from the chip's buffer, 50 ohm and 100 pF
 Vref vref_src 0 pwl(0 0 10u {vdd/2})
 Rref vref_src vref 50
 Cref vref 0 100p
 
-* ---- clock: 100 kHz, 50 %, high = reset, 2 ns edges behind 1 kohm ----
+* clock
+* 100 kHz, 50 %, high = reset, 2 ns edges behind 1 kohm
 Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 4.998u 10u)
 Rclk clk_src clk 1k
 
-* ---- the block under test ----
+* block under test
 xphase clk phr phrb phe pheb phi phib trk vdd_ph 0 pisco_phase
 
-* ---- its loads: both sides as in pisco_chan ----
+* flips and trim arrays, both sides as in pisco_chan
 * the OTA is not in this bench: its outputs are held at vref through 1 kohm
 Rop outp vref 1k
 Ron outn vref 1k
@@ -71,12 +76,11 @@ xtrimn pa_n pb_n vref trim4 trim3 trim2 trim1 trim0 vdd_sw 0 pisco_trimcap
 xflipp dmy outn pa_p pb_p vref vref 0 vdd_sw phr phrb phe pheb phi phib vdd_sw 0 pisco_flip
 xtrimp pa_p pb_p vref trim4 trim3 trim2 trim1 trim0 vdd_sw 0 pisco_trimcap
 
-* the CMFB's switch gates (pisco_cmfb, another block): about 4 transmission gates of
-* W = 2 um per phase, 1.8 fF per um of gate: 15 fF on each of phr, phrb, phi, phib
-Ccm_r  phr  0 15f
-Ccm_rb phrb 0 15f
-Ccm_i  phi  0 15f
-Ccm_ib phib 0 15f
+* the CMFB on phr, phrb, phi, phib as in pisco_chan, on the switches' supply
+Vcmb vcm_src 0 pwl(0 0 10u 0.6)
+Rvcmfb vcm_src vcmfb 1k
+Rvbnref vcm_src vbn_ref 1k
+xcmfb outp outn vref vbn_ref vcmfb phr phrb phi phib vdd_sw 0 pisco_cmfb
 * the top level's estimated phase-line wires (as in pisco_chan)
 Cw_ph  phr  0 30f
 Cw_phb phrb 0 30f
@@ -85,7 +89,8 @@ Cw_peb pheb 0 20f
 Cw_pi  phi  0 30f
 Cw_pib phib 0 30f
 
-* ---- the ADC's track switch, as in the bench fixture, on its own supply ----
+* ADC track switches
+* as in the bench fixture, on their own supply
 Vadc vdda 0 pwl(0 0 10u {vdd})
 xadc_ip trk_b trk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadc_in trk_b trk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -93,8 +98,11 @@ xadc_snp outp trk adcp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xadc_spp outp trk_b adcp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xadc_snn outn trk adcn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadc_spn outn trk_b adcn vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cadcp adcp 0 2p
-Cadcn adcn 0 2p
+* 2 x 1.0 pF: (22.2 + 0.15)^2 um2 x 2 fF/um2 each at the nominal corner
+xadc_cp1 adcp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xadc_cp2 adcp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xadc_cn1 adcn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xadc_cn2 adcn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * trk pin wire at the top level, about 100 um
 Cw_trk trk 0 10f
 
@@ -109,7 +117,8 @@ run
 meas tran vsup find v(vdd_src) at=30u > /dev/null
 let vh = vsup/2
 
-* ---- levels: every phase toggles (mid-integrate 27.5 us and 37.5 us, mid-reset 32.5 us) ----
+* levels
+* every phase toggles (mid-integrate 27.5 us and 37.5 us, mid-reset 32.5 us)
 let ok = 1
 let hi = 0.9*vsup
 let lo = 0.1*vsup
@@ -155,7 +164,8 @@ if ok = 0
   quit 1
 end
 
-* ---- clk rising at 30 us: trk falls, phi opens, then phe and phr close ----
+* clk rising at 30 us
+* trk falls, phi opens, then phe and phr close
 meas tran r_trk   when v(trk)=$&vh  fall=1 td=29.9u > /dev/null
 meas tran r_phi   when v(phi)=$&vh  fall=1 td=29.9u > /dev/null
 meas tran r_phib  when v(phib)=$&vh rise=1 td=29.9u > /dev/null
@@ -163,7 +173,8 @@ meas tran r_phe   when v(phe)=$&vh  rise=1 td=29.9u > /dev/null
 meas tran r_pheb  when v(pheb)=$&vh fall=1 td=29.9u > /dev/null
 meas tran r_phr   when v(phr)=$&vh  rise=1 td=29.9u > /dev/null
 meas tran r_phrb  when v(phrb)=$&vh fall=1 td=29.9u > /dev/null
-* ---- clk falling at 35 us: phe opens, phr opens, phi closes, trk rises ----
+* clk falling at 35 us
+* phe opens, phr opens, phi closes, trk rises
 meas tran f_phe   when v(phe)=$&vh  fall=1 td=34.9u > /dev/null
 meas tran f_pheb  when v(pheb)=$&vh rise=1 td=34.9u > /dev/null
 meas tran f_phr   when v(phr)=$&vh  fall=1 td=34.9u > /dev/null

@@ -1,48 +1,29 @@
-* pisco_trimcap: the PISCO channel's integration capacitor with its 5-bit trim.
-*
-* Cint (pa to pb) = 3.40 pF fixed + code x 40 fF, code = t4..t0 (binary, t4 = 16):
-* 3.40 to 4.64 pF in steps of about 1 %. Kit MIM capacitors (cap_mim_m3_1), the
-* top plate (c0) on pa, the summing-node side, so the bottom plate's parasitic to
-* substrate lands on pb and the bit nodes, which are driven nodes (the output or
-* vref). Fixed part: two 29 x 29 um plates (area term, about -12 %/+13 % over the
-* kit's cap corners). Trim: one 4.32 x 4.32 um unit cell of 40 fF (area and
-* perimeter terms, about -15 %/+16 %, R5), 2^k separate instances for bit k so that
-* each unit draws its own mismatch. A bit's units have plate A on pa; their plate B
-* (node bk) goes to pb when the bit is on and is parked on vref when it is off.
-* Supply 1.62 to 1.98 V, 0 to 70 C. Current: leakage only (bits are static).
-* Figures (schematic, scratch AC deck, C from the current into pb at 100 kHz), pF:
-*   code        0       15      31     (unit = (C31 - C0)/31)
-*   tt        3.399   3.998   4.638    39.96 fF
-*   ss_cold   3.815   4.512   5.255    (cap high)
-*   ff_hot    3.005   3.516   4.062    (cap low)
-*
-* The on switch of bit k follows the output (0.31 to 1.31 V), so it is a
-* transmission gate of (2^k) um nfet and pfet: about 15 kohm x 40 fF per unit worst
-* case (the dead zone near 0.9 V at ss_cold), so every bit has the same Ron x C,
-* about 10 ns at worst, 2 ns at 0.81 V. The parking switch only ever sits at vref,
-* where the nfet conducts: a quarter of that width.
+* pisco_trimcap: the channel's integration capacitor, 3.40 pF fixed plus a binary
+* 5-bit array of 40 fF units (t4..t0); MIM top plates on pa, the summing-node side
 
 .subckt pisco_trimcap pa pb vref t4 t3 t2 t1 t0 vdd vss
 
-* ---- fixed 3.40 pF: two plates 29 x 29 um, 1.70 pF each at tt ----
-* the kit's model: C = ca x (w + dw)(l + dw), ca = 2 fF/um2 and dw = 0.15 um at the typical
-* corner: 2 x 29.15^2 = 1.700 pF
+* fixed part
+* two 29 x 29 um plates: 2 fF/um2 x (29 + 0.15)^2 = 1.70 pF each at tt; large plates
+* keep to the area term, about -12 %/+13 % over the kit's cap corners
 xcfix1 pa pb sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcfix2 pa pb sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* ---- trim units: 40 fF each (4.32 x 4.32 um: 2 x 4.47^2 = 39.96 fF at tt; the edge term dw
-* is 7 % of this unit against 1 % of a plate, so the unit moves more over the corners) ----
-* bit 0: 1 unit, plate B on b0
+* trim units
+* 4.32 x 4.32 um: 2 fF/um2 x 4.47^2 = 40 fF at tt, about 1 % of Cint a code; the edge
+* term is 7 % of a unit, so a unit moves -15 %/+16 % over the corners; 2^k separate
+* instances for bit k, so that each unit draws its own mismatch
+* bit 0
 xcu0_0 pa b0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-* bit 1: 2 units, plate B on b1
+* bit 1
 xcu1_0 pa b1 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu1_1 pa b1 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-* bit 2: 4 units, plate B on b2
+* bit 2
 xcu2_0 pa b2 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu2_1 pa b2 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu2_2 pa b2 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu2_3 pa b2 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-* bit 3: 8 units, plate B on b3
+* bit 3
 xcu3_0 pa b3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu3_1 pa b3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu3_2 pa b3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
@@ -51,7 +32,7 @@ xcu3_4 pa b3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu3_5 pa b3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu3_6 pa b3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu3_7 pa b3 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-* bit 4: 16 units, plate B on b4
+* bit 4
 xcu4_0 pa b4 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu4_1 pa b4 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu4_2 pa b4 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
@@ -69,40 +50,36 @@ xcu4_13 pa b4 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu4_14 pa b4 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu4_15 pa b4 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
-* ---- bit switches ----
-* bit 4 (640 fF): on gate 16 um n and p (Ron x C the same for every bit);
-* parking gate at vref: 4 um n, 2 um p (minimum 0.42 um)
+* bit switches
+* the on switch ties plate B to pb, which follows the output over 0.31 to 1.31 V:
+* transmission gates of 2^k um n and p, so every bit has the same Ron x C, about
+* 15 kohm x 40 fF a unit in the dead zone near 0.9 V at ss_cold. The parking switch
+* only ever sits at vref, where the nfet conducts: a quarter of that width, the pfet
+* half of that (minimum 0.42 um)
 xmon4_n  b4 on4   pb   vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmon4_p  b4 on4_b pb   vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpk4_n  b4 on4_b vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpk4_p  b4 on4   vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bit 3 (320 fF): on gate 8 um n and p (Ron x C the same for every bit);
-* parking gate at vref: 2 um n, 1 um p (minimum 0.42 um)
 xmon3_n  b3 on3   pb   vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmon3_p  b3 on3_b pb   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpk3_n  b3 on3_b vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpk3_p  b3 on3   vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 2 (160 fF): on gate 4 um n and p (Ron x C the same for every bit);
-* parking gate at vref: 1 um n, 0.5 um p (minimum 0.42 um)
 xmon2_n  b2 on2   pb   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmon2_p  b2 on2_b pb   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpk2_n  b2 on2_b vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpk2_p  b2 on2   vref vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* bit 1 (80 fF): on gate 2 um n and p (Ron x C the same for every bit);
-* parking gate at vref: 0.5 um n, 0.42 um p (minimum 0.42 um)
 xmon1_n  b1 on1   pb   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmon1_p  b1 on1_b pb   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpk1_n  b1 on1_b vref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpk1_p  b1 on1   vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 0 (40 fF): on gate 1 um n and p (Ron x C the same for every bit);
-* parking gate at vref: 0.42 um n, 0.42 um p (minimum 0.42 um)
 xmon0_n  b0 on0   pb   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmon0_p  b0 on0_b pb   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpk0_n  b0 on0_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpk0_p  b0 on0   vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- bit inverters on the block's own supply: on_b = not t, on = t buffered ----
-* 0.42/0.15 n, 0.84/0.15 p: static gates, the load is at most 36 fF of switch gate
+* bit inverters
+* on_b = not t, on = t buffered, on the block's own supply; minimum devices, static
+* gates whose load is at most 36 fF of switch gate
 xinv4_b t4    on4_b vdd vss pisco_trimcap_inv
 xinv4   on4_b on4   vdd vss pisco_trimcap_inv
 xinv3_b t3    on3_b vdd vss pisco_trimcap_inv
@@ -114,25 +91,26 @@ xinv1   on1_b on1   vdd vss pisco_trimcap_inv
 xinv0_b t0    on0_b vdd vss pisco_trimcap_inv
 xinv0   on0_b on0   vdd vss pisco_trimcap_inv
 
-* ---- estimated wire and plate loads (estimates, not extracted) ----
-* bottom plate (metal3) to substrate about 0.035 fF/um2 plus 0.04 fF/um of edge:
-* 2 x (841 x 0.035 + 116 x 0.04) = 68 fF on pb; 1.3 fF per unit on its bit node
+* plate and wire loads, estimates until drawn
+* bottom plate (metal3) to substrate about 0.035 fF/um2 plus 0.04 fF/um of edge: 68 fF
+* for the fixed plates on pb, 1.3 fF a unit on its bit node
 cbp_fix pb vss 68f
 cbp_b4  b4 vss 22f
 cbp_b3  b3 vss 11f
 cbp_b2  b2 vss 5.4f
 cbp_b1  b1 vss 2.7f
 cbp_b0  b0 vss 1.3f
-* top plate (metal4) and its straps, a few fF per pF, on the summing-node side
+* top plate (metal4) and its straps, a few fF a pF
 ctp_pa  pa vss 10f
-* routing across the array, about 100 um of metal2/metal3 at 0.1 fF/um
+* about 100 um of metal2/metal3 across the array at 0.1 fF/um
 cw_pa   pa vss 10f
 cw_pb   pb vss 10f
 cw_vref vref vss 10f
 .ends pisco_trimcap
 
-* ---- helper: inverter of the bit logic ----
+* bit inverter
 .subckt pisco_trimcap_inv a y vdd vss
+* minimum nfet, pfet twice as wide for about equal edges; the bits are static
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends pisco_trimcap_inv
