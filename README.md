@@ -105,13 +105,18 @@ the layout, three in the trim procedure).
 Timing (one 10 us cycle; the phases are internal, `trk` is a pin):
 
 ```
-clk   ‾‾‾‾‾‾‾‾‾‾‾‾|__________________________|‾‾‾‾‾‾‾‾   high: reset, low: integrate
-phe   ‾‾‾‾‾‾‾‾‾‾‾|____________________________|‾‾‾‾‾‾‾   opens first
-phr   ‾‾‾‾‾‾‾‾‾‾‾‾|___________________________|‾‾‾‾‾‾‾   opens >= 3 ns after phe
-phi   ____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________   closes >= 3 ns after phr opens
-trk   _____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________   inside phi by >= 3 ns each side
-pd light                       |‾‾‾‾|                  ends >= 1 us before clk rises
+clk   ‾‾‾‾‾‾‾‾‾‾‾‾|__________________________|‾‾‾‾‾‾‾‾‾‾   high: reset, low: integrate
+phe   ‾‾‾‾‾‾‾‾‾‾‾‾‾|____________________________|‾‾‾‾‾‾‾   plate B off vref, opens first
+phr   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________________|‾‾‾‾‾‾‾   short and plate A, >= 3 ns later
+phi   _______________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________   closes >= 3 ns after phr opens
+trk   ________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________   inside phi by >= 3 ns each side
+pd light                     |‾‾‾‾‾|                    ends >= 1 us before clk rises
 ```
+
+`phe` takes plate B of each integration capacitor off `vref` while the unity-gain
+short on `phr` still closes the loop, so the capacitor is sampled in closed loop;
+the short and plate A's switch open with `phr`, and `phi` then flips the
+capacitor across the OTA.
 
 The production trim (`trim/pisco_trim.py`) runs once per die at 1.8 V and 27 C:
 it reads 0 and 4 pC through the test path (`test_en` high for a 1 us window while
@@ -141,6 +146,9 @@ failing item stands in `signoff/pending`.
 and command benches (`pisco_tb.inc` is the chip around the channel: sources with
 their impedances, photodiode and dummy models, the ADC's switches and 2 pF);
 `trim/` the production trim; `signoff/` the sign-off configuration, the copy of the
-locked limits and the pending list; `tests/` unit tests and their cases; `docs/`
-the review table (`review.md`) and the results generator; `doc/design_review.rst`
-the second review's cases; `notes/` design failures, each with its cause and fix.
+locked limits, the pending list and the crossings configuration
+(`dev_crossings.toml`, never run by CI); `tests/` unit tests, their cases and the
+planted faults; `docs/` the generators of the README's results and of the crossing
+table; `doc/design_review.rst` the review table (every finding, its severity, fix
+and covering test), `doc/crossings.rst` the crossing runs; `notes/` design
+failures, each with its cause and fix.
