@@ -7,7 +7,9 @@ PISCO chan: the whole channel from a supply ramp: full scale, supply current, st
 *   start_cycles  cycles from the ramp until the output common mode stays within
 *                 -/+50 mV of vref (sampled at the end of each phase of cycles 0..29)
 *   ten_zero_mv   vout of a cycle with test_en toggled and no tester current, against
-*                 the 0 pC cycle, mV: the steering must not join pd to vref (R10)
+*                 the 0 pC cycle, mV: the test cell's own standing current (about
+*                 0.5 uA) over the 1 us window and no more; a steering switch that
+*                 joined pd to vref would read far beyond it (R10)
 *   amb_err_pct   2 pC read on top of steady ambient light, against the same 2 pC
 *                 without it: (v36 - v35)/(v32 - v30) - 1, in % (R16)
 *   amb_v         the ambient charge's own reading, v35 - v30

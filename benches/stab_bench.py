@@ -20,10 +20,26 @@ Figures:
   pm_dm_rst_deg, pm_dm_int_deg, fc_dm_rst_mhz, fc_dm_int_mhz, fc_cm_mhz,
   t0_dm_int_db    loop gain at 10 Hz in integrate (the finite-gain error's loop gain)
   op_err_mv       the worse operating-point mismatch against the transient
+
+The test cell's regulation loop (R17): a break inside pisco_flip's test cell on
+side N, between the amplifier's drain (vg: xmamp, its load and the compensation
+branch) and the common-gate device's gate (xmcg), in a bench copy of the cells
+as signoff gives them (probe_flip). One held deck per case, clock low
+(integrate, the phase of the test window), test_en low so that tsum has its DC
+path to vref, the tester's DC current through its 10 Mohm and 2 or 30 pF (the
+deck reads the capacitance back); the deck's operating point must match the
+settled transient within 5 mV, and xmcg must carry the tester's current, the
+10 Mohm's and the cell's own standing current, that last within IST_MIN_A to
+IST_MAX_A (standing_current).
+  pm_test_deg     the worst of the four cases, printed apart as
+  pm_test_2p_0u_deg, pm_test_30p_0u_deg, pm_test_2p_4u_deg, pm_test_30p_4u_deg
+  ist_ua          the cell's standing current in xmcg, tester at 0 uA, 2 pF
 """
 
+import copy
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -115,8 +131,172 @@ def figures():
             figs["fc_cm_mhz"] = fc_cm / 1e6
             figs["t0_dm_int_db"] = 20 * math.log10(abs(t_dm[0]))
     figs["pm_dm_deg"] = min(figs["pm_dm_rst_deg"], figs["pm_dm_int_deg"])
-    figs["op_err_mv"] = op_err * 1e3
+    test_figs, test_op_err = itest_figures(bench, levels["integrate"])
+    figs.update(test_figs)
+    figs["op_err_mv"] = max(op_err, test_op_err) * 1e3
     return figs
+
+
+# ---------------------------------------------------------------- test cell loop
+# (tag, tester's source capacitance, tester's DC current in A)
+TEST_CASES = [("2p_0u", "2p", 0.0), ("30p_0u", "30p", 0.0),
+              ("2p_4u", "2p", 4e-6), ("30p_4u", "30p", 4e-6)]
+R_TESTER = 10e6      # the tester's source resistance (benches/pisco_tb.inc, Ritest)
+# the cell's standing current in xmcg: its design gives about 0.5 uA over the
+# corners; outside this window the cell is not the one designed
+IST_MIN_A, IST_MAX_A = 0.2e-6, 1.5e-6
+FLIP_PRB = "xchan.xflipn"
+XMCG = re.compile(r"\s*xmcg\s+tsum\s+vg\s+itest\s+vss\s+sky130_fd_pr__nfet_01v8\s", re.IGNORECASE)
+TEST_VECS = [f"v({FLIP_PRB}.vg)", f"v({FLIP_PRB}.vg_prb)", f"i(v.{FLIP_PRB}.vprbt)"]
+ID_CG = f"@m.{FLIP_PRB}.xmcg.msky130_fd_pr__nfet_01v8[id]"
+
+
+def probe_flip(text):
+    """The cells with a loop-gain probe in pisco_flip's test cell.
+
+    In the one `.subckt pisco_flip` block, the one device line
+    `xmcg tsum vg itest vss sky130_fd_pr__nfet_01v8 ...` gets its gate on vg_prb,
+    and before the block's .ends go a series voltage probe from vg (xmamp's drain,
+    the driving side) to vg_prb (v(vg_prb) - v(vg), + at xmcg's gate) and a current
+    injector into vg, both at zero AC until a run alters them. Fails unless exactly
+    one such subcircuit and exactly one such device line are found.
+    """
+    lines = text.splitlines()
+    starts = [k for k, ln in enumerate(lines)
+              if re.match(r"\s*\.subckt\s+pisco_flip\s", ln, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise ac.SimError(f"expected one .subckt pisco_flip in the cells, found {len(starts)}")
+    k0 = starts[0]
+    ends = [j for j in range(k0 + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[j], re.IGNORECASE)]
+    if not ends:
+        raise ac.SimError("pisco_flip has no .ends")
+    k1 = ends[0]
+    hits = [j for j in range(k0 + 1, k1) if XMCG.match(lines[j] + " ")]
+    if len(hits) != 1:
+        raise ac.SimError("expected one line 'xmcg tsum vg itest vss sky130_fd_pr__nfet_01v8' "
+                          f"in pisco_flip, found {len(hits)}")
+    parts = lines[hits[0]].split()
+    parts[2] = "vg_prb"
+    lines[hits[0]] = " ".join(parts)
+    lines[k1:k1] = [
+        "* loop-gain probe of the test cell (bench only): series voltage source and current injector",
+        "vprbt vg_prb vg dc 0 ac 0",
+        "iinjt 0 vg dc 0 ac 0",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def itest_deck(bench, chan_file, levels, tag, cap, amps):
+    """One case of the test cell's loop: clock low, test_en low, tester's DC current."""
+    text = bench.deck_head(f"PISCO stab: test cell loop, {tag}", chan_file, "0", "1e15")
+    text += "Ipd pd 0 0\n"
+    text += ac.dc_paths(levels)
+    ctl = [".control",
+           f"alter citest = {cap}",
+           f"alter @iitest[dc] = {amps:g}"]
+    ctl += ac.op_lines(f"op_test_{tag}.txt")
+    ctl.append(f"print {ID_CG} v(itest) @citest[capacitance] > cur_test_{tag}.txt")
+    for run, (vmag, imag) in (("v", (1, 0)), ("i", (0, 1))):
+        ctl += [f"alter @v.{FLIP_PRB}.vprbt[acmag] = {vmag}",
+                f"alter @i.{FLIP_PRB}.iinjt[acmag] = {imag}",
+                f"ac dec {PPD} {FSTART} {FSTOP}"]
+        cols = []
+        for k, vec in enumerate(TEST_VECS):
+            ctl += [f"let re{k} = real({vec})", f"let im{k} = imag({vec})"]
+            cols += [f"re{k}", f"im{k}"]
+        ctl.append(f"wrdata test_{tag}_{run}.dat " + " ".join(cols))
+    ctl += [".endc", ".end", ""]
+    return text + "\n".join(ctl)
+
+
+def read_test_currents(path):
+    """(xmcg's drain current, v(itest), the tester's capacitance) from a `print` of
+    the three."""
+    vals = {}
+    try:
+        with open(path) as f:
+            for line in f:
+                m = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+                if m:
+                    vals[m.group(1).lower()] = float(m.group(2))
+    except (OSError, ValueError) as exc:
+        raise ac.SimError(f"test cell currents not readable from {path}: {exc}") from exc
+    id_key = [k for k in vals if k.endswith("[id]")]
+    if len(id_key) != 1 or "v(itest)" not in vals or "@citest[capacitance]" not in vals:
+        raise ac.SimError(f"{path}: xmcg's current, v(itest) or the tester's capacitance missing")
+    return vals[id_key[0]], vals["v(itest)"], vals["@citest[capacitance]"]
+
+
+def standing_current(i_cg, i_tester, v_itest, r_tester=R_TESTER):
+    """The cell's standing current in xmcg: its drain current less the tester's
+    current and the tester's resistor's. Fails (MeasureError) unless it lies within
+    IST_MIN_A to IST_MAX_A: xmcg must carry the intended current."""
+    vals = [float(i_cg), float(i_tester), float(v_itest)]
+    if not all(math.isfinite(v) for v in vals):
+        raise pm.MeasureError("test cell current or itest voltage not finite")
+    ist = vals[0] - vals[1] - vals[2] / r_tester
+    if not IST_MIN_A <= ist <= IST_MAX_A:
+        raise pm.MeasureError(
+            f"xmcg carries {vals[0] * 1e6:.3f} uA with {vals[1] * 1e6:.3f} uA from the tester: "
+            f"standing current {ist * 1e6:.3f} uA, not within {IST_MIN_A * 1e6:g} to "
+            f"{IST_MAX_A * 1e6:g} uA")
+    return ist
+
+
+def worst_margin(margins):
+    """(tag, margin) of the smallest phase margin of {tag: degrees}; fails on an
+    empty or non-finite input."""
+    if not margins:
+        raise pm.MeasureError("no phase margins to pick from")
+    for tag, v in margins.items():
+        if not math.isfinite(v):
+            raise pm.MeasureError(f"phase margin of {tag} is not finite")
+    tag = min(margins, key=lambda k: margins[k])
+    return tag, margins[tag]
+
+
+def itest_loop_gain(bench, tag):
+    """(f, T) of one test-cell case from its voltage and current runs."""
+    names = []
+    for k in range(len(TEST_VECS)):
+        names += [f"re{k}", f"im{k}"]
+    runs = {}
+    for run in ("v", "i"):
+        f, v = pm.read_wrdata(os.path.join(bench.dir, f"test_{tag}_{run}.dat"), names)
+        runs[run] = (f, [v[f"re{k}"] + 1j * v[f"im{k}"] for k in range(len(TEST_VECS))])
+    f, (va, vb, _) = runs["v"]
+    fi, (_, _, iprb) = runs["i"]
+    if len(fi) != len(f) or np.any(fi != f):
+        raise pm.MeasureError(f"test {tag}: the two runs' frequencies differ")
+    # the probe current flows from vg_prb (b) to vg (a): the current sent into b is -i
+    return f, pm.middlebrook_loop_gain(va, vb, -iprb)
+
+
+def itest_figures(bench, levels):
+    """The test cell's loop figures (docstring above)."""
+    with open(bench.netlist) as f:
+        probed = probe_flip(f.read())
+    tb = copy.copy(bench)
+    tb.netlist = os.path.join(bench.dir, "cells_test_probe.spice")
+    with open(tb.netlist, "w") as f:
+        f.write(probed)
+    chan = os.path.join(bench.root, "cells", "pisco_chan.spice")
+    figs, margins, op_err = {}, {}, 0.0
+    for tag, cap, amps in TEST_CASES:
+        text = itest_deck(tb, chan, levels, tag, cap, amps)
+        op_err = max(op_err, ac.run_held(tb, f"stab_test_{tag}", text, f"test_{tag}", levels))
+        i_cg, v_itest, c_itest = read_test_currents(os.path.join(bench.dir, f"cur_test_{tag}.txt"))
+        if abs(c_itest / (float(cap.rstrip("p")) * 1e-12) - 1) > 1e-3:
+            raise ac.SimError(f"test {tag}: the tester's capacitance is {c_itest:g} F, not {cap}")
+        ist = standing_current(i_cg, amps, v_itest)
+        if tag == "2p_0u":
+            figs["ist_ua"] = ist * 1e6
+        f, t = itest_loop_gain(bench, tag)
+        margins[tag], _ = pm.phase_margin(f, t)
+    for tag, _, _ in TEST_CASES:
+        figs[f"pm_test_{tag}_deg"] = margins[tag]
+    figs["pm_test_deg"] = worst_margin(margins)[1]
+    return figs, op_err
 
 
 def main():

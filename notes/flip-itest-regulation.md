@@ -20,7 +20,8 @@ First sizings that failed (scratch loop and steering decks, schematic, tt):
   against xmcg's 1 to 130 uS) and vg, cross somewhere over 0 to 4 uA whatever the
   capacitor; phase margin 11 deg at 4 uA with 2 pF, 15 to 20 deg at 30 pF. Fixed by
   a zero: 0.42/0.6 PMOS in triode in series with 1.8 pF MIM on vg (39 deg or more,
-  every corner and current).
+  every corner and current; short of R17's 45 deg with 30 pF and no tester current,
+  mended by a standing current in xmcg, notes/flip-test-loop-margin.md).
 - A triode-PMOS load (0.42/12, gain 25 to 40): 30 pF path error -0.12 %; vg followed
   the tsum ramp too slowly (its 1.8 pF must be charged by the amplifier). A current
   source load on vbp (gain about 100, 1.6 uA) brought it to -0.09 % in the scratch
@@ -33,4 +34,6 @@ First sizings that failed (scratch loop and steering decks, schematic, tt):
   for) hold tsum at 0.64 V.
 
 Result (schematic, `signoff sim signoff/dev_b2.toml trim --corner tt`): path_err_pct
--0.040 % (2 pF) and -0.072 % (30 pF).
+-0.040 % (2 pF) and -0.072 % (30 pF). With the standing current, xmcg 6/2 and the
+zero's PMOS at 0.42/0.8 (`signoff sim signoff/dev_h22.toml trim --corner tt
+--samples 0`): -0.0365 % and -0.0846 % (notes/flip-test-path-droop.md).
