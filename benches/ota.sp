@@ -1,22 +1,35 @@
 PISCO OTA block bench: open-loop gain, unity-gain frequency, input and output margins
 * The OTA (pisco_ota) with its bias block (pisco_bias), fed as in the channel fixture:
 * 10 uA into ibias behind 10 Mohm and 1 pF; vref = vdd/2 behind 50 ohm and 100 pF.
-* Each output carries 5.5 pF, the settling load of the architecture.
 *
-* Bench-only DC paths, stated: the output common mode is held by a DC search (bisection
+* Instance A is loaded by its next stage as in the channel's integrate phase, all kit
+* devices and MIM: on each output a pisco_flip with its pisco_trimcap at code 15
+* (plate B's switch to the output closed, plate A's switch to `in` closed, so Cint and
+* the switches' junctions load the output), the pisco_cmfb (its Cc from each output to
+* vcmfb, its phases held in integrate) and the ADC's switch with 2 pF of MIM, tracking.
+* The phases come from a pisco_phase with its clock held low through 1 kohm (integrate);
+* trk is then high, so the ADC's switch is closed. Both flips are wired as the channel's
+* side P (test steering held on vref, itest parked on vref, the test cell's load off).
+* Each flip's `in` pin, the summing node in the channel, sits on a bench node held at the
+* inputs' operating level (bench-only source): Cint then loads the output to an AC ground
+* instead of closing the loop, so the analysis stays open loop.
+* Each input is driven through 1 kohm (the source impedance of the AC drive) and carries
+* the photodiode's or the dummy's 10 pF, the fixture's source model (plain capacitors).
+*
+* Bench-only DC loops, stated: the output common mode is held by a DC search (bisection
 * of a bench source on vcmfb, 30 operating points) that puts (outp+outn)/2 at vref + 20 mV,
 * the budgeted common-mode error; no amplifier sits in the OTA's path. The differential
 * operating point of instance xota is held by 1 Tohm from each output to the input that
 * drives it inverting (outp -> inn, outn -> inp), so its inputs sit at the output common
-* mode; the AC drive reaches the inputs through 1 F, so the AC analysis is open loop
-* above 1 Hz.
+* mode; the AC drive reaches the inputs through 1 F in series with the 1 kohm, so the AC
+* analysis is open loop above 1 Hz.
 *
 * Figures (schematic):
-*   itail_ua       tail current of xota at the found operating point (about 40 uA intended)
+*   itail_ua       tail current of xota at the found operating point (about 60 uA intended)
 *   vcmfb_v        the sink gate level that holds the output common mode
 *   a0_db          open-loop differential gain (outp-outn)/(inp-inn) at 10 Hz, outputs at
 *                  the common mode (vref + 20 mV)
-*   ugf_mhz        frequency where that gain crosses 0 dB, 5.5 pF on each output
+*   ugf_mhz        frequency where that gain crosses 0 dB, with the next stage above as load
 *   pm_ugf_deg     phase margin at ugf for unity feedback (beta = 1): 180 + phase of -A
 *   in_margin_mv   tail device |Vds| - Vdsat (model's Vdsat) with both inputs at vref + 20 mV
 *   out_margin_mv  smallest |Vds| - Vdsat of the eight output-stack devices (sinks, NMOS
@@ -25,9 +38,9 @@ PISCO OTA block bench: open-loop gain, unity-gain frequency, input and output ma
 *                  balanced at vref + 20 mV and vcmfb from the search; the two sides are
 *                  identical, so this covers both swing directions
 * The deck prints no figure, and says why, when the search fails, the tail current is
-* outside 20 to 60 uA, or the gain is below 20 dB (a dead OTA).
+* outside 20 to 90 uA, or the gain is below 20 dB (a dead OTA).
 
-* ---- supplies and references (bench-only ideal sources with their impedances) ----
+* supplies and references (bench-only ideal sources with their impedances)
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
 Rref vref_src vref 50
@@ -35,22 +48,60 @@ Cref vref 0 100p
 Iib 0 ibias 10u
 Rib ibias 0 10meg
 Cib ibias 0 1p
+* bench-only DC search source on the sinks' gates
 Vcm vcmfb 0 0.6
 
 xbias ibias vbp vbpc vbnc vbn_ref vdd 0 pisco_bias
 
-* ---- instance A: gain, ugf, input margin ----
+* instance A: gain, ugf, input margin
 xota inp inn outp outn vcmfb vbp vbpc vbnc vdd 0 pisco_ota
+* bench-only DC loop: 1 Tohm from each output to the input that drives it inverting
 Rfp outp inn 1e12
 Rfn outn inp 1e12
-Cfp inn acn 1
-Cfn inp acp 1
+* AC drive: 1 F DC block (bench-only) and 1 kohm source impedance per input
 Vacp acp 0 dc 0 ac 0.5
 Eacn acn 0 acp 0 -1
-Clp outp 0 5.5p
-Cln outn 0 5.5p
+Cfp acn srcn 1
+Cfn acp srcp 1
+Rsn srcn inn 1k
+Rsp srcp inp 1k
+* source model: the photodiode's and the dummy's 10 pF (plain capacitors, as the fixture)
+Cpd inn 0 10p
+Cdmy inp 0 10p
 
-* ---- instance B: output margin at vref -/+ 0.5 V ----
+* next stage of instance A, as in the channel's integrate phase
+* phases: the phase generator with its clock held low (integrate) through 1 kohm
+Vclk clk_src 0 0
+Rclk clk_src clk 1k
+xphase clk phr phrb phe pheb phi phib trk vdd 0 pisco_phase
+* the summing nodes of the flips: bench-only sources at the inputs' operating level
+Esum sum 0 icm_b 0 1
+* code 15 = 01111, behind 1 kohm
+Vb4 b4_src 0 0
+Vb1 b1_src 0 {vdd}
+Rb4 b4_src trim4 1k
+Rb3 b1_src trim3 1k
+Rb2 b1_src trim2 1k
+Rb1 b1_src trim1 1k
+Rb0 b1_src trim0 1k
+xflipn sum outp pa_n pb_n vref vref 0 vdd phr phrb phe pheb phi phib vdd 0 pisco_flip
+xtrimn pa_n pb_n vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xflipp sum outn pa_p pb_p vref vref 0 vdd phr phrb phe pheb phi phib vdd 0 pisco_flip
+xtrimp pa_p pb_p vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xcmfb outp outn vref vbn_ref vcmfb phr phrb phi phib vdd 0 pisco_cmfb
+* the ADC: a CMOS sampling switch of kit devices and 2 pF MIM per output (as the fixture)
+xadc_ip trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xadc_in trk_b trk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadc_snp outp trk adcp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xadc_spp outp trk_b adcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xadc_snn outn trk adcn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xadc_spn outn trk_b adcn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xadc_cp1 adcp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xadc_cp2 adcp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xadc_cn1 adcn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xadc_cn2 adcn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* instance B: output margin at vref -/+ 0.5 V (bench sources hold the outputs)
 xotb icm_b icm_b outp_b outn_b vcmfb vbp vbpc vbnc vdd 0 pisco_ota
 Eicm icm_b 0 vref 0 1
 Vop_b outp_b vhi 0
@@ -152,7 +203,7 @@ else
   if $itv < 20
     echo "ERROR: tail current $itv uA: OTA not biased; no figures"
   else
-    if $itv > 60
+    if $itv > 90
       echo "ERROR: tail current $itv uA: bias wrong; no figures"
     else
       if a0 < 20

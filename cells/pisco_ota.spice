@@ -1,76 +1,66 @@
-* pisco_ota: fully differential folded-cascode OTA, PMOS input pair, single stage.
-*
-* inn drives outp inverting and inp drives outn inverting (charge drawn out of inn
-* drives outp up). The NMOS sinks are gated by vcmfb, so the switched-capacitor CMFB
-* sets the output common mode; vbp, vbpc, vbnc come from pisco_bias.
-* Supply 1.62 to 1.98 V, 0 to 70 C. Current about 83 uA at tt (tail 42 uA, two
-* 20.4 uA output branches; schematic, ota bench op at tt).
-*
-* Key figures (schematic, `signoff sim signoff/dev_a.toml ota --corner C`, 5.5 pF per
-* output, outputs at vref + 20 mV), tt / ss_cold / ss_hot / ff_hot:
-*   open-loop gain        73.8 / 74.2 / 73.9 / 72.9 dB
-*   unity-gain frequency  7.4 / 7.9 / 6.8 / 6.5 MHz, phase margin at beta = 1: 72 / 71 / 72 / 74 deg
-*   input CM margin (tail |Vds| - Vdsat, inputs at vref + 20 mV)  283 / 53 / 241 / 584 mV
-*   output margin (smallest |Vds| - Vdsat of the stack at vref -/+ 0.5 V)  66 / 64 / 38 / 68 mV
-*
-* Tricks, one line each:
-* - Input pair at L = 0.15 um: in this kit the pfet_01v8 threshold falls from about 1.0 V
-*   (L >= 0.5 um) to about 0.7 V at L = 0.15 um; only the short device leaves the tail
-*   any Vds with the inputs at vref = 0.81 V and a 1.62 V supply (notes/ota-input-pair.md).
-*   Its gm/Id is 14 to 16.5, not the 20 to 22 planned; gm per device 280 to 330 uS.
-* - The short pair has gm*ro of about 8, so each pair device has a PMOS cascode whose gate
-*   sits on vss (no extra bias): its Vsg parks the pair's drain near 0.9 V, which keeps
-*   the pair's Vds large (low Vsg through DIBL) and lifts the fold node's resistance.
-* - Pair and pair-cascode bulks on their own sources (separate n-wells): no body effect.
-*
-* Matching the layout must keep: xminn/xminp common-centroid, interdigitated, with
-* dummies at both ends; xmpc_inn/xmpc_inp, xmsink_p/n, xmncas_p/n, xmpcas_p/n and
-* xmsrc_p/n each as a mirrored pair. The tail is two units of the output-branch source.
+* pisco_ota: fully differential folded-cascode OTA, PMOS input pair, one stage
+* inn drives outp inverting and inp drives outn; vcmfb from pisco_cmfb gates the sinks
 
 .subckt pisco_ota inp inn outp outn vcmfb vbp vbpc vbnc vdd vss
 
-* tail: 42 uA at tt (two 20 uA units of xmsrc), moderate inversion, Vdsat 0.07 to 0.08 V;
-* L = 1 um for output resistance, W for the low Vdsat that the input CM margin needs
-xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=16 ad=46.4 as=52.2 pd=4.64 ps=45.22
+* tail current source
+* 60 uA, twelve units of the bias block's 40/1 source replica at 5 uA; L = 1 um for output
+* resistance, wide for the low Vdsat (0.07 to 0.08 V) that the input common-mode margin needs
+xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=24 ad=69.6 as=75.4 pd=6.96 ps=47.54
 
-* input pair: 21 uA each, weak inversion at L = 0.15 um (gm/Id 15 at tt, 13.5 at ss 70 C),
-* 36 fingers of 20 um: W sets |Vsg| (0.52 V tt, 0.67 V ss 0 C) and gm >= 265 uS at ss 70 C
-xminn pc_p inn tail tail sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=36 ad=104.4 as=110.2 pd=10.44 ps=51.02
-xminp pc_n inp tail tail sky130_fd_pr__pfet_01v8 w=720 l=0.15 nf=36 ad=104.4 as=110.2 pd=10.44 ps=51.02
+* input pair
+* 30 uA each, three times the branch current, so that the sinks' noise current falls
+* against the pair's gm (notes/ota-noise-split.md); L = 0.15 um, the only length where the
+* pfet threshold leaves the tail its Vds (notes/ota-input-pair.md); weak inversion, gm/Id
+* at its ceiling of about 14 for any wider W; 54 fingers of 20 um, drawn common-centroid
+xminn pc_p inn tail tail sky130_fd_pr__pfet_01v8 w=1080 l=0.15 nf=54 ad=156.6 as=162.4 pd=15.66 ps=56.24
+xminp pc_n inp tail tail sky130_fd_pr__pfet_01v8 w=1080 l=0.15 nf=54 ad=156.6 as=162.4 pd=15.66 ps=56.24
 
-* pair cascodes, gate on vss: 21 uA, gm/Id 17, L = 0.5 um for gm*ro about 120, which
-* lifts the pair's 25 kohm to about 3 Mohm at the fold node
-xmpc_inn fold_p vss pc_p pc_p sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=2.9 ps=43.48
-xmpc_inp fold_n vss pc_n pc_n sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=2.9 ps=43.48
+* pair cascodes
+* 30 uA, gate on vss: its Vsg parks the pair's drain near 0.9 V and lifts the fold node's
+* resistance over the short pair's gm*ro of about 8; L = 0.5 um, W in step with the current
+xmpc_inn fold_p vss pc_p pc_p sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=14 ad=40.6 as=46.4 pd=4.06 ps=44.64
+xmpc_inp fold_n vss pc_n pc_n sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=14 ad=40.6 as=46.4 pd=4.06 ps=44.64
 
-* NMOS sinks: 41 uA each (pair + branch), gate vcmfb; weak inversion, gm/Id 20,
-* Vdsat 0.07 V at Vds about 0.18 V; L = 1 um, W = 100 um (4 fingers): a scaled copy of
-* the bias block's replica (xmin, 25/1 at 10 uA), so vcmfb sits near vbn_ref
-xmsink_p fold_p vcmfb vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=1.16 ps=51.74
-xmsink_n fold_n vcmfb vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=1.16 ps=51.74
+* nmos sinks
+* 40 uA each (pair plus branch), gate vcmfb; W/L = 24 for gm/Id about 15 and a Vdsat of
+* 0.11 to 0.13 V inside their Vds of 0.17 to 0.20 V; L = 3 um for ro (the gain); 216 um2
+* of gate for flicker and no more, since the gates load vcmfb and slow the CMFB's start-up
+* (notes/ota-noise-attempt-1.md)
+xmsink_p fold_p vcmfb vss vss sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
+xmsink_n fold_n vcmfb vss vss sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
 
-* NMOS cascodes: 20 uA, gm/Id 19, Vdsat 0.07 V; L = 3 um for gm*ro about 250 (the gain),
-* W = 160 um for the low Vdsat that the output swing needs
-xmncas_p outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=160 l=3 nf=8 ad=23.2 as=29 pd=2.32 ps=42.9
-xmncas_n outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=160 l=3 nf=8 ad=23.2 as=29 pd=2.32 ps=42.9
+* nmos cascodes
+* 10 uA, weak inversion, Vdsat 0.06 to 0.07 V for the swing down to vref - 0.5 V;
+* L = 3.5 um for gm*ro, which sets the gain with the sinks' ro (notes/ota-noise-attempt-2.md)
+xmncas_p outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=186 l=3.5 nf=8 ad=26.97 as=33.7125 pd=2.32 ps=49.4
+xmncas_n outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=186 l=3.5 nf=8 ad=26.97 as=33.7125 pd=2.32 ps=49.4
 
-* PMOS cascodes: 20 uA, gm/Id 15.6, Vdsat 0.09 V; L = 2 um for gm*ro about 800
-xmpcas_p outp vbpc src_p vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=2.32 ps=42.9
-xmpcas_n outn vbpc src_n vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=8 ad=23.2 as=29 pd=2.32 ps=42.9
+* pmos cascodes
+* 10 uA, twice the bias block's 40/2 replica at 5 uA; L = 2 um for gm*ro
+xmpcas_p outp vbpc src_p vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
+xmpcas_n outn vbpc src_n vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
 
-* PMOS current sources: 20 uA, moderate inversion, Vdsat 0.07 V at Vsd about 0.15 V;
-* L = 1 um; W = 160 um sets the low Vdsat for the swing toward vdd
-xmsrc_p src_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=2.32 ps=42.9
-xmsrc_n src_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=2.32 ps=42.9
+* pmos sources
+* 10 uA, two units of the 40/1 replica: the branch below the pair current (noise), and
+* enough for the 4 uA photocurrent plus the load's share while integrating; Vsd 0.15 V
+xmsrc_p src_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
+xmsrc_n src_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
 
-* ---- estimated wire loads (estimates, not extracted; remove once drawn) ----
-cw_tail  tail   vss 15f   $ pair sources and tail drain, about 100 um of metal
-cw_pcp   pc_p   vss 5f    $ pair drain to its cascode, abutted
-cw_pcn   pc_n   vss 5f
-cw_foldp fold_p vss 10f   $ sink, NMOS cascode and pair cascode, about 60 um
-cw_foldn fold_n vss 10f
-cw_srcp  src_p  vss 3f    $ source to cascode, abutted
-cw_srcn  src_n  vss 3f
-cw_outp  outp   vss 10f   $ inside the block; the route to the flips is in pisco_chan
-cw_outn  outn   vss 10f
+* band-limiting loads
+* 2.5 pF MIM on each output, half the 5.5 pF output load again: a narrower noise band in
+* integrate, paid in settling (notes/ota-noise-split.md)
+xcl_p outp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xcl_n outn vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+
+* estimated wire loads
+cw_tail  tail   vss 15f   $ estimate: pair sources and tail drain, about 100 um of metal
+cw_pcp   pc_p   vss 5f    $ estimate: pair drain to its cascode, abutted
+cw_pcn   pc_n   vss 5f    $ estimate
+cw_foldp fold_p vss 10f   $ estimate: sink, NMOS cascode and pair cascode, about 60 um
+cw_foldn fold_n vss 10f   $ estimate
+cw_srcp  src_p  vss 3f    $ estimate: source to cascode, abutted
+cw_srcn  src_n  vss 3f    $ estimate
+cw_outp  outp   vss 10f   $ estimate: inside the block; the route to the flips is in pisco_chan
+cw_outn  outn   vss 10f   $ estimate
 .ends pisco_ota

@@ -22,6 +22,8 @@ whose gm/Id is 20 at twice the pair's current, so the sinks and sources add more
 than planned; both the reset sample (times 1/beta, about 3.4 to 3.9) and the end
 sample carry it.
 
-Fix: open (the row stands in signoff/pending). Next steps: split the output noise
-by device, then trade sink and source gm against the output headroom (their
-overdrive) and the pair's gm against its input capacitance.
+Fix: the noise bench now writes the device split (noise_split.txt in its run
+folder); the split confirmed the sinks as about 80 % of the power, and the OTA was
+redesigned against it in three attempts (notes/ota-noise-attempt-1.md,
+notes/ota-noise-attempt-2.md, notes/ota-noise-split.md, which holds the split before
+and after and the figures at the four corners).
