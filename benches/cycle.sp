@@ -1,8 +1,10 @@
 PISCO cycle: residual offset, settling and output common mode around a full-scale cycle
 * Two runs in one deck (one mismatch sample throughout):
 *  run 1: 6 warm-up cycles, then 0 pC (cycle 6) and 4 pC (cycle 7) at code 15 (the
-*         common mode is still settling, which moves the gain by far less than
-*         the 1 mV that R8 needs; a short run keeps the 40 mismatch runs cheap);
+*         common mode is still settling there, which lowers this reading by up to
+*         0.6 %, so the measured cycle swings up to 0.6 % past 1.0 V (swing_v shows
+*         it): never short of the swing R8 asks for, and a short run keeps the 40
+*         mismatch runs cheap);
 *         the full-scale charge is 4 pC x 1.0 V / (vout7 - vout6), so that the
 *         measured cycle reaches 1.0 V at this corner (R8);
 *  run 2: 30 warm-up cycles from the ramp, cycle 30 at full scale, cycle 31 at 0 pC.

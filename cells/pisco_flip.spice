@@ -24,17 +24,19 @@ xmrb_n pb phe  vref vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 p
 xmrb_p pb pheb vref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * integrate, pa-in
-* `in` stays within vref - 0.14 V and vref: 40 um nfet as for reset; 20 um pfet matches
-* the reset pair's loading on pa
-xmia_n pa phi  in vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* `in` stays within vref - 0.14 V and vref, where the nfet conducts; 80 um keeps the
+* drop of steady ambient current small (notes/flip-ambient-switch-drop.md); 20 um pfet
+* matches the reset pair's loading on pa
+xmia_n pa phi  in vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xmia_p pa phib in vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * integrate, pb-out
 * follows the output over 0.31 to 1.31 V, through the dead zone near 0.9 V at ss_cold
-* (nfet and pfet thresholds with body effect add up to more than 1.62 V): 80 um each
-* side keeps Ron there to a few kohm, and only while the output passes
-xmib_n pb phi  out vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmib_p pb phib out vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* (nfet and pfet thresholds with body effect add up to more than 1.62 V); ambient
+* current still flows through it when the ADC samples, so its Ron there moves a reading
+* (notes/flip-ambient-switch-drop.md): 120 um nfet, and 200 um pfet, which carries there
+xmib_n pb phi  out vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xmib_p pb phib out vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 
 * test cell, regulated common gate
 * xmcg passes the tester's current and the cell's standing current from tsum to itest;

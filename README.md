@@ -10,8 +10,8 @@ them with no separate CDS capacitor (the scheme of "Low-Power and Compact CMOS A
 Circuits for Hybrid Cryogenic Infrared Fast Imaging", Serra-Graells et al., sections
 III-A and III-B). SKY130 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1),
 1.62 to 1.98 V, 0 to 70 C. Every block is a hand-written SPICE subcircuit in
-`cells/`; this is the first cut, all schematic, with a bench for every row of the
-specification.
+`cells/`. All figures so far are from the schematic, with a bench for every row of
+the specification; the layout of the OTA, CMFB and flip switches comes next.
 
 ## Block diagram
 
@@ -38,6 +38,14 @@ specification.
 Side N: flip `in` = OTA `inn` = `pd`, `out` = `outp`. Side P: `in` = `inp` = `dmy`,
 `out` = `outn`. Charge drawn out of `pd` drives `outp` up and `outn` down:
 `vout = outp - outn = +Q/Cint`.
+
+The OTA runs its input pair at 30 uA a device over 10 uA output branches, so the
+NMOS sinks' noise current, which in this kit follows their drain current, falls
+against the pair's gm; 2.5 pF of MIM on each output limits the integrate phase's
+noise band (`notes/ota-noise-split.md`). The test cell keeps a standing current of
+about 0.5 uA of its own in its common-gate device, so its regulation loop holds its
+phase margin down to zero tester current; the 0 pC test reading, taken with the same
+window, cancels that charge.
 
 ## Results
 
@@ -98,7 +106,7 @@ the layout, three in the trim procedure).
 | vref | analog in | reference and output common mode, vdd/2, from the chip's buffer |
 | ibias | analog in | 10 uA into the pin from the chip's reference current |
 | clk | digital in | high = reset, low = integrate; 100 kHz, 50 % in the benches |
-| test_en | digital in | high steers the tester's current from `pd`, low from `vref` |
+| test_en | digital in | high steers the tester's current, and the test cell's own standing current of about 0.5 uA, from `pd`; low from `vref` |
 | itest | analog in | the tester's precision current sink, held at a fixed voltage by the test cell |
 | trim4..trim0 | digital in | static code; Cint = 3.40 pF + code x 40 fF |
 
