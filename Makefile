@@ -4,12 +4,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
-SIMS    := chan cycle stab noise phase
+SIMS    := chan cycle stab noise phase ota trimcap
 
 .PHONY: sim test unit signoff pending clean crossings
 
 # every bench runs, whatever the others gave; the exit status is non-zero when any
-# `signoff sim` was (a missed row, such as the pending noise row, or a failed run)
+# `signoff sim` was (a missed row or a failed run)
 sim:
 	@bad=""; for b in $(SIMS); do $(SIGNOFF) sim signoff/pisco.toml $$b --corner tt --samples 0 || bad="$$bad $$b"; done; \
 	if [ -n "$$bad" ]; then echo "make sim: a row missed or a run failed in:$$bad (see above and signoff/pending)"; exit 1; fi

@@ -1,12 +1,12 @@
 PISCO cycle: residual offset, settling and output common mode around a full-scale cycle
 * Two runs in one deck (one mismatch sample throughout):
-*  run 1: 6 warm-up cycles, then 0 pC (cycle 6) and 4 pC (cycle 7) at code 15 (the
-*         common mode is still settling there, which lowers this reading by up to
-*         0.6 %, so the measured cycle swings up to 0.6 % past 1.0 V (swing_v shows
-*         it): never short of the swing R8 asks for, and a short run keeps the 40
-*         mismatch runs cheap);
-*         the full-scale charge is 4 pC x 1.0 V / (vout7 - vout6), so that the
-*         measured cycle reaches 1.0 V at this corner (R8);
+*  run 1: 6 warm-up cycles, then 0 pC (cycle 6) and 2 pC (cycle 7) at code 15; the
+*         full-scale charge is 2 pC x 1.0 V / (vout7 - vout6), so that the measured
+*         cycle reaches 1.0 V at this corner (R8). Half scale keeps the reading
+*         linear where 4 pC at code 15 would drive the outputs past their range
+*         (cap low at 1.62 V gives 1.14 V); the common mode still settling there
+*         moves it by about 0.5 % (swing_v shows the swing reached), and a short
+*         run keeps the 40 mismatch runs cheap;
 *  run 2: 30 warm-up cycles from the ramp, cycle 30 at full scale, cycle 31 at 0 pC.
 * Figures (post: benches/cycle_post.py, which reads cycle.dat of run 2):
 *   vos_mv   vout at the end of the 0 pC integrate (cycle 31), mV
@@ -18,7 +18,7 @@ PISCO cycle: residual offset, settling and output common mode around a full-scal
 *            phases of cycles 30 and 31, mV
 *   swing_v  vout(full scale) - vout(0 pC): the swing the measured cycle reached
 .param tb_citest=2p
-.param iq1=4u ifs=4u
+.param iq1=2u ifs=4u
 .include cells/pisco_chan.spice
 .include benches/pisco_tb.inc
 * Gear integration: the trapezoidal rule rings point to point (-/+1.6 mV) on the
@@ -51,12 +51,12 @@ let vd1 = v(outp) - v(outn)
 meas tran vz1 find vd1 at=69.995u
 meas tran vf1 find vd1 at=79.995u
 let gain1 = vf1 - vz1
-if gain1 < 0.2
-  echo "cycle: the channel gives $&gain1 V for 4 pC in run 1; no full-scale scaling from a dead channel"
+if gain1 < 0.1
+  echo "cycle: the channel gives $&gain1 V for 2 pC in run 1; no full-scale scaling from a dead channel"
   quit 1
 end
-let ifs_new = 4u * 1.0 / gain1
-echo "fs_run1_v = $&gain1"
+let ifs_new = 2u * 1.0 / gain1
+echo "half_run1_v = $&gain1"
 alterparam iq1 = 0
 alterparam ifs = $&ifs_new
 reset

@@ -97,30 +97,40 @@ budget; *minor* a case that leaves every row met but hides a failure.
      - Removing the non-overlap gap may move no locked row.
      - minor
      - The project's own row on the gap.
-     - Row ``phase_gap``; the planted fault ``tests/faults/phase_no_gap.patch``.
+     - Row ``phase_gap``; the planted fault ``tests/faults/phase_gap.patch``.
    * - R14
      - The noise budget was itself over the limit, and its target misstated.
      - serious
-     - Parts at 160 uV each, the target stated as each part's total power; the
-       OTA redesigned to it (``notes/noise-split.md``).
+     - The OTA redesigned against the device split: pair 30 uA a device over
+       10 uA output branches, sinks at gm/Id about 15 with 2.2 times the first
+       cut's gate area, 2.5 pF of MIM on each output. In this kit a sink's channel
+       noise follows its current, not its gm, so the gm/Id lever gave less than
+       planned; the total meets the row, the reset part stays above its 160 uV
+       share (``notes/ota-noise-split.md``, ``notes/ota-noise-attempt-1.md``,
+       ``notes/ota-noise-attempt-2.md``).
      - Row ``noise`` at every corner, its parts printed; the device split in
-       ``notes/noise-split.md``.
+       ``notes/ota-noise-split.md``.
    * - R15
      - The lever table's flicker effects held only at constant gate area.
      - serious
      - Levers taken with thermal and flicker apart, at stated gate areas.
-     - The device split, before and after, in ``notes/noise-split.md``.
+     - The device split, before and after, in ``notes/ota-noise-split.md``.
    * - R16
      - Ambient light was unbounded: 0.2 uA over 5 us is 1 pC on top of a 4 pC
        signal.
      - serious
      - The ``pd`` contract counts ambient charge over integrate in the 4 pC full
-       scale.
+       scale. Ambient current still flows at the reading, through the integrate
+       switches: they are widened so that their drop hardly changes with the
+       output level (``notes/flip-ambient-switch-drop.md``).
      - ``chan.amb_err_pct``, row ``amb_err`` at every corner.
    * - R17
      - The test cell's loop cannot hold its margin over 0 to 4 uA and 2 to 30 pF.
      - serious
-     - A defined minimum current in the common-gate device.
+     - A standing current of the cell's own (about 0.5 uA, mirrored from
+       ``vbp``) in the common-gate device, cancelled by the same-window 0 pC
+       reading, and a retuned zero (``notes/flip-test-loop-margin.md``,
+       ``notes/flip-test-path-droop.md``).
      - ``stab.pm_test_deg``, row ``pm_test`` at every corner.
    * - R18
      - The estimate missed the open-loop gap between ``phe`` and ``phr``, frozen

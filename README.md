@@ -88,11 +88,15 @@ Run: `.ci/run` (`make test`: `signoff run signoff/pisco.toml`) on a clean clone 
 | The ADC's track signal trk falls this long before phi opens (second plan review, case 1) | at least 3 | 3.97 | ns | ff_hot | 3.97 | 7.56 | met on the schematic |
 <!-- results:end -->
 
-Not built yet, and so not in the table (each stands in `signoff/pending`): the
+Not built yet, and so not measured (each stands in `signoff/pending`): the
 real-number model and its rows (`model_gain`, `inl_stretch`), the layout of the
-OTA, CMFB and flip switches and the extracted re-simulation, the datasheet, and
-the planted faults (two in circuits, one in the phase generator's logic, one in
-the layout, three in the trim procedure).
+OTA, CMFB and flip switches and the extracted re-simulation, the datasheet, and two
+of the planted faults (the OTA's cascode bias from the wrong tap, which must move a
+figure of the model, and a crossed finger in the layout). The five built faults
+(trim bit 3 drawn with 4 units, the phase generator's non-overlap delay removed, and
+a swapped sign, a factor of 2 and an accepted garbled reading in the trim procedure)
+are patches in `tests/faults/`, each planted by `signoff run` in a copy of the
+project.
 
 ## Interface
 
@@ -135,12 +139,15 @@ out-of-range reading, a wrong-sign difference and a code outside -0.5 to 31.5.
 
 ## Running it
 
-- `make sim`: the whole channel at typical (`chan`, `cycle`, `stab`, `noise`, `phase`
-  benches, no mismatch samples), printing their figures; it runs every bench and
-  exits non-zero while a row at typical is missed (today the pending `noise` row).
+- `make sim`: the whole channel at typical (`chan`, `cycle`, `stab`, `noise`, `phase`,
+  `ota` and `trimcap` benches, no mismatch samples), printing their figures; it runs
+  every bench and exits non-zero when a row at typical is missed or a run fails.
+- `make crossings`: each block's shortest bench (`ota`, `phase`, `trimcap`, `cycle`)
+  at the seven corners of `signoff/dev_crossings.toml`, once, outside CI; it writes
+  the table in `doc/crossings.rst`.
 - `make test`: the project's tests (`pytest`: the trim procedure, the benches'
-  measurements), then `signoff run` on every configuration in `signoff/`, then
-  `signoff/pending`. `.ci/run` installs what it needs and calls `make test`.
+  measurements, the table generators), then `signoff run` on every configuration in
+  `signoff/` (with the planted faults of `tests/faults/`), then `signoff/pending`. `.ci/run` installs what it needs and calls `make test`.
 
 Tools needed: ngspice 45, Python 3 with numpy and pytest, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine (`signoff help`),
