@@ -3,7 +3,10 @@ Design review
 
 Every finding against the plan of PISCO, from the reviews of the plan (R1 to
 R13, then R14 to R18 after the first cut had been measured), the second review's
-two cases, and the findings of later reviewers of changed plans. Each row gives
+two cases, and the review of the changed plan of the noise redesign (V1 to V5:
+the reordered reset phases, the OTA's new currents and loads, the test cell's
+standing current and the widened integrate switches, reviewed by reading after
+they were built, with hand calculations and no simulation). Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures stand in the README's table of results, which names
 the run that made them; a row of this table names the row or test that holds the
@@ -156,3 +159,48 @@ budget; *minor* a case that leaves every row met but hides a failure.
      - The ``pd`` contract: signal light ends at least 1 us before ``clk`` rises;
        the gain benches put their pulse at that latest end.
      - ``chan``, ``cycle`` and ``trim`` stimuli; row ``function``.
+   * - V1
+     - The new sinks' Vds (0.17 to 0.20 V) with the NMOS cascode's saturation
+       voltage and a 20 mV common-mode error could leave the lower output stack
+       no margin at ``vref - 0.52 V``, 1.62 V, ss, 0 C, and the gain budget at
+       full swing would then not hold.
+     - moderate
+     - No change: the OTA bench measures the smallest Vds - Vdsat of the whole
+       output stack with the outputs held at ``vref -/+ 0.5 V``, and it meets the
+       40 mV row at every corner and crossing; the measured common-mode error is
+       held by ``cm_mc``. The 20 mV common-mode allowance is not in the margin
+       row's definition.
+     - Rows ``ota_out_margin`` and ``cm_mc``; ``doc/crossings.rst``.
+   * - V2
+     - The test cell's standing charge adds about 0.47 pC to each test reading:
+       at ff with cap low, 4 pC at code 15 reads about 1.28 V, near the output
+       range at 1.8 V, so the trim's first reading could compress.
+     - minor
+     - No change: at ff_hot the test path's 4 pC reading less its 0 pC reading
+       agrees with the photodiode path within the ``trim_path`` bound, so no
+       compression shows, and the close-out reads at the derived code, where
+       the reading is near 1.0 V.
+     - Rows ``gain_trim`` and ``trim_path``; the trim bench at ff_hot.
+   * - V3
+     - The test loop's zero is a triode PMOS whose resistance follows node
+       levels, so the zero could leave the window that holds 45 deg over process
+       and temperature.
+     - moderate
+     - No change: the loop's margin is measured in all four tester cases at
+       every corner, the worst case reported.
+     - ``stab.pm_test_deg``, row ``pm_test`` at every corner.
+   * - V4
+     - The stated devices give a standing current of about 0.25 uA by their
+       ratio, not the 0.5 uA stated.
+     - minor
+     - The bench prints the current it measures in the cell and fails outside
+       0.2 to 1.5 uA; the stated figure is the measured one.
+     - ``stab.ist_ua`` in every run.
+   * - V5
+     - The plan's folding-node pole (200 to 400 MHz) and input capacitance are
+       out of date for the larger devices: about 15 to 20 MHz, and about 1 pF
+       more per input, which lowers beta at code 0.
+     - minor
+     - No row breaks: the phase margins and settling are measured on the
+       circuit as built.
+     - Rows ``pm_dm``, ``settling`` and ``settling_mc``.
