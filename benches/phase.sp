@@ -20,19 +20,16 @@ PISCO phase bench: non-overlap gaps and the ADC track margins of pisco_phase
 *   trk_lead_ns trk rising through vdd/2 minus phi's closing (clk falling)
 *   trk_lag_ns  phi's first opening crossing minus trk falling through vdd/2 (clk rising)
 *   skew_ns     the largest |phase - complement| crossing difference of the six edges
-*   idd_phase_ua   mean current of pisco_phase's supply over the cycle 30 to 40 us
-*   idd_sw_ua      mean current of the flips', trim arrays' and CMFB's supply, same cycle
+* The block's supply current is part of the channel's, which the chan bench measures.
 * The deck fails (exit 1, no figures) unless every phase and trk sit at the right
 * level in the middle of the reset and integrate phases around the measured edges.
 
 * supplies
-* the phase generator on its own source so that its current can be read; both ramp
-* as the bench fixture's supply, 1 ohm of wiring each
+* the phase generator and its loads on separate 1 ohm feeds from one source, which
+* ramps as the bench fixture's supply
 Vsup vdd_src 0 pwl(0 0 10u {vdd})
-Vmph vdd_src vdd_ph_m 0
-Rsph vdd_ph_m vdd_ph 1
-Vmsw vdd_src vdd_sw_m 0
-Rssw vdd_sw_m vdd_sw 1
+Rsph vdd_src vdd_ph 1
+Rssw vdd_src vdd_sw 1
 
 * reference
 * vdd/2 from the chip's buffer, 50 ohm and 100 pF
@@ -107,8 +104,9 @@ xadc_cn2 adcn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Cw_trk trk 0 10f
 
 .save v(clk) v(phr) v(phrb) v(phe) v(pheb) v(phi) v(phib) v(trk) v(vdd_src)
-+ i(Vmph) i(Vmsw)
-.tran 50p 40u 0 2n uic
+* 20 ns steps at most: the edges set their own steps, and the gaps agree within
+* 0.02 ns with a 2 ns bound (tt and ff_hot, notes/phase-bench-time.md)
+.tran 50p 40u 0 20n uic
 
 .control
 set noaskquit
@@ -199,9 +197,6 @@ let early = f_ropen1 - f_eopen
 let lead = f_trk - f_iclosed
 let lag = r_iopen1 - r_trk
 let sk = max(max(max(abs(r_phi-r_phib), abs(r_phe-r_pheb)), max(abs(r_phr-r_phrb), abs(f_phe-f_pheb))), max(abs(f_phr-f_phrb), abs(f_phi-f_phib)))
-* supply currents, mean over one settled cycle (an ammeter's current is positive from vdd_src into the block)
-meas tran qph integ i(Vmph) from=30u to=40u > /dev/null
-meas tran qsw integ i(Vmsw) from=30u to=40u > /dev/null
 let gap_ns = gap*1e9
 let gap_rise_ns = gap_r*1e9
 let gap_fall_ns = gap_f*1e9
@@ -209,8 +204,6 @@ let early_ns = early*1e9
 let trk_lead_ns = lead*1e9
 let trk_lag_ns = lag*1e9
 let skew_ns = sk*1e9
-let idd_phase_ua = qph/10u*1e6
-let idd_sw_ua = qsw/10u*1e6
 echo "gap_ns = $&gap_ns"
 echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
@@ -218,7 +211,5 @@ echo "early_ns = $&early_ns"
 echo "trk_lead_ns = $&trk_lead_ns"
 echo "trk_lag_ns = $&trk_lag_ns"
 echo "skew_ns = $&skew_ns"
-echo "idd_phase_ua = $&idd_phase_ua"
-echo "idd_sw_ua = $&idd_sw_ua"
 .endc
 .end
