@@ -11,8 +11,8 @@ and the CMFB that load the phase lines.
 Fix: a 20 ns bound; the edges set their own small steps. Scratch copies of the deck
 (`signoff sim` at tt and ff_hot, schematic): 28 s instead of 157 s at tt; gap_ns 5.07
 against 5.06 and 4.14 against 4.14, early_ns, trk_lead_ns and trk_lag_ns within
-0.02 ns; at ss_cold and ss_hot (`signoff sim signoff/pisco.toml phase`
---corner C`) within 0.1 ns of the CI run named above. The two supply-current figures (idd_phase_ua, idd_sw_ua) could not follow:
-with the coarser steps the integral of the switch blocks' spiky current read
--0.07 uA at tt. They held no row, and the channel's supply is measured by chan, so
+0.02 ns; at ss_cold and ss_hot (`signoff sim signoff/pisco.toml phase --corner C`)
+within 0.1 ns of the CI run named above. The two supply-current figures (idd_phase_ua,
+idd_sw_ua) could not follow: with the coarser steps the integral of the switch
+blocks' spiky current read -0.07 uA at tt. They held no row, and the channel's supply is measured by chan, so
 the bench no longer prints them.
