@@ -23,7 +23,7 @@ BAND = 20.0  # Hz, 1 to 21 Hz in the case files
 
 
 def known():
-    return nb.read_raw_ascii(os.path.join(CASES, "two_generators.raw"))
+    return nb.read_raw_ascii(os.path.join(CASES, "two_generators.spice.txt"))
 
 
 def test_read_raw_known_file():
@@ -34,8 +34,8 @@ def test_read_raw_known_file():
     assert "frequency" not in v
 
 
-@pytest.mark.parametrize("name", ["garbled.raw", "count_mismatch.raw", "no_values.raw",
-                                  "freq_back.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["garbled.spice.txt", "count_mismatch.spice.txt", "no_values.spice.txt",
+                                  "freq_back.spice.txt", "missing.spice.txt"])
 def test_read_raw_refuses_garbled_or_missing(name):
     with pytest.raises(pm.MeasureError):
         nb.read_raw_ascii(os.path.join(CASES, name))
