@@ -98,12 +98,17 @@ a swapped sign, a factor of 2 and an accepted garbled reading in the trim proced
 are patches in `tests/faults/`, each planted by `signoff run` in a copy of the
 project.
 
+Beyond the four corners, each block's shortest bench was run once, outside CI, at
+seven crossings of the specification's ranges (fast and hot at 1.62 V, the MIM
+capacitors against the transistors, the skewed processes at 1.62 V, cold and hot):
+no row missed there (`doc/crossings.rst`, which names each run).
+
 ## Interface
 
 | pin | kind | notes |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| pd | analog in | photodiode cathode (anode at vss); photocurrent flows out of the pin. Contract: signal light flows only during integrate (`clk` low) and ends at least 1 us before `clk` rises, so the output has settled when the ADC samples |
+| pd | analog in | photodiode cathode (anode at vss); photocurrent flows out of the pin. Contract: signal light flows only during integrate (`clk` low) and ends at least 1 us before `clk` rises, so the output has settled when the ADC samples; ambient light may flow all the time, and its charge over integrate counts in the 4 pC full scale (0.2 uA over 5 us leaves 3 pC for the signal) |
 | dmy | analog in | matched 10 pF dummy |
 | outp, outn | analog out | to the ADC's 2 pF sampling capacitors; `outp - outn = +Q/Cint` |
 | trk | digital out | the ADC's track signal: high only while `phi` is closed, rising after `phi` closes and falling before `phi` opens; the ADC tracks while `trk` is high and holds when it falls |
