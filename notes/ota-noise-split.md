@@ -97,3 +97,7 @@ ts_flip_us above are measured through that and include the recovery.
 - More sink area slows the CMFB's start-up (15 cycles at ss_cold now, 20 with 384 um2
   sinks, against at most 20).
 - More load capacitance than 1.5 times lowers the integrate part only and costs settling.
+
+The flip's integrate switches were widened after these runs (notes/flip-ambient-switch-drop.md).
+The CI run named in README.md, with them, gives vn_uv 214.9 to 282.5 uV over the four
+corners (282.5 at ff_hot); the split above was not rerun.
