@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 SIMS    := chan cycle stab noise phase ota trimcap
 
-.PHONY: sim test unit signoff pending clean crossings
+.PHONY: sim test unit signoff pending clean crossings layout
 
 # every bench runs, whatever the others gave; the exit status is non-zero when any
 # `signoff sim` was (a missed row or a failed run)
@@ -24,10 +24,25 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 clean:
 	rm -rf build
+
+# drawn blocks: each script places the kit's device generators and wires them, from
+# the project's root, and writes build/gds/CELL.gds; a Tcl error exits non-zero
+LAYOUTS := pisco_ota pisco_cmfb pisco_flip
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	@printf 'if {[catch {source layout/%s.tcl} msg]} {puts stderr "layout/%s.tcl: $$msg"; exit 1}\nquit -noprompt\n' $* $* > build/layout/$*.run.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) build/layout/$*.run.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "make layout: layout/$*.tcl wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 # crossings: each block's shortest bench at the corners of signoff/dev_crossings.toml,
 # once, outside CI; logs in build/crossings/, table in doc/crossings.rst

@@ -142,40 +142,7 @@ repeat 30
   end
 end
 let cmerr = abs((v(outp) + v(outn))/2 - $tgt)
-let itail = abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[id])*1e6
-let inm = (abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[vds]) - @m.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat])*1e3
-let m1 = abs(@m.xotb.xmsink_p.msky130_fd_pr__nfet_01v8[vds]) - @m.xotb.xmsink_p.msky130_fd_pr__nfet_01v8[vdsat]
-let m2 = abs(@m.xotb.xmsink_n.msky130_fd_pr__nfet_01v8[vds]) - @m.xotb.xmsink_n.msky130_fd_pr__nfet_01v8[vdsat]
-let m3 = abs(@m.xotb.xmncas_p.msky130_fd_pr__nfet_01v8[vds]) - @m.xotb.xmncas_p.msky130_fd_pr__nfet_01v8[vdsat]
-let m4 = abs(@m.xotb.xmncas_n.msky130_fd_pr__nfet_01v8[vds]) - @m.xotb.xmncas_n.msky130_fd_pr__nfet_01v8[vdsat]
-let m5 = abs(@m.xotb.xmpcas_p.msky130_fd_pr__pfet_01v8[vds]) - @m.xotb.xmpcas_p.msky130_fd_pr__pfet_01v8[vdsat]
-let m6 = abs(@m.xotb.xmpcas_n.msky130_fd_pr__pfet_01v8[vds]) - @m.xotb.xmpcas_n.msky130_fd_pr__pfet_01v8[vdsat]
-let m7 = abs(@m.xotb.xmsrc_p.msky130_fd_pr__pfet_01v8[vds]) - @m.xotb.xmsrc_p.msky130_fd_pr__pfet_01v8[vdsat]
-let m8 = abs(@m.xotb.xmsrc_n.msky130_fd_pr__pfet_01v8[vds]) - @m.xotb.xmsrc_n.msky130_fd_pr__pfet_01v8[vdsat]
-let outm = m1
-if m2 < outm
-  let outm = m2
-end
-if m3 < outm
-  let outm = m3
-end
-if m4 < outm
-  let outm = m4
-end
-if m5 < outm
-  let outm = m5
-end
-if m6 < outm
-  let outm = m6
-end
-if m7 < outm
-  let outm = m7
-end
-if m8 < outm
-  let outm = m8
-end
-let outm = outm*1e3
-echo "info: sink $&m1 $&m2 ncas $&m3 $&m4 pcas $&m5 $&m6 src $&m7 $&m8 (V, xotb: outp high, outn low)"
+* device figures, written in here by benches/ota_bench.py: itail (uA), inm and outm (mV)
 echo "info: outp $&v(outp) outn $&v(outn) inp $&v(inp) inn $&v(inn) vcmfb $midv tail $&v(xota.tail) fold_p $&v(xota.fold_p)"
 let idd = -i(vsup)*1e6
 echo "info: vbp $&v(vbp) vbpc $&v(vbpc) vbnc $&v(vbnc) vbn_ref $&v(vbn_ref) vdd current of both instances and bias $&idd uA"

@@ -45,6 +45,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import netlist_devices as nd  # noqa: E402
 import pisco_ac as ac  # noqa: E402
 import pisco_meas as pm  # noqa: E402
 
@@ -146,47 +147,59 @@ R_TESTER = 10e6      # the tester's source resistance (benches/pisco_tb.inc, Rit
 # corners; outside this window the cell is not the one designed
 IST_MIN_A, IST_MAX_A = 0.2e-6, 1.5e-6
 FLIP_PRB = "xchan.xflipn"
-XMCG = re.compile(r"\s*xmcg\s+tsum\s+vg\s+itest\s+vss\s+sky130_fd_pr__nfet_01v8\s", re.IGNORECASE)
 TEST_VECS = [f"v({FLIP_PRB}.vg)", f"v({FLIP_PRB}.vg_prb)", f"i(v.{FLIP_PRB}.vprbt)"]
-ID_CG = f"@m.{FLIP_PRB}.xmcg.msky130_fd_pr__nfet_01v8[id]"
+# xmcg, the common-gate device, by its nets: the extracted netlist renumbers it and
+# may draw it as parallel pieces
+NFET = "sky130_fd_pr__nfet_01v8"
+XMCG = (NFET, "vg", ("tsum", "itest"))
+
+
+def id_cg(insts):
+    """The drain-current parameters of xmcg's pieces on side N."""
+    return [f"@m.{FLIP_PRB}.{i}.m{NFET}[id]" for i in insts]
 
 
 def probe_flip(text):
-    """The cells with a loop-gain probe in pisco_flip's test cell.
+    """(the cells with a loop-gain probe in pisco_flip's test cell, xmcg's pieces).
 
-    In the one `.subckt pisco_flip` block, the one device line
-    `xmcg tsum vg itest vss sky130_fd_pr__nfet_01v8 ...` gets its gate on vg_prb,
-    and before the block's .ends go a series voltage probe from vg (xmamp's drain,
-    the driving side) to vg_prb (v(vg_prb) - v(vg), + at xmcg's gate) and a current
-    injector into vg, both at zero AC until a run alters them. Fails unless exactly
-    one such subcircuit and exactly one such device line are found.
+    In the one `.subckt pisco_flip` block, every piece of xmcg (an nfet with its
+    gate on vg between tsum and itest, found by netlist_devices) gets its gate on
+    vg_prb, and before the block's .ends go a series voltage probe from vg
+    (xmamp's drain, the driving side) to vg_prb (v(vg_prb) - v(vg), + at xmcg's
+    gate) and a current injector into vg, both at zero AC until a run alters
+    them. Fails unless exactly one such subcircuit holds such a device, and on
+    two device lines of one name.
     """
+    try:
+        insts = nd.find(text, "pisco_flip", *XMCG)
+    except nd.NetlistError as exc:
+        raise ac.SimError(f"test cell probe: {exc}") from exc
+    if len(set(insts)) != len(insts):
+        raise ac.SimError(f"two device lines of one name among xmcg's pieces: {insts}")
     lines = text.splitlines()
-    starts = [k for k, ln in enumerate(lines)
-              if re.match(r"\s*\.subckt\s+pisco_flip\s", ln, re.IGNORECASE)]
-    if len(starts) != 1:
-        raise ac.SimError(f"expected one .subckt pisco_flip in the cells, found {len(starts)}")
-    k0 = starts[0]
-    ends = [j for j in range(k0 + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[j], re.IGNORECASE)]
-    if not ends:
-        raise ac.SimError("pisco_flip has no .ends")
-    k1 = ends[0]
-    hits = [j for j in range(k0 + 1, k1) if XMCG.match(lines[j] + " ")]
-    if len(hits) != 1:
-        raise ac.SimError("expected one line 'xmcg tsum vg itest vss sky130_fd_pr__nfet_01v8' "
-                          f"in pisco_flip, found {len(hits)}")
-    parts = lines[hits[0]].split()
-    parts[2] = "vg_prb"
-    lines[hits[0]] = " ".join(parts)
+    k0 = [k for k, ln in enumerate(lines)
+          if re.match(r"\s*\.subckt\s+pisco_flip\s", ln, re.IGNORECASE)][0]
+    k1 = [j for j in range(k0 + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[j], re.IGNORECASE)][0]
+    done = 0
+    for j in range(k0 + 1, k1):
+        parts = lines[j].split()
+        if parts and parts[0].lower() in insts:
+            if parts[2].lower() != "vg":
+                raise ac.SimError(f"xmcg's piece {parts[0]}: gate not on its own line as vg")
+            parts[2] = "vg_prb"
+            lines[j] = " ".join(parts)
+            done += 1
+    if done != len(insts):
+        raise ac.SimError("xmcg's device lines are continued over lines; the probe cannot rewire them")
     lines[k1:k1] = [
         "* loop-gain probe of the test cell (bench only): series voltage source and current injector",
         "vprbt vg_prb vg dc 0 ac 0",
         "iinjt 0 vg dc 0 ac 0",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", insts
 
 
-def itest_deck(bench, chan_file, levels, tag, cap, amps):
+def itest_deck(bench, chan_file, levels, tag, cap, amps, insts):
     """One case of the test cell's loop: clock low, test_en low, tester's DC current."""
     text = bench.deck_head(f"PISCO stab: test cell loop, {tag}", chan_file, "0", "1e15")
     text += "Ipd pd 0 0\n"
@@ -195,7 +208,7 @@ def itest_deck(bench, chan_file, levels, tag, cap, amps):
            f"alter citest = {cap}",
            f"alter @iitest[dc] = {amps:g}"]
     ctl += ac.op_lines(f"op_test_{tag}.txt")
-    ctl.append(f"print {ID_CG} v(itest) @citest[capacitance] > cur_test_{tag}.txt")
+    ctl.append(f"print {' '.join(id_cg(insts))} v(itest) @citest[capacitance] > cur_test_{tag}.txt")
     for run, (vmag, imag) in (("v", (1, 0)), ("i", (0, 1))):
         ctl += [f"alter @v.{FLIP_PRB}.vprbt[acmag] = {vmag}",
                 f"alter @i.{FLIP_PRB}.iinjt[acmag] = {imag}",
@@ -210,8 +223,8 @@ def itest_deck(bench, chan_file, levels, tag, cap, amps):
 
 
 def read_test_currents(path):
-    """(xmcg's drain current, v(itest), the tester's capacitance) from a `print` of
-    the three."""
+    """(xmcg's drain current, the sum of its pieces, v(itest), the tester's
+    capacitance) from a `print` of them."""
     vals = {}
     try:
         with open(path) as f:
@@ -222,9 +235,9 @@ def read_test_currents(path):
     except (OSError, ValueError) as exc:
         raise ac.SimError(f"test cell currents not readable from {path}: {exc}") from exc
     id_key = [k for k in vals if k.endswith("[id]")]
-    if len(id_key) != 1 or "v(itest)" not in vals or "@citest[capacitance]" not in vals:
+    if not id_key or "v(itest)" not in vals or "@citest[capacitance]" not in vals:
         raise ac.SimError(f"{path}: xmcg's current, v(itest) or the tester's capacitance missing")
-    return vals[id_key[0]], vals["v(itest)"], vals["@citest[capacitance]"]
+    return sum(vals[k] for k in id_key), vals["v(itest)"], vals["@citest[capacitance]"]
 
 
 def standing_current(i_cg, i_tester, v_itest, r_tester=R_TESTER):
@@ -275,7 +288,7 @@ def itest_loop_gain(bench, tag):
 def itest_figures(bench, levels):
     """The test cell's loop figures (docstring above)."""
     with open(bench.netlist) as f:
-        probed = probe_flip(f.read())
+        probed, insts = probe_flip(f.read())
     tb = copy.copy(bench)
     tb.netlist = os.path.join(bench.dir, "cells_test_probe.spice")
     with open(tb.netlist, "w") as f:
@@ -283,7 +296,7 @@ def itest_figures(bench, levels):
     chan = os.path.join(bench.root, "cells", "pisco_chan.spice")
     figs, margins, op_err = {}, {}, 0.0
     for tag, cap, amps in TEST_CASES:
-        text = itest_deck(tb, chan, levels, tag, cap, amps)
+        text = itest_deck(tb, chan, levels, tag, cap, amps, insts)
         op_err = max(op_err, ac.run_held(tb, f"stab_test_{tag}", text, f"test_{tag}", levels))
         i_cg, v_itest, c_itest = read_test_currents(os.path.join(bench.dir, f"cur_test_{tag}.txt"))
         if abs(c_itest / (float(cap.rstrip("p")) * 1e-12) - 1) > 1e-3:

@@ -34,7 +34,8 @@ def _flip(body, name="pisco_flip"):
 def test_probe_flip_on_the_real_cell():
     with open(os.path.join(ROOT, "cells", "pisco_flip.spice")) as f:
         text = f.read()
-    out = sb.probe_flip(text)
+    out, insts = sb.probe_flip(text)
+    assert insts == ["xmcg"]
     lines = out.splitlines()
     cg = [ln for ln in lines if ln.startswith("xmcg ")]
     assert len(cg) == 1
@@ -52,7 +53,7 @@ def test_probe_flip_on_the_real_cell():
 
 def test_probe_flip_only_touches_the_right_line():
     text = _flip(["xmamp vg itest vss vss sky130_fd_pr__nfet_01v8 w=40 l=1", XMCG])
-    out = sb.probe_flip(text)
+    out, _ = sb.probe_flip(text)
     assert "xmcg tsum vg_prb itest vss sky130_fd_pr__nfet_01v8" in out
     # the helper subcircuit's own xmcg (another cell) is left alone
     assert "xmcg y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=1" in out
@@ -62,11 +63,25 @@ def test_probe_flip_only_touches_the_right_line():
     [],                                                   # no common-gate device
     ["xmcg tsum vb itest vss sky130_fd_pr__nfet_01v8 w=10 l=2"],   # gate elsewhere
     ["xmcg tsum vg itest vss sky130_fd_pr__pfet_01v8 w=10 l=2"],   # other device
-    [XMCG, XMCG.replace("w=10", "w=5")],                  # two found
+    [XMCG, XMCG.replace("w=10", "w=5")],                  # two lines of one name
 ])
 def test_probe_flip_refuses_none_or_two(body):
     with pytest.raises(pisco_ac.SimError):
         sb.probe_flip(_flip(body))
+
+
+def test_probe_flip_extracted_pieces():
+    # an extracted netlist: renumbered, drain and source exchanged on one piece
+    body = ["X0 vg itest vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=40 l=1",
+            "X1 tsum vg itest vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=3 l=2",
+            "X2 itest vg tsum vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=3 l=2",
+            "Cw0 vg vss 1e-15"]
+    out, insts = sb.probe_flip(_flip(body))
+    assert insts == ["x1", "x2"]
+    assert "X1 tsum vg_prb itest vss" in out and "X2 itest vg_prb tsum vss" in out
+    assert "X0 vg itest vss vss" in out
+    assert sb.id_cg(insts) == ["@m.xchan.xflipn.x1.msky130_fd_pr__nfet_01v8[id]",
+                               "@m.xchan.xflipn.x2.msky130_fd_pr__nfet_01v8[id]"]
 
 
 def test_probe_flip_refuses_missing_or_doubled_cell():
@@ -123,6 +138,9 @@ def test_read_test_currents(tmp_path):
                  "v(itest) = 4.990000e-01\n@citest[capacitance] = 3.000000e-11\n")
     assert sb.read_test_currents(str(p)) == (pytest.approx(5.39e-7), pytest.approx(0.499),
                                              pytest.approx(30e-12))
+    p.write_text("@m.x1[id] = 2.0e-07\n@m.x2[id] = 3.39e-07\nv(itest) = 0.499\n"
+                 "@citest[capacitance] = 2e-12\n")            # two pieces add up
+    assert sb.read_test_currents(str(p))[0] == pytest.approx(5.39e-7)
     p.write_text("@m.x[id] = 5.39e-07\nv(itest) = 4.990000e-01\n")   # capacitance missing
     with pytest.raises(pisco_ac.SimError):
         sb.read_test_currents(str(p))

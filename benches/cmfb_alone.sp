@@ -1,0 +1,59 @@
+PISCO CMFB alone: common-mode error of the switched-capacitor CMFB at full-scale output
+* The drawn block's own row (signoff/pisco_cmfb.toml): pisco_cmfb and nothing else of
+* the IP. Bench sources hold the outputs at vref + 0.5 V and vref - 0.5 V (the full
+* scale, 100 ohm each), vref (50 ohm, 100 pF) and vbn_ref (20 kohm, the bias filter's
+* order); vcmfb carries its next stage, the gates of two kit nfets sized as the OTA's
+* sinks (72/3, drains at 0.19 V). The phases are bench pulses, 1 ns edges behind
+* 500 ohm, 10 ns apart: phr (reset) over the first half of each 10 us cycle, phi over
+* the second. With the outputs held and nothing but capacitors on vcmfb, the CMFB
+* settles vcmfb at vbn_ref - (vcm - vref) less what its switches inject, about 6 % of
+* the error a cycle with the sinks' gates on vcmfb, so vcmfb starts at vbn_ref and the
+* run lasts 100 cycles.
+*   cm_err_mv   vbn_ref - vcmfb at the end of the last integrate phase: the output
+*               common-mode error that the CMFB puts into the channel's loop
+* No figure, and an ERROR line, when vcmfb is more than 100 mV off (a dead CMFB).
+
+Vsup vdd 0 {vdd}
+Vref vref_src 0 {vdd/2}
+Rref vref_src vref 50
+Cref vref 0 100p
+Vbn vbn_src 0 0.6
+Rbn vbn_src vbn_ref 20k
+Ehi ohi 0 vref 0 1
+Vhi outp_src ohi 0.5
+Rop outp_src outp 100
+Elo olo 0 vref 0 1
+Vlo outn_src olo -0.5
+Ron outn_src outn 100
+
+* phases: phr 5 ns to 4.995 us, phi 5.005 us to 9.995 us, and their complements
+Vphr phr_src 0 pulse(0 {vdd} 5n 1n 1n 4.989u 10u)
+Vphrb phrb_src 0 pulse({vdd} 0 5n 1n 1n 4.989u 10u)
+Vphi phi_src 0 pulse(0 {vdd} 5.005u 1n 1n 4.989u 10u)
+Vphib phib_src 0 pulse({vdd} 0 5.005u 1n 1n 4.989u 10u)
+Rphr phr_src phr 500
+Rphrb phrb_src phrb 500
+Rphi phi_src phi 500
+Rphib phib_src phib 500
+
+xcmfb outp outn vref vbn_ref vcmfb phr phrb phi phib vdd 0 pisco_cmfb
+* next stage: the OTA's two sinks' gates
+Vfold fold 0 0.19
+xsk_p fold vcmfb 0 0 sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
+xsk_n fold vcmfb 0 0 sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
+
+.ic v(vcmfb)=0.6
+.option method=gear
+.tran 10n 1m
+.save v(vcmfb) v(vbn_ref)
+.control
+run
+let err = (v(vbn_ref) - v(vcmfb))*1e3
+meas tran cmerr find err at=999.99u
+if abs(cmerr) > 100
+  echo "ERROR: vcmfb is $&cmerr mV off vbn_ref: CMFB dead; no figure"
+else
+  echo "cm_err_mv = $&cmerr"
+end
+.endc
+.end
