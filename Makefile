@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 SIMS    := chan cycle stab noise phase ota trimcap
 
-.PHONY: sim test unit signoff pending clean crossings layout
+.PHONY: sim test unit signoff pending clean crossings layout pex pictures
 
 # every bench runs, whatever the others gave; the exit status is non-zero when any
 # `signoff sim` was (a missed row or a failed run)
@@ -24,7 +24,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: unit layout signoff pending
+test: unit pex signoff pending
 
 clean:
 	rm -rf build
@@ -43,6 +43,20 @@ build/gds/%.gds: layout/%.tcl
 	@printf 'if {[catch {source layout/%s.tcl} msg]} {puts stderr "layout/%s.tcl: $$msg"; exit 1}\nquit -noprompt\n' $* $* > build/layout/$*.run.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) build/layout/$*.run.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "make layout: layout/$*.tcl wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# the netlists that signoff/pisco.toml simulates: signoff's extraction of each drawn
+# block (its LVS match first), with the parallel fingers merged by layout/pex_merge.py
+pex: $(LAYOUTS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds layout/pex_merge.py
+	@mkdir -p build/pex
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/pex_merge.py build/extracted/$*.spice $@
+
+# the layouts' pictures for the README and the datasheet (committed; KLayout's module)
+PYTHON_EXE ?= python3
+pictures: layout
+	$(PYTHON_EXE) docs/layout_png.py build/gds doc/layout
 
 # crossings: each block's shortest bench at the corners of signoff/dev_crossings.toml,
 # once, outside CI; logs in build/crossings/, table in doc/crossings.rst
