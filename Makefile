@@ -17,8 +17,17 @@ sim:
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# the configurations run side by side (the drawn blocks' DRC runs on one thread each
+# while the channel's benches take the other cores); their reports follow in order
 signoff:
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@mkdir -p build/logs
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( $(SIGNOFF) run $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & \
+	done; wait; \
+	bad=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/logs/$$n.log; [ "$$(cat build/logs/$$n.rc)" = 0 ] || bad="$$bad $$c"; \
+	done; \
+	if [ -n "$$bad" ]; then echo "make signoff: not passed or open:$$bad"; exit 1; fi
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
