@@ -12,9 +12,13 @@ xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=24 ad=69.6 as=75.4 
 * 30 uA each, three times the branch current, so that the sinks' noise current falls
 * against the pair's gm (notes/ota-noise-split.md); L = 0.15 um, the only length where the
 * pfet threshold leaves the tail its Vds (notes/ota-input-pair.md); weak inversion, gm/Id
-* at its ceiling of about 14 for any wider W; 54 fingers of 20 um, drawn common-centroid
-xminn pc_p inn tail tail sky130_fd_pr__pfet_01v8 w=1080 l=0.15 nf=54 ad=156.6 as=162.4 pd=15.66 ps=56.24
-xminp pc_n inp tail tail sky130_fd_pr__pfet_01v8 w=1080 l=0.15 nf=54 ad=156.6 as=162.4 pd=15.66 ps=56.24
+* at its ceiling of about 14 for any wider W; 60 fingers of 18 um each, drawn as one
+* common-centroid row (ABBA fifteen times, units of two fingers around a drain): 30
+* units a side is even, so the pattern is symmetric and both centroids sit at the centre;
+* every drain and source stripe is 0.33 um and shared between two fingers; two dummy
+* fingers at each end of the row have every terminal on tail (LVS drops them)
+xminn pc_p inn tail tail sky130_fd_pr__pfet_01v8 w=1080 l=0.15 nf=60 ad=178.2 as=178.2 pd=19.8 ps=19.8
+xminp pc_n inp tail tail sky130_fd_pr__pfet_01v8 w=1080 l=0.15 nf=60 ad=178.2 as=178.2 pd=19.8 ps=19.8
 
 * pair cascodes
 * 30 uA, gate on vss: its Vsg parks the pair's drain near 0.9 V and lifts the fold node's
@@ -32,9 +36,11 @@ xmsink_n fold_n vcmfb vss vss sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=
 
 * nmos cascodes
 * 10 uA, weak inversion, Vdsat 0.06 to 0.07 V for the swing down to vref - 0.5 V;
-* L = 3.5 um for gm*ro, which sets the gain with the sinks' ro (notes/ota-noise-attempt-2.md)
-xmncas_p outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=186 l=3.5 nf=8 ad=26.97 as=33.7125 pd=2.32 ps=49.4
-xmncas_n outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=186 l=3.5 nf=8 ad=26.97 as=33.7125 pd=2.32 ps=49.4
+* L = 3.5 um for gm*ro, which sets the gain with the sinks' ro (notes/ota-noise-attempt-2.md);
+* the fold node takes the four inner stripes, the output the five outer ones (less
+* junction on the fold node, whose pole sits above the unity-gain frequency)
+xmncas_p outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=186 l=3.5 nf=8 ad=33.7125 as=26.97 pd=49.4 ps=2.32
+xmncas_n outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=186 l=3.5 nf=8 ad=33.7125 as=26.97 pd=49.4 ps=2.32
 
 * pmos cascodes
 * 10 uA, twice the bias block's 40/2 replica at 5 uA; L = 2 um for gm*ro
@@ -49,18 +55,11 @@ xmsrc_n src_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 
 
 * band-limiting loads
 * 2.5 pF MIM on each output, half the 5.5 pF output load again: a narrower noise band in
-* integrate, paid in settling (notes/ota-noise-split.md)
-xcl_p outp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xcl_n outn vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* integrate, paid in settling (notes/ota-noise-split.md); drawn as two parallel units of
+* 24.89 um a side (the generator's largest is 30 um), the area of one 35.2 um square
+xcl_p0 outp vss sky130_fd_pr__cap_mim_m3_1 w=24.89 l=24.89
+xcl_p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=24.89 l=24.89
+xcl_n0 outn vss sky130_fd_pr__cap_mim_m3_1 w=24.89 l=24.89
+xcl_n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=24.89 l=24.89
 
-* estimated wire loads
-cw_tail  tail   vss 15f   $ estimate: pair sources and tail drain, about 100 um of metal
-cw_pcp   pc_p   vss 5f    $ estimate: pair drain to its cascode, abutted
-cw_pcn   pc_n   vss 5f    $ estimate
-cw_foldp fold_p vss 10f   $ estimate: sink, NMOS cascode and pair cascode, about 60 um
-cw_foldn fold_n vss 10f   $ estimate
-cw_srcp  src_p  vss 3f    $ estimate: source to cascode, abutted
-cw_srcn  src_n  vss 3f    $ estimate
-cw_outp  outp   vss 10f   $ estimate: inside the block; the route to the flips is in pisco_chan
-cw_outn  outn   vss 10f   $ estimate
 .ends pisco_ota

@@ -19,7 +19,7 @@ bench). The pair's gm/Id stays at 14 to 16.5, short of the planned 20 to 22.
 A first cut with the pair uncascoded at L = 0.15 um and L = 1 um cascodes gave 69 dB.
 
 Redesign for noise (notes/ota-noise-split.md): the pair carries 30 uA a device (tail
-60 uA) at W = 1080 um (54 fingers of 20 um), which keeps its |Vsg| where the 21 uA,
+60 uA) at W = 1080 um (54 fingers of 20 um in the schematic of that time; drawn as 60 of 18 um, notes/layout-ota-pair-fingers.md), which keeps its |Vsg| where the 21 uA,
 720 um pair had it; wider pairs give no more gm/Id (it sits at about 14 at tt).
 `signoff sim signoff/dev_h11.toml ota --samples 0`: in_margin_mv 54.5 at ss_cold (286 tt,
 244 ss_hot, 588 ff_hot), schematic.
