@@ -2,6 +2,8 @@
 * switches) and the test cell that steers the tester's current onto `in`; the dummy
 * side is the same block held off (ten = vss, itest = vref, vbp = vdd).
 .subckt pisco_flip in out pa pb vref itest ten vbp phr phrb phe pheb phi phib vdd vss
+* drawn in layout/pisco_flip.tcl: every switch finger is 10 um, the row's height; the
+* switches' junction areas and perimeters are those of the drawn stripes
 
 * unity-gain short on phr
 * holds the reset loop closed after plate B's switch to vref opens on phe, so Cint is
@@ -9,8 +11,8 @@
 * (photodiode and `in`) under 10 ns at ss_cold, a pole far above the reset loop's
 * crossover; 40 um pfet for the return from full scale and to cancel part of the
 * nfet's clock feedthrough; drains (fewer stripes) on `in`
-xmshort_n in phr  out vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmshort_p in phrb out vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmshort_n in phr  out vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=13.2 as=16.1 pd=82.64 ps=103.2
+xmshort_p in phrb out vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
 
 * reset, pa-out and pb-vref
 * pa-out on phr; pb-vref on phe, which opens first, while the short still holds the
@@ -18,25 +20,26 @@ xmshort_p in phrb out vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7
 * bottom-plate parasitic. Each in series with Cint (up to 4.64 pF): 40 um nfet, aimed
 * at Ron x Cint of a few ns at vref, ss_cold; 20 um pfet for the start of reset, when
 * out (and pb) come from full scale
-xmra_n pa phr  out vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmra_p pa phrb out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmrb_n pb phe  vref vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmrb_p pb pheb vref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmra_n pa phr  out vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
+xmra_p pa phrb out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=3.3 as=6.2 pd=20.66 ps=41.24
+xmrb_n pb phe  vref vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
+xmrb_p pb pheb vref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=3.3 as=6.2 pd=20.66 ps=41.24
 
 * integrate, pa-in
 * `in` stays within vref - 0.14 V and vref, where the nfet conducts; 80 um keeps the
 * drop of steady ambient current small (notes/flip-ambient-switch-drop.md); 20 um pfet
 * matches the reset pair's loading on pa
-xmia_n pa phi  in vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmia_p pa phib in vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmia_n pa phi  in vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=13.2 as=16.1 pd=82.64 ps=103.2
+xmia_p pa phib in vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=3.3 as=6.2 pd=20.66 ps=41.24
 
 * integrate, pb-out
 * follows the output over 0.31 to 1.31 V, through the dead zone near 0.9 V at ss_cold
 * (nfet and pfet thresholds with body effect add up to more than 1.62 V); ambient
 * current still flows through it when the ADC samples, so its Ron there moves a reading
 * (notes/flip-ambient-switch-drop.md): 120 um nfet, and 200 um pfet, which carries there
-xmib_n pb phi  out vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-xmib_p pb phib out vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
+* (20 fingers of 10 um)
+xmib_n pb phi  out vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=19.8 as=22.7 pd=124 ps=144.5
+xmib_p pb phib out vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=33 as=35.9 pd=206.6 ps=227.2
 
 * test cell, regulated common gate
 * xmcg passes the tester's current and the cell's standing current from tsum to itest;
@@ -97,19 +100,6 @@ xten_d   ten_db  ten_d   vdd vss pisco_flip_inv l=1
 xnor_in  ten_b   ten_db  g_in  vdd vss pisco_flip_nor2
 xnor_ref ten_buf ten_d   g_ref vdd vss pisco_flip_nor2
 
-* wire loads, estimates
-* about 0.1 fF/um of metal1/metal2; the switch row is about 100 x 30 um
-cw_in   in    vss 4f    $ short, pa switch and test switch, about 40 um
-cw_out  out   vss 4f
-cw_pa   pa    vss 3f
-cw_pb   pb    vss 3f
-cw_tsum tsum  vss 1f    $ three devices side by side, about 10 um
-cw_gin  g_in  vss 1f
-cw_gref g_ref vss 1f
-cw_itest itest vss 2f   $ to the block's edge
-cw_vg   vg    vss 2f    $ xmamp, xmload, xmzr, xmcg gate, about 20 um
-cw_vz   vz    vss 1f
-cw_sd   sd    vss 1f    $ xmsp, xmsd, xmss gates, about 10 um
 .ends pisco_flip
 
 * ten logic inverter

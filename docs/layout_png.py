@@ -3,7 +3,7 @@
 Run with KLayout's Python module ($PYTHON_EXE):
     $PYTHON_EXE docs/layout_png.py build/gds doc/layout
 writes doc/layout/CELL.png for each CELL.gds, drawn with the kit's layer colours
-(sky130A.lyp), all levels of the hierarchy, at most 800 pixels wide.
+(sky130A.lyp), all levels of the hierarchy, at most 800 pixels on its longer side.
 """
 
 import os
@@ -13,7 +13,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 CELLS = ["pisco_ota", "pisco_cmfb", "pisco_flip"]
-WIDTH = 800
+SIDE = 800
 
 
 def picture(gds, lyp, png):
@@ -25,7 +25,8 @@ def picture(gds, lyp, png):
     box = tops[0].dbbox()
     if box.empty() or box.width() <= 0:
         raise SystemExit(f"{gds}: the top cell is empty")
-    height = max(100, int(WIDTH * box.height() / box.width()))
+    scale = SIDE / max(box.width(), box.height())
+    width, height = max(100, int(box.width() * scale)), max(100, int(box.height() * scale))
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -34,7 +35,7 @@ def picture(gds, lyp, png):
     view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
-    view.save_image(png, WIDTH, height)
+    view.save_image(png, width, height)
 
 
 def main(argv):
