@@ -6,7 +6,8 @@ R13, then R14 to R18 after the first cut had been measured), the second review's
 two cases, and the review of the changed plan of the noise redesign (V1 to V5:
 the reordered reset phases, the OTA's new currents and loads, the test cell's
 standing current and the widened integrate switches, reviewed by reading after
-they were built, with hand calculations and no simulation). Each row gives
+they were built, with hand calculations and no simulation), and the cases found
+while the OTA, the CMFB and the flip network were drawn (L1 to L6). Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures stand in the README's table of results, which names
 the run that made them; a row of this table names the row or test that holds the
@@ -204,3 +205,63 @@ budget; *minor* a case that leaves every row met but hides a failure.
      - No row breaks: the phase margins and settling are measured on the
        circuit as built.
      - Rows ``pm_dm``, ``settling`` and ``settling_mc``.
+   * - L1
+     - The OTA's input pair of 54 fingers a side is 27 two-finger units a side
+       (neighbouring fingers share a drain stripe): no one-row or two-row
+       arrangement has a common centroid, so the pair would carry a systematic
+       offset of its gradient.
+     - moderate
+     - 60 fingers of 18 um a side, W and L unchanged and the finger width in the
+       same model bin, drawn ABBA fifteen times with two dummy fingers at each end
+       (``notes/layout-ota-pair-fingers.md``).
+     - LVS of ``pisco_ota``; the planted fault ``ota_finger``; rows ``offset`` and
+       ``cm_mc`` over 40 seeds.
+   * - L2
+     - Magic extracts every finger as a device (220 in the drawn OTA against 14):
+       the channel's transients ran 2.2 times slower with the OTA alone drawn,
+       and the CI run would have passed an hour.
+     - moderate
+     - The channel's configuration simulates signoff's extraction with each
+       device's parallel fingers merged (widths and junction areas added, nf the
+       finger count, every capacitor kept); signoff checks the merged netlist
+       against the schematic and against Magic's capacitance
+       (``notes/pex-finger-merge.md``).
+     - ``tests/test_pex_merge.py``; the CI run's time.
+   * - L3
+     - An extracted netlist renumbers devices and may exchange drain and source,
+       so the benches that read a device by name (the OTA's margins, the test
+       cell's loop probe) stop on the drawn blocks.
+     - moderate
+     - Devices are found by model, gate net and drain-source pair in the netlist
+       that signoff gives, every parallel piece read (``benches/netlist_devices.py``).
+     - ``tests/test_devices.py``, ``tests/test_stab.py``; rows ``ota_in_margin``,
+       ``ota_out_margin`` and ``pm_test`` on the extracted blocks.
+   * - L4
+     - In the flip network's short and pa-out switches the out stripes face the
+       in and pa stripes over every finger: 19 fF from out to in and 10 fF from
+       out to pa sit across Cint while integrating, and the full scale read
+       0.73 % low against the schematic.
+     - minor
+     - The two switches carry metal1 over half of each stripe, so no two metal1
+       stripes of different nets face each other; about half the capacitance
+       remains (the kit's finger pitch), a constant gain error that the trim
+       takes out (``notes/layout-flip-in-out-stripes.md``).
+     - Rows ``function``, ``gain_trim`` and ``trim_path`` with the flips
+       extracted.
+   * - L5
+     - The kit's MIM generator draws at most 30 x 30 um, and the OTA's output
+       load was one 35.2 um square on each output.
+     - minor
+     - Two parallel 24.89 um units on each output, the same area; the longer
+       perimeter adds about 2 fF to 2.5 pF.
+     - LVS of ``pisco_ota``.
+   * - L6
+     - Magic's extraction adds each MIM's plate-edge fringe to the model's own
+       perimeter term, so a drawn MIM reads a few per cent high (signoff's
+       extraction of the drawn CMFB puts about 14 fF from vcmfb to each output
+       beside the 0.3 pF Cc).
+     - minor
+     - No change: Cc and Cs of the CMFB grow alike, so their ratio holds; the
+       integration capacitors are in the trim arrays, which stay schematic, so
+       no gain row depends on it until they are drawn.
+     - Row ``cm_err`` of ``pisco_cmfb``; rows ``pm_cm`` and ``cm_mc``.

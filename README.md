@@ -10,8 +10,10 @@ them with no separate CDS capacitor (the scheme of "Low-Power and Compact CMOS A
 Circuits for Hybrid Cryogenic Infrared Fast Imaging", Serra-Graells et al., sections
 III-A and III-B). SKY130 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1),
 1.62 to 1.98 V, 0 to 70 C. Every block is a hand-written SPICE subcircuit in
-`cells/`. All figures so far are from the schematic, with a bench for every row of
-the specification; the layout of the OTA, CMFB and flip switches comes next.
+`cells/`. The OTA, the CMFB and the flip network are drawn in Magic from the kit's
+device generators (`layout/`), pass DRC and LVS, and are simulated from their
+extracted netlists in every bench of the channel; the bias block, the trim arrays
+and the phase generator stay schematic.
 
 ## Block diagram
 
@@ -49,8 +51,9 @@ window, cancels that charge.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet; the layout of the OTA, CMFB
-and flip switches is pending), at the specification's four corners (tt: 1.8 V,
+Figures from the channel with its OTA, CMFB and flip network extracted from their
+layouts (capacitance only) and the other blocks schematic, at the specification's
+four corners (tt: 1.8 V,
 27 C; ss_cold: ss, 1.62 V, 0 C, cap high; ss_hot: ss, 1.62 V, 70 C, cap high;
 ff_hot: ff, 1.98 V, 70 C, cap low) and, for the mismatch rows, 40 fixed seeds at
 ss_cold. Noise figures are estimates from `.noise` (ngspice has no periodic noise
@@ -93,14 +96,40 @@ Run: `.ci/run` (`make test`: `signoff run signoff/pisco.toml`) on a clean clone 
 <!-- results:end -->
 
 Not built yet, and so not measured (each stands in `signoff/pending`): the
-real-number model and its rows (`model_gain`, `inl_stretch`), the layout of the
-OTA, CMFB and flip switches and the extracted re-simulation, the datasheet, and two
-of the planted faults (the OTA's cascode bias from the wrong tap, which must move a
-figure of the model, and a crossed finger in the layout). The five built faults
-(trim bit 3 drawn with 4 units, the phase generator's non-overlap delay removed, and
-a swapped sign, a factor of 2 and an accepted garbled reading in the trim procedure)
-are patches in `tests/faults/`, each planted by `signoff run` in a copy of the
-project.
+real-number model and its rows (`model_gain`, `inl_stretch`), the datasheet, and
+the planted fault that must move a figure of the model (the OTA's cascode bias from
+the wrong tap). The six built faults (trim bit 3 drawn with 4 units, the phase
+generator's non-overlap delay removed, a swapped sign, a factor of 2 and an accepted
+garbled reading in the trim procedure, and a finger of the OTA's input pair wired to
+the other side's gate) are patches in `tests/faults/`, each planted by `signoff run`
+in a copy of the project.
+
+## Layout
+
+Each drawn block has a configuration of its own (`signoff/pisco_ota.toml`,
+`pisco_cmfb.toml`, `pisco_flip.toml`) in which `signoff run` checks DRC (the kit's
+KLayout deck and Magic's full rules), LVS against the block's schematic, and one row
+measured on the block alone from its extracted netlist. The channel's configuration
+simulates the same layouts from signoff's extraction with each device's parallel
+fingers merged into one (`make pex`, `layout/pex_merge.py`), which keeps every
+extracted capacitor and runs as fast as the schematic (`notes/pex-finger-merge.md`).
+
+<!-- drawn:begin -->
+<!-- drawn:end -->
+
+The OTA (left) is mirrored about its vertical axis, side p left and side n right:
+tail source, the input pair as one common-centroid row (ABBA fifteen times, 60
+fingers of 18 um a side, two dummy fingers at each end), the pair cascodes and the
+sinks, the NMOS cascodes, the PMOS sources and cascodes, and the output MIMs. The
+CMFB (top right) is mirrored about `vcmfb`, which stays on the axis between the two
+Cc. The flip network (bottom right) is one cell, used for both sides of the channel:
+the switch row with `out`, `vref`, `pa` and `pb`, and `in` as straight tracks, the
+test cell, the `test_en` logic above it and the test loop's 30 x 30 um MIM.
+
+<img src="doc/layout/pisco_ota.png" height="480"> <img src="doc/layout/pisco_cmfb.png" width="420"><br>
+<img src="doc/layout/pisco_flip.png" width="800">
+
+The pictures are made from the built GDS by `docs/layout_png.py` (`make pictures`).
 
 Beyond the four corners, each block's shortest bench was run once, outside CI, at
 seven crossings of the specification's ranges (fast and hot at 1.62 V, the MIM
@@ -154,25 +183,34 @@ out-of-range reading, a wrong-sign difference and a code outside -0.5 to 31.5.
 - `make crossings`: each block's shortest bench (`ota`, `phase`, `trimcap`, `cycle`)
   at the seven corners of `signoff/dev_crossings.toml`, once, outside CI; it writes
   the table in `doc/crossings.rst`.
+- `make layout`: the three drawn blocks' GDS in `build/gds/`, one Magic script each
+  (`layout/pisco_ota.tcl`, `pisco_cmfb.tcl`, `pisco_flip.tcl`); `make pex`: their
+  extracted netlists, fingers merged, in `build/pex/`; `make pictures`: the layout
+  pictures in `doc/layout/`.
 - `make test`: the project's tests (`pytest`: the trim procedure, the benches'
-  measurements, the table generators), then `signoff run` on every configuration in
-  `signoff/` (with the planted faults of `tests/faults/`), then `signoff/pending`. `.ci/run` installs what it needs and calls `make test`.
+  measurements, the finger merge, the table generators), the layouts and their
+  extraction, then `signoff run` on every configuration in `signoff/` side by side
+  (with the planted faults of `tests/faults/`), then `signoff/pending`. `.ci/run`
+  installs what it needs and calls `make test`.
 
-Tools needed: ngspice 45, Python 3 with numpy and pytest, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command of this machine (`signoff help`),
+Tools needed: ngspice 45, Magic and Netgen, KLayout (its Python module for the
+pictures), Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command of this machine (`signoff help`),
 which runs every bench at every corner and holds each figure to its row. Its last
 line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every
 failing item stands in `signoff/pending`.
 
 ## Repository
 
-`cells/` the blocks (`pisco_chan.spice` is the top level); `benches/` ngspice decks
-and command benches (`pisco_tb.inc` is the chip around the channel: sources with
-their impedances, photodiode and dummy models, the ADC's switches and 2 pF);
-`trim/` the production trim; `signoff/` the sign-off configuration, the copy of the
-locked limits, the pending list and the crossings configuration
-(`dev_crossings.toml`, never run by CI); `tests/` unit tests, their cases and the
-planted faults; `docs/` the generators of the README's results and of the crossing
-table; `doc/design_review.rst` the review table (every finding, its severity, fix
-and covering test), `doc/crossings.rst` the crossing runs; `notes/` design
-failures, each with its cause and fix.
+`cells/` the blocks (`pisco_chan.spice` is the top level); `layout/` the drawn
+blocks' Magic scripts and the finger merge; `benches/` ngspice decks and command
+benches (`pisco_tb.inc` is the chip around the channel: sources with their
+impedances, photodiode and dummy models, the ADC's switches and 2 pF); `trim/` the
+production trim; `signoff/` the sign-off configurations (the channel's and one for
+each drawn block), the copy of the locked limits, the pending list and the crossings
+configuration (`dev_crossings.toml`, never run by CI); `tests/` unit tests, their
+cases and the planted faults; `docs/` the generators of the README's tables, of the
+crossing table and of the layout pictures; `doc/layout/` the pictures;
+`doc/design_review.rst` the review table (every finding, its severity, fix and
+covering test), `doc/crossings.rst` the crossing runs; `notes/` design failures,
+each with its cause and fix.
