@@ -37,11 +37,13 @@ Ipd1 pd 0 pwl(0 0 78u 0 78.01u {iq1} 79u {iq1} 79.01u 0)
 Ipd2 pd 0 pwl(0 0 308u 0 308.01u {ifs} 309u {ifs} 309.01u 0)
 Vten ten_src 0 0
 
-* time grid (bench only, drives nothing but its resistor): its edges every 20 ns from
-* 309.9 us to the end put a time point at least every 20 ns over the measured edges
-* (reset at 310 us, flip at 315 us), while the warm-up runs with steps up to 250 ns
-Vgrid grid 0 pulse(0 1 309.9u 1n 1n 19n 40n)
-Rgrid grid 0 1meg
+* time grid (bench only, drives nothing but its resistor): edges every 20 ns over the
+* 2.1 us from 0.1 us before each measured edge (reset at 310 us, flip at 315 us), where
+* the settling row's 1.5 us lies; elsewhere steps up to 250 ns
+Vgrid1 grid1 0 pulse(0 1 309.9u 1n 1n 19n 40n 53)
+Rgrid1 grid1 0 1meg
+Vgrid2 grid2 0 pulse(0 1 314.9u 1n 1n 19n 40n 53)
+Rgrid2 grid2 0 1meg
 Iitest itest 0 0
 
 .save v(outp) v(outn) v(vref)

@@ -8,16 +8,20 @@ ngspice decks in $SIGNOFF_DIR; each includes $SIGNOFF_HEADER (the corner's model
 and the fixture benches/pisco_tb.inc, and adds the fixture's stimuli.
 
 Transients, each from the supply ramp with 30 warm-up cycles (clock 100 kHz: reset
-10n..10n+5 us, integrate 10n+5..10n+10 us) and one settling cycle after each code
-change, in two stages of parallel ngspice runs (one thread each):
-  t1_2pf, t1_30pf  per tester source capacitance tb_citest (2 pF, 30 pF, R1): corner's
-        process, 1.8 V, 27 C, code 15: test path 0 and 4 pC, photodiode 0 and 4 pC;
-        then code 31: test path 0 and 4 pC.
-  t2_2pf, t2_30pf  the close-out: test path 0 and 4 pC at the estimated code and its
-        neighbours, 1.8 V, 27 C.
+10n..10n+5 us, integrate 10n+5..10n+10 us) and one settling cycle after each change
+of code or of the tester's source capacitance, in two stages (the second's two runs
+in parallel, one thread each). The tester's source is read at 30 pF and then at
+2 pF in one run (R1): the fixture's 2 pF, and 28 pF more through the tester's relay,
+which opens 1 us into a settling cycle's reset (a bench-only switch; opening leaves
+the node's charge where it is).
+  t1    corner's process, 1.8 V, 27 C; at 30 pF, code 15: test path 0 and 4 pC,
+        photodiode 0 and 4 pC, then code 31: test path 0 and 4 pC; at 2 pF, code 31
+        and then code 15: test path 0 and 4 pC.
+  t2    the close-out, 1.8 V, 27 C: test path 0 and 4 pC at the estimated code and
+        its neighbours, those of 30 pF and then those of 2 pF.
   t3    corner's supply and temperature: photodiode 0 and 4 pC at code 15 (before
         trim) and at every code that either close-out may keep (the tester is not in
-        this path: one run serves both).
+        this path).
 A reading is v(outp) - v(outn) 10 ns before the clock rises at the end of the
 cycle's integrate. The trim itself is trim/pisco_trim.py, unchanged.
 
@@ -25,7 +29,7 @@ Stimuli: the photodiode pulse and the test window (test_en high) last 1 us and e
 1 us before clk rises (10n+8 to 10n+9 us, 10 ns edges centred on those times), so
 the photodiode pulse's area is exactly I x 1 us. The tester's precision sink is
 held steady at I from 10n+0.5 us (in reset) to 0.5 us into the next cycle, so the
-itest node (2 or 30 pF of source capacitance, held by the common-gate cell) has
+itest node (30 or 2 pF of source capacitance, held by the common-gate cell) has
 settled long before the window, and the cell's current is steered to vref outside
 it: the window alone times the charge, Q = I x T, as on the tester. A 0 pC test
 reading toggles test_en with the same window at zero current.
@@ -65,9 +69,11 @@ T_WIN = 1e-6            # s
 Q = I_TEST * T_WIN      # C
 VDD_TRIM = 1.8          # the tester trims at 1.8 V, 27 C
 TEMP_TRIM = 27
-CITEST = ("2p", "30p")  # tester's source capacitance (R1)
+CITEST = ("2p", "30p")  # tester's source capacitance (R1), in the order printed
+CITEST_RUN = ("30p", "2p")  # the order read in one run: the relay only opens
+C_RELAY = "28p"         # through the relay, on the fixture's 2 pF
 CM_TOL = 0.2            # V: output common mode must sit within this of vdd/2
-MAX_PARALLEL = 3        # ngspice processes at once, one thread each
+MAX_PARALLEL = 2        # ngspice processes at once, one thread each
 SINK_ON_US = 0.5        # the tester's sink runs from 0.5 us into a 4 pC cycle's reset
                         # to 0.5 us into the next, so itest has settled long before
                         # the window (8.5 us; the pin's 30 pF against the cell's 1/gm)
@@ -121,22 +127,35 @@ def _us(t):
 
 
 class Plan:
-    """A transient's cycles: what each measured cycle does, and the code per cycle."""
+    """A transient's cycles: what each measured cycle does, and the code and the
+    tester's source capacitance per cycle."""
 
-    def __init__(self, first_code):
+    def __init__(self, first_code, first_cap="2p"):
         self.codes = [(0, first_code)]      # (cycle from which the code holds, code)
+        self.caps = [(0, first_cap)]        # (cycle from which it holds, capacitance)
         self.cycle = WARMUP                 # next free cycle
-        self.reads = []                     # (cycle, path, charge, code)
+        self.reads = []                     # (cycle, path, charge, code, capacitance)
+
+    def set(self, code=None, cap=None):
+        """Change the code, the tester's capacitance or both in the next cycle's
+        reset; that cycle only settles. The relay only opens: 30 pF to 2 pF."""
+        new_code = code is not None and code != self.codes[-1][1]
+        new_cap = cap is not None and cap != self.caps[-1][1]
+        if new_cap and (self.caps[-1][1], cap) != CITEST_RUN:
+            raise ValueError(f"the tester's relay cannot go from {self.caps[-1][1]} to {cap}")
+        if new_code:
+            self.codes.append((self.cycle, code))
+        if new_cap:
+            self.caps.append((self.cycle, cap))
+        if new_code or new_cap:
+            self.cycle += 1
 
     def code(self, c):
-        """Change the code in the next cycle's reset; that cycle only settles."""
-        if c != self.codes[-1][1]:
-            self.codes.append((self.cycle, c))
-            self.cycle += 1
+        self.set(code=c)
 
     def read(self, path, charge):
         """One measured cycle: path 'test' or 'pd', charge 0 or 4 (pC)."""
-        self.reads.append((self.cycle, path, charge, self.codes[-1][1]))
+        self.reads.append((self.cycle, path, charge, self.codes[-1][1], self.caps[-1][1]))
         self.cycle += 1
 
     @property
@@ -167,11 +186,29 @@ def _pwl(points):
     return "pwl(0 0 " + " ".join(f"{_us(t)} {v}" for t, v in points) + ")"
 
 
-def deck_text(plan, title, citest, header, netlist, vdd=None, temp=None):
+def _relay(plan):
+    """Deck lines of the tester's relay, closed while the plan reads at 30 pF."""
+    if plan.caps[0][1] != "30p":
+        return []
+    if len(plan.caps) > 1:
+        t0 = plan.caps[1][0] * PERIOD_US + 1.0
+        ctl = f"pwl(0 1 {_us(t0)} 1 {_us(t0 + EDGE_NS * 1e-3)} 0)"
+    else:
+        ctl = "dc 1"
+    return [
+        "* the tester's relay: 28 pF more on itest while the tester reads at 30 pF",
+        f"Crelay itest_relay 0 {C_RELAY}",
+        f"Vrelay relay 0 {ctl}",
+        "Srelay itest itest_relay relay 0 tester_relay",
+        ".model tester_relay sw vt=0.5 vh=0.1 ron=1 roff=1e12",
+    ]
+
+
+def deck_text(plan, title, header, netlist, vdd=None, temp=None):
     """The ngspice deck of one transient."""
     ten, itest, ipd, meas = [], [], [], []
     sink = []                               # (on, off, current) of the tester's sink
-    for cyc, path, charge, _ in plan.reads:
+    for cyc, path, charge, *_ in plan.reads:
         t0 = cyc * PERIOD_US
         if path == "test":
             ten += _pulse_pts(t0 + 8.0, t0 + 9.0, "{vdd}")
@@ -195,7 +232,7 @@ def deck_text(plan, title, citest, header, netlist, vdd=None, temp=None):
         lines += [f"* the tester's conditions override the corner's (a later .param and .temp win)",
                   f".param vdd={vdd}", f".temp {temp}"]
     lines += [
-        f".param tb_citest={citest}",
+        ".param tb_citest=2p",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'pisco_chan.spice'}",
         f".include {ROOT / 'benches' / 'pisco_tb.inc'}",
@@ -209,6 +246,7 @@ def deck_text(plan, title, citest, header, netlist, vdd=None, temp=None):
         f"Vten ten_src 0 {_pwl(ten)}",
         f"Iitest itest 0 {_pwl(itest)}",
         f"Ipd pd 0 {_pwl(ipd)}",
+        *_relay(plan),
         "",
         ".save v(outp) v(outn)",
         "* reltol 1e-4: the default 1e-3 moves a reading by about 1 mV (0.1 %); with 1e-4",
@@ -242,17 +280,18 @@ def run_deck(workdir, name, text):
 
 
 def readings(plan, text, vdd):
-    """{(path, charge, code): differential reading} of a transient, common mode checked."""
+    """{(path, charge, code, capacitance): differential reading} of a transient,
+    common mode checked."""
     names = [f"{pn}_c{cyc}" for cyc, *_ in plan.reads for pn in ("p", "n")]
     vals = parse_measures(text, names)
     out = {}
-    for cyc, path, charge, code in plan.reads:
+    for cyc, path, charge, code, cap in plan.reads:
         vp, vn = vals[f"p_c{cyc}"], vals[f"n_c{cyc}"]
         cm = (vp + vn) / 2
         if abs(cm - vdd / 2) > CM_TOL:
             raise BenchError(f"output common mode {cm:.3f} V at cycle {cyc} is more than "
                              f"{CM_TOL} V from vdd/2: the channel is not working")
-        out[(path, charge, code)] = vp - vn
+        out[(path, charge, code, cap)] = vp - vn
     return out
 
 
@@ -262,21 +301,27 @@ def gain_err_pct(v0, v4):
 
 
 def plan_t1():
-    """Codes 15 and 31 through the test path, and code 15 through the photodiode."""
-    p = Plan(pt.CODE_A)
+    """Codes 15 and 31 through the test path at 30 pF and then at 2 pF, and code 15
+    through the photodiode (at 30 pF; that path does not involve the tester)."""
+    p = Plan(pt.CODE_A, CITEST_RUN[0])
     p.read("test", 0); p.read("test", 4)
     p.read("pd", 0); p.read("pd", 4)
     p.code(pt.CODE_B)
+    p.read("test", 0); p.read("test", 4)
+    p.set(cap=CITEST_RUN[1])
+    p.read("test", 0); p.read("test", 4)
+    p.code(pt.CODE_A)
     p.read("test", 0); p.read("test", 4)
     return p
 
 
 def plan_close(codes):
-    """The close-out: the test path at each code."""
-    p = Plan(codes[0])
-    for c in codes:
-        p.code(c)
-        p.read("test", 0); p.read("test", 4)
+    """The close-out: the test path at each code of {capacitance: codes}, 30 pF first."""
+    p = Plan(codes[CITEST_RUN[0]][0], CITEST_RUN[0])
+    for cap in CITEST_RUN:
+        for c in codes[cap]:
+            p.set(code=c, cap=cap)
+            p.read("test", 0); p.read("test", 4)
     return p
 
 
@@ -300,7 +345,6 @@ def main():
         return 2
     dry = "--dry-run" in sys.argv[1:]
     workdir.mkdir(parents=True, exist_ok=True)
-    tag = {c: c.rstrip("p") + "pf" for c in CITEST}
 
     def stage(jobs):
         """Run jobs {name: (plan, text, vdd)} in parallel; their readings by name."""
@@ -314,23 +358,19 @@ def main():
             return {name: readings(jobs[name][0], futs[name].result(), jobs[name][2])
                     for name in jobs}
 
-    def job(plan, title, citest, at_trim):
+    def job(plan, title, at_trim):
         cond = (VDD_TRIM, TEMP_TRIM) if at_trim else (None, None)
-        return (plan, deck_text(plan, title, citest, header, netlist, *cond),
+        return (plan, deck_text(plan, title, header, netlist, *cond),
                 VDD_TRIM if at_trim else vdd_c)
 
     try:
-        # stage 1, in parallel: the trim's first readings at 1.8 V, 27 C, for each
-        # tester source
-        jobs = {f"t1_{tag[c]}": job(plan_t1(), f"codes 15 and 31, tb_citest {c}", c, True)
-                for c in CITEST}
-        r1 = stage(jobs)
+        # stage 1: the trim's first readings at 1.8 V, 27 C, for each tester source
+        r1 = stage({"t1": job(plan_t1(), "codes 15 and 31, tester at 30 pF then 2 pF", True)})["t1"]
         est = {}
         for c in CITEST:
-            r = r1[f"t1_{tag[c]}"]
             try:
-                est[c] = pt.estimate((r["test", 0, 15], r["test", 4, 15]),
-                                     (r["test", 0, 31], r["test", 4, 31]), Q)
+                est[c] = pt.estimate((r1["test", 0, 15, c], r1["test", 4, 15, c]),
+                                     (r1["test", 0, 31, c], r1["test", 4, 31, c]), Q)
             except TrimError as e:
                 raise TrimError(f"tb_citest {c}: {e}") from None
 
@@ -339,32 +379,32 @@ def main():
         # (before trim) and at every code the close-out may keep. That path does not
         # involve the tester (test_en low, its sink off), so one run serves both
         # sources.
-        jobs = {f"t2_{tag[c]}": job(plan_close(est[c].to_read),
-                                    f"close-out at codes {est[c].to_read}, tb_citest {c}", c, True)
-                for c in CITEST}
+        to_read = {c: est[c].to_read for c in CITEST}
+        jobs = {"t2": job(plan_close(to_read), f"close-out at codes {to_read}", True)}
         candidates = sorted({pt.CODE_A} | {k for c in CITEST for k in est[c].to_read})
         jobs["t3"] = job(plan_pd(candidates), f"photodiode path at codes {candidates}, corner "
-                         "supply and temperature", CITEST[0], False)
+                         "supply and temperature", False)
         r2 = stage(jobs)
         kept = {}
         for c in CITEST:
-            r = r2[f"t2_{tag[c]}"]
+            r = r2["t2"]
             try:
-                kept[c], _ = pt.close_out({k: (r["test", 0, k], r["test", 4, k])
+                kept[c], _ = pt.close_out({k: (r["test", 0, k, c], r["test", 4, k, c])
                                            for k in est[c].to_read}, Q, est[c].code)
             except TrimError as e:
                 raise TrimError(f"tb_citest {c}: {e}") from None
 
-        pre = t3 = r2["t3"]
+        t3 = r2["t3"]
+        pd_cap = plan_t1().reads[2][4]        # the capacitance of t1's photodiode reads
         figures = {}
         for c in CITEST:
-            a, k = r1[f"t1_{tag[c]}"], kept[c]
-            g_test = pt.gain(a["test", 0, 15], a["test", 4, 15], Q, 15)
-            g_pd = pt.gain(a["pd", 0, 15], a["pd", 4, 15], Q, 15)
+            a, k = r1, kept[c]
+            g_test = pt.gain(a["test", 0, 15, c], a["test", 4, 15, c], Q, 15)
+            g_pd = pt.gain(a["pd", 0, 15, pd_cap], a["pd", 4, 15, pd_cap], Q, 15)
             figures[c] = {
                 "code": k,
-                "gain_err_pct": gain_err_pct(t3["pd", 0, k], t3["pd", 4, k]),
-                "gain_err_pre_pct": gain_err_pct(pre["pd", 0, 15], pre["pd", 4, 15]),
+                "gain_err_pct": gain_err_pct(t3["pd", 0, k, "2p"], t3["pd", 4, k, "2p"]),
+                "gain_err_pre_pct": gain_err_pct(t3["pd", 0, 15, "2p"], t3["pd", 4, 15, "2p"]),
                 "path_err_pct": (g_test / g_pd - 1) * 100,
             }
     except TrimError as e:
@@ -379,7 +419,7 @@ def main():
         print("trim_bench: dry run (no simulation, no figure); decks in", workdir)
     for c in CITEST:
         f, e = figures[c], est[c]
-        again = "; the second run, the same names again" if c != CITEST[0] else ""
+        again = "; the same names again" if c != CITEST[0] else ""
         print(f"# tb_citest {c} (R1){again}: Cfix {e.cfix * 1e12:.4f} pF, "
               f"Cstep {e.cstep * 1e15:.3f} fF, unclamped code {e.unclamped:.3f} "
               "(schematic, 1.8 V, 27 C)")
@@ -395,8 +435,8 @@ def main():
 def _fake_readings(plan):
     """Dry run only: readings of an ideal die (Cfix 3.40 pF, Cstep 40 fF), so the
     deck generation of the later stages can be checked without a channel."""
-    return {(path, charge, code): charge * 1e-12 / (3.40e-12 + code * 40e-15)
-            + 0.001 for _, path, charge, code in plan.reads}
+    return {(path, charge, code, cap): charge * 1e-12 / (3.40e-12 + code * 40e-15)
+            + 0.001 for _, path, charge, code, cap in plan.reads}
 
 
 if __name__ == "__main__":
