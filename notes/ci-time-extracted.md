@@ -20,8 +20,15 @@ Fix, in part:
   CI run of acccb3f (`signoff sim ... trim --corner tt`, `--corner ss_hot`).
 - The cycle bench's 20 ns time grid covers 2.1 us after each measured edge instead of
   the whole last cycle: 168 s against 185 s a run, the same figures within 0.1 ns of
-  ts_us and 2 nV of vos_mv (`signoff sim ... cycle --corner ss_cold`, both decks run
+  ts_us and about 1 nV of vos_mv (`signoff sim ... cycle --corner ss_cold`, both decks run
   side by side).
+
+The next clean-clone `.ci/run` (commit d83c850) took 26 minutes and 186 CPU-minutes,
+every row met as before. The two changes account for about 30 CPU-minutes by the
+single-run figures above; the rest of the drop was not analysed (the trim bench now
+also runs at most two ngspice processes at a time instead of three, so fewer
+processes shared the eight cores).
+
 Tried and dropped: one transient for the cycle bench's scaling and measured cycles,
 stopped at 80 us to set the full-scale charge and resumed (ngspice's `stop` and
 `resume`), which gave the same figures but ran 13 % slower; KLU as the solver, 5 %
