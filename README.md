@@ -144,8 +144,9 @@ The pictures are made from the built GDS by `docs/layout_png.py` (`make pictures
 
 Beyond the four corners, each block's shortest bench was run once, outside CI, at
 seven crossings of the specification's ranges (fast and hot at 1.62 V, the MIM
-capacitors against the transistors, the skewed processes at 1.62 V, cold and hot):
-no row missed there (`doc/crossings.rst`, which names each run).
+capacitors against the transistors, the skewed processes at 1.62 V, cold and hot),
+with the drawn blocks extracted: no row missed there (`doc/crossings.rst`, which
+names each run).
 
 ## Interface
 
