@@ -7,8 +7,9 @@ PISCO CMFB alone: common-mode error of the switched-capacitor CMFB at full-scale
 * 500 ohm, 10 ns apart: phr (reset) over the first half of each 10 us cycle, phi over
 * the second. With the outputs held and nothing but capacitors on vcmfb, the CMFB
 * settles vcmfb at vbn_ref - (vcm - vref) less what its switches inject, about 6 % of
-* the error a cycle with the sinks' gates on vcmfb, so vcmfb starts at vbn_ref and the
-* run lasts 100 cycles.
+* the error a cycle with the sinks' gates on vcmfb. vcmfb starts 150 mV below vbn_ref,
+* so a CMFB that does not correct ends the run off by that much and gives no figure;
+* after 150 cycles a working one keeps 0.02 mV of that start at ff_hot.
 *   cm_err_mv   vbn_ref - vcmfb at the end of the last integrate phase: the output
 *               common-mode error that the CMFB puts into the channel's loop
 * No figure, and an ERROR line, when vcmfb is more than 100 mV off (a dead CMFB).
@@ -42,14 +43,14 @@ Vfold fold 0 0.19
 xsk_p fold vcmfb 0 0 sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
 xsk_n fold vcmfb 0 0 sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
 
-.ic v(vcmfb)=0.6
+.ic v(vcmfb)=0.45
 .option method=gear
-.tran 10n 1m
+.tran 10n 1.5m
 .save v(vcmfb) v(vbn_ref)
 .control
 run
 let err = (v(vbn_ref) - v(vcmfb))*1e3
-meas tran cmerr find err at=999.99u
+meas tran cmerr find err at=1499.99u
 if abs(cmerr) > 100
   echo "ERROR: vcmfb is $&cmerr mV off vbn_ref: CMFB dead; no figure"
 else
