@@ -37,11 +37,10 @@ proc v2 {x y {d2 h}} {
 # a device from the kit's generator, centred at (x, y); returns its geometry: stripe
 # centres xs (drain and source metal1, left to right, from y0 to y1), gate contact
 # rows pt/pb (y), finger centres fx, the guard ring's centre lines rl rr rb rt
-proc mos {inst type w l nf x y {extra {}}} {
-    set p [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
-        [list w $w l $l nf $nf guard 1] $extra]
+# a generator's cell, its bounding box centred at (x, y)
+proc place {gen inst p x y} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $inst {*}$p
+    magic::gencell sky130::$gen $inst {*}$p
     snap internal
     select cell $inst
     lassign [box values] bx1 by1 bx2 by2
@@ -50,6 +49,12 @@ proc mos {inst type w l nf x y {extra {}}} {
     if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
     if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
     select clear
+}
+
+proc mos {inst type w l nf x y {extra {}}} {
+    set p [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
+        [list w $w l $l nf $nf guard 1] $extra]
+    place sky130_fd_pr__$type $inst $p $x $y
     # finger pitch: the generator stretches short fingers to 0.185 um of gate
     if {$nf > 1 && $l < 0.26} {set pitch 0.48} else {set pitch [expr {$l + 0.29}]}
     set xs {}
@@ -267,17 +272,7 @@ foreach d [list $load $zr] {
 # the MIM: vz on the top plate (metal4), vss on the bottom plate (metal3)
 set xm [expr {$xe + 1.38 + 4.0 + 15.93}]
 set ym 8.5
-set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}]
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcz {*}$p
-snap internal
-select cell xcz
-lassign [box values] bx1 by1 bx2 by2
-set dx [expr {round($xm*200) - ($bx1+$bx2)/2}]
-set dy [expr {round($ym*200) - ($by1+$by2)/2}]
-if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
-if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
-select clear
+place sky130_fd_pr__cap_mim_m3_1 xcz [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}] $xm $ym
 set m3l [expr {$xm - 15.93}]
 # vz: metal4 tab from the top plate to a via3 clear of the capacitor's metal3
 set yvz 2.2
