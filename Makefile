@@ -17,6 +17,17 @@ sim:
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# the real-number model's self-checking bench under Icarus Verilog: it passes only if
+# vvp exits 0 and the bench printed its PASS line
+.PHONY: model-tb
+model-tb:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/tb_pisco_chan model/tb_pisco_chan.sv model/pisco_chan.sv
+	@vvp -n build/model/tb_pisco_chan > build/model/tb_pisco_chan.log 2>&1; rc=$$?; \
+	cat build/model/tb_pisco_chan.log; \
+	if [ $$rc != 0 ] || ! grep -qx 'PASS tb_pisco_chan' build/model/tb_pisco_chan.log; then \
+	  echo "make model-tb: the model's bench failed (vvp exit $$rc)"; exit 1; fi
+
 # the configurations run side by side (the drawn blocks' DRC runs on one thread each
 # while the channel's benches take the other cores); their reports follow in order
 signoff:
@@ -33,7 +44,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: unit pex signoff pending
+test: unit model-tb pex signoff pending
 
 clean:
 	rm -rf build

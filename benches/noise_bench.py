@@ -205,7 +205,8 @@ def split_table(rst_rows, int_rows, vn_rst, vn_int):
             "int_uv", "int_thermal_uv", "int_flicker_uv"]
     lines = [
         "# noise by device: each ngspice noise generator squared and integrated over its",
-        "# part's band and weights (reset part times 1/beta); uV rms at the output, schematic",
+        "# part's band and weights (reset part times 1/beta); uV rms at the output, from",
+        "# the netlists that signoff gave the run (the drawn blocks extracted)",
         f"# part totals: reset {vn_rst * 1e6:.2f} uV, integrate {vn_int * 1e6:.2f} uV",
         "\t".join(head),
     ]
@@ -238,7 +239,11 @@ def write_split(bench, beta, vn_rst, vn_int):
 
 def figures():
     bench = ac.Bench()
-    levels = bench.settled_levels()
+    return estimate(bench, bench.settled_levels())
+
+
+def estimate(bench, levels):
+    """The three parts and their sum from the held decks at the settled levels."""
     op_err = 0.0
     spectra = {}
     for config in ("reset", "integrate"):

@@ -115,7 +115,11 @@ class Bench:
     # ---------------------------------------------------------- settled levels
     def settled_levels(self, name="settle"):
         """Node voltages at the end of reset and of integrate of cycle 29, and
-        vout of a 4 pC cycle (cycle 30) for the integration capacitance."""
+        vout of a 4 pC cycle (cycle 30) for the integration capacitance.
+
+        Also returns v0 and v4, the differential output at the end of integrate
+        of cycle 29 (no charge) and of cycle 30 (4 pC): the model bench's transistor
+        gain is (v4 - v0)/4 pC."""
         chan = os.path.join(self.root, "cells", "pisco_chan.spice")
         text = self.deck_head("PISCO settled levels for a small-signal bench", chan, 0, "10g")
         text += "\n".join([
@@ -137,11 +141,12 @@ class Bench:
         reset = {k: pm.sample(t, v[k], pm.end_of_reset(LEVEL_CYCLE, PERIOD)) for k in NODES}
         integ = {k: pm.sample(t, v[k], pm.end_of_integrate(LEVEL_CYCLE, PERIOD)) for k in NODES}
         vout = v["outp"] - v["outn"]
-        q_read = (pm.sample(t, vout, pm.end_of_integrate(WARMUP, PERIOD))
-                  - pm.sample(t, vout, pm.end_of_integrate(LEVEL_CYCLE, PERIOD)))
+        v4 = pm.sample(t, vout, pm.end_of_integrate(WARMUP, PERIOD))
+        v0 = pm.sample(t, vout, pm.end_of_integrate(LEVEL_CYCLE, PERIOD))
+        q_read = v4 - v0
         if q_read < 0.2:
             raise SimError(f"the channel gives {q_read:.3g} V for 4 pC: not integrating")
-        return {"reset": reset, "integrate": integ, "cint": 4e-12 / q_read}
+        return {"reset": reset, "integrate": integ, "cint": 4e-12 / q_read, "v0": v0, "v4": v4}
 
 
 def dc_paths(levels):

@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+"""model: the real-number model of the channel, its parameters from block simulations
+at the corner, against one transistor channel at the same corner (command bench).
+
+signoff runs this once per corner, from the project's root, with the SIGNOFF_*
+environment of a command bench. Every deck includes $SIGNOFF_HEADER (the corner's
+models, supply and temperature) and $SIGNOFF_NETLIST (the blocks, the drawn ones
+extracted), and runs in $SIGNOFF_DIR. Nothing is shared with other benches or kept.
+
+Block simulations, each a deck of its own:
+  net    benches/model_net.sp: both sides' flip network and trim array held in
+         integrate; at every code, cf (the capacitance from `out` to `in`: Cint and
+         the flip's stray across it) and cin (the summing node's whole capacitance but
+         the OTA's); side N's test path in DC (its current gain and standing current).
+         cf and cin are fitted as a code-0 value plus one value a bit, the form the
+         model takes; the fit must hold every code within FIT_TOL.
+  ota    benches/model_ota.sp: the OTA with its bias; its DC transfer with the outputs
+         held (vid that holds each vod, inputs falling as in integrate by beta/2 of
+         vod) and its input capacitance.
+  chan   the whole channel from the supply ramp (pisco_ac.Bench.settled_levels): 30
+         warm-up cycles at code 15, then 0 pC and 4 pC. V0 gives the residual offset and
+         common mode; (V4 - V0)/4 pC is the transistor gain.
+  noise  the noise estimate at the same settled levels (noise_bench.estimate).
+The parameters go to model_params.txt (the noise included) and model_params_quiet.txt
+(vn_rms = 0: the transistor channel is noiseless in a transient); the model
+(model/pisco_chan.sv) runs in Icarus through model/tb_read.sv on the quiet file.
+
+Prints, each from the model (model/pisco_chan.sv in Icarus):
+  gain_agree_pct  model gain (V4 - V0)/4 pC at code 15 against the transistor gain, in %
+  inl_pct         the model's largest deviation from the line through its ends, 0 to
+                  full scale (the charge that reads 1.0 V at code 15), INL_STEPS steps,
+                  in % of full scale
+  a0_db           the model's A at vout = 0 (the OTA block's DC transfer)
+  a_fs_db         the model's A at vout = 1.0 V
+  gain_err_pct    the model's gain at code 15 against 0.25 V/pC, in % (before trim)
+Every other number goes to lines without '=' (info). Exits non-zero, with no figure,
+when a simulation fails, a result is missing or garbled, or a block does not do what
+is measured.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import noise_bench as nbench  # noqa: E402
+import pisco_ac as ac  # noqa: E402
+import pisco_meas as pm  # noqa: E402
+
+Q_FS = 4e-12            # C: the transistor run's charge (4 uA for 1 us)
+GAIN_TARGET = 0.25e12   # V/C
+V_FS = 1.0              # V: full scale
+# largest misfit of the per-bit form, relative to that code's value: tight for cf, which
+# sets the gain; loose for cin, which enters only through beta in 1/(A beta), below 1e-3
+# of a reading (at ss_cold one code's off units read 0.4 % low in cin: their plates'
+# parking switches sit near their dead zone, and the operating point leaves one such
+# plate partly floating)
+FIT_TOL = {"cf": 2e-4, "cin": 2e-2}
+VID_MAX = 0.05          # V: the transfer table ends where the OTA needs more input than this
+VOD_NEEDED = (-0.2, 1.1)  # V: the table must cover the channel's swing, full scale and more
+INL_STEPS = 32
+MARK = "* input common-mode slope, written in here by benches/model_bench.py"
+KEYS = (["cf0"] + [f"cf_bit{i}" for i in range(5)] + ["cin0"] + [f"cin_bit{i}" for i in range(5)]
+        + ["vos", "vcm", "vn_rms", "test_gain", "i_stand", "seed"])
+
+
+class ModelError(Exception):
+    """A block simulation or the model gave no usable result."""
+
+
+ERRORS = ac.ERRORS + (ModelError, subprocess.SubprocessError)
+
+
+# ---------------------------------------------------------------- reading results
+def read_table(path, ncol):
+    """Rows of a whitespace table of ncol numbers a row; fails on a missing file,
+    a wrong column count, a value that is not a finite number, or no rows."""
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f if ln.strip()]
+    except OSError as exc:
+        raise ModelError(f"no result file {path}: {exc}") from exc
+    rows = []
+    for k, parts in enumerate(lines):
+        if len(parts) != ncol:
+            raise ModelError(f"{path} line {k + 1}: {len(parts)} columns, expected {ncol}")
+        try:
+            row = [float(x) for x in parts]
+        except ValueError as exc:
+            raise ModelError(f"{path} line {k + 1}: not a number") from exc
+        if not all(math.isfinite(x) for x in row):
+            raise ModelError(f"{path} line {k + 1}: not finite")
+        rows.append(row)
+    if not rows:
+        raise ModelError(f"{path}: no rows")
+    return np.array(rows)
+
+
+def fit_bits(codes, values, name, tol):
+    """value(code) = v0 + sum_i bit_i(code) x vb_i by least squares over the codes
+    given (every code 0..31 once); returns (v0, [vb0..vb4], the largest misfit).
+    Fails when a code is missing or repeated, or when the fit misses a code by more
+    than tol of it."""
+    codes = [int(round(c)) for c in codes]
+    if sorted(codes) != list(range(32)):
+        raise ModelError(f"{name}: the codes read are not 0 to 31 once each")
+    values = np.asarray(values, dtype=float)
+    if not np.all(values > 0):
+        raise ModelError(f"{name}: a capacitance is not positive")
+    a = np.array([[1.0] + [float((c >> i) & 1) for i in range(5)] for c in codes])
+    coef, *_ = np.linalg.lstsq(a, values, rcond=None)
+    miss = float(np.max(np.abs(a @ coef - values) / values))
+    if miss > tol:
+        raise ModelError(f"{name}: a code-0 value plus one value a bit misses a code by "
+                         f"{miss * 100:.3f} % (limit {tol * 100:.2f} %)")
+    return float(coef[0]), [float(x) for x in coef[1:]], miss
+
+
+def ota_table(vod, vid):
+    """The OTA's transfer as the model takes it: (vod, vid - vid at vod = 0), kept
+    from vod = 0 outwards while vid rises with vod and stays within VID_MAX of its
+    value at 0. Fails when the sweep has no point at 0, vid falls next to 0, or the
+    kept table does not cover VOD_NEEDED."""
+    vod, vid = np.asarray(vod, float), np.asarray(vid, float)
+    if len(vod) < 3 or np.any(np.diff(vod) <= 0):
+        raise ModelError("the OTA sweep's vod does not rise")
+    k0 = int(np.argmin(np.abs(vod)))
+    if abs(vod[k0]) > 1e-9:
+        raise ModelError("the OTA sweep has no point at vod = 0")
+    x = vid - vid[k0]
+    hi = k0
+    while hi + 1 < len(vod) and x[hi + 1] > x[hi] and abs(x[hi + 1]) <= VID_MAX:
+        hi += 1
+    lo = k0
+    while lo - 1 >= 0 and x[lo - 1] < x[lo] and abs(x[lo - 1]) <= VID_MAX:
+        lo -= 1
+    if hi == k0 or lo == k0:
+        raise ModelError("the OTA's input does not rise with its output next to vod = 0")
+    if vod[lo] > VOD_NEEDED[0] or vod[hi] < VOD_NEEDED[1]:
+        raise ModelError(f"the OTA holds its output only from {vod[lo]:.3f} to {vod[hi]:.3f} V "
+                         f"within {VID_MAX * 1e3:.0f} mV of input; the channel needs "
+                         f"{VOD_NEEDED[0]} to {VOD_NEEDED[1]} V")
+    return vod[lo:hi + 1], x[lo:hi + 1]
+
+
+def gain_db_at(tvod, tvid, v):
+    """The secant gain v / vid(v) in dB at v (the slope between the neighbours of 0 at
+    v = 0), from the table."""
+    if v == 0:
+        k0 = int(np.argmin(np.abs(tvod)))
+        a = (tvod[k0 + 1] - tvod[k0 - 1]) / (tvid[k0 + 1] - tvid[k0 - 1])
+    else:
+        a = v / float(np.interp(v, tvod, tvid))
+    if not a > 0:
+        raise ModelError(f"the OTA's gain at {v} V is not positive")
+    return 20 * math.log10(a)
+
+
+_READ = re.compile(r"^read path=(\w+) code=(\d+) q_pc=(\S+) v=(\S+)\s*$")
+
+
+def parse_readings(text):
+    """[(path, code, q in C, v in V)] from model/tb_read.sv's output; fails unless its
+    last line `done readings=M` counts the readings, or on a garbled reading."""
+    out, done = [], None
+    for line in text.splitlines():
+        if line.startswith("read "):
+            m = _READ.match(line)
+            if not m:
+                raise ModelError(f"garbled reading: {line!r}")
+            try:
+                q, v = float(m.group(3)) * 1e-12, float(m.group(4))
+            except ValueError:
+                raise ModelError(f"garbled reading: {line!r}") from None
+            if not (math.isfinite(q) and math.isfinite(v)):
+                raise ModelError(f"reading not finite: {line!r}")
+            out.append((m.group(1), int(m.group(2)), q, v))
+        elif line.startswith("done readings="):
+            done = int(line.split("=", 1)[1])
+    if done is None:
+        raise ModelError("the model's reading bench did not finish (no `done` line)")
+    if done != len(out) or not out:
+        raise ModelError(f"the model's reading bench counted {done} readings, {len(out)} read")
+    return out
+
+
+def inl_pct(q, v):
+    """Largest |v - the line through the first and last points|, in % of the span
+    v[-1] - v[0], over charges q that rise; fails on fewer than 3 points, charges
+    that do not rise, or a span that is not positive."""
+    q, v = np.asarray(q, float), np.asarray(v, float)
+    if len(q) < 3 or np.any(np.diff(q) <= 0):
+        raise ModelError("INL needs at least three readings at rising charge")
+    span = v[-1] - v[0]
+    if not span > 0:
+        raise ModelError(f"the transfer spans {span:.4g} V: not a transfer")
+    line = v[0] + span * (q - q[0]) / (q[-1] - q[0])
+    return float(np.max(np.abs(v - line)) / span * 100)
+
+
+def agree_pct(g_model, g_tran):
+    """Model gain against transistor gain, in %."""
+    if not g_tran > 0 or not g_model > 0:
+        raise ModelError(f"a gain is not positive (model {g_model}, transistors {g_tran})")
+    return (g_model / g_tran - 1) * 100
+
+
+def params_text(p, table, corner, quiet=False):
+    """The model's parameter file (model/pisco_chan.sv reads it)."""
+    lines = [f"# PISCO model parameters at corner {corner}, written by benches/model_bench.py",
+             "# from block simulations (net, ota, chan, noise) at that corner"]
+    if quiet:
+        lines.append("# vn_rms set to 0: compared with the noiseless transistor transient")
+    for k in KEYS:
+        val = 0.0 if (quiet and k == "vn_rms") else p[k]
+        lines.append(f"{k} {int(val)}" if k == "seed" else f"{k} {val:.9e}")
+    lines += [f"ota {a:.6f} {b:.9e}" for a, b in zip(*table)]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- simulations
+def run_block(bench, name, deck, marks=None):
+    """Run a deck of benches/ with the header and the cells after its title."""
+    with open(os.path.join(bench.root, "benches", deck)) as f:
+        lines = f.read().splitlines()
+    for mark, text in (marks or {}).items():
+        hits = [k for k, ln in enumerate(lines) if ln.startswith(mark)]
+        if len(hits) != 1:
+            raise ModelError(f"benches/{deck}: expected one line '{mark}', found {len(hits)}")
+        lines[hits[0]:hits[0] + 1] = [text]
+    lines[1:1] = [f".include {bench.header}", f".include {bench.netlist}"]
+    bench.run(name, "\n".join(lines) + "\n")
+
+
+def net_block(bench):
+    run_block(bench, "net", "model_net.sp")
+    t = read_table(os.path.join(bench.dir, "net.dat"), 6)
+    codes = t[:, 1]
+    cf = (t[:, 2] + t[:, 3]) / 2
+    cin = (t[:, 4] + t[:, 5]) / 2
+    side = np.max(np.abs(t[:, 2] / t[:, 3] - 1))
+    cf0, cfb, cf_miss = fit_bits(codes, cf, "cf", FIT_TOL["cf"])
+    cin0, cinb, cin_miss = fit_bits(codes, cin, "cin", FIT_TOL["cin"])
+    i0, i4 = read_table(os.path.join(bench.dir, "test.dat"), 3)[0][1:]
+    test_gain = (i4 - i0) / 4e-6
+    if not 0.5 < test_gain < 1.5:
+        raise ModelError(f"the test path passes {test_gain:.3g} of the tester's current: dead")
+    c15 = cf0 + sum(cfb[:4])
+    if not 3e-12 < c15 < 5e-12:
+        raise ModelError(f"Cint at code 15 reads {c15 * 1e12:.3f} pF: not the array")
+    return {"cf0": cf0, "cfb": cfb, "cin0": cin0, "cinb": cinb, "test_gain": test_gain,
+            "i_stand": i0, "side_pct": side * 100, "miss_pct": (cf_miss * 100, cin_miss * 100)}
+
+
+def ota_block(bench, mcm):
+    run_block(bench, "ota", "model_ota.sp", {MARK: f".param mcm={mcm:.6f}"})
+    t = read_table(os.path.join(bench.dir, "ota_dc.dat"), 5)
+    table = ota_table(t[:, 0], t[:, 1])
+    cin = read_table(os.path.join(bench.dir, "ota_ac.dat"), 2)[0][1]
+    if not 0 < cin < 5e-12:
+        raise ModelError(f"the OTA's input capacitance reads {cin:.3g} F")
+    return {"table": table, "cin_ota": cin, "icm_max": float(np.max(np.abs(t[:, 4]))),
+            "idm_max": float(np.max(np.abs(t[:, 3])))}
+
+
+def model_run(bench, vvp, params, code, steps, qmax):
+    args = ["vvp", "-n", vvp, f"+pisco_params={params}", f"+code={code}",
+            f"+steps={steps}", f"+qmax_pc={qmax * 1e12:.9f}"]
+    proc = subprocess.run(args, cwd=bench.dir, capture_output=True, text=True, timeout=600)
+    if proc.returncode != 0:
+        said = (proc.stdout + proc.stderr).strip().splitlines()
+        raise ModelError(f"the model failed (vvp exit {proc.returncode})"
+                         + (f": {said[-1]}" if said else ""))
+    return parse_readings(proc.stdout)
+
+
+def compile_model(bench):
+    vvp = os.path.join(bench.dir, "tb_read.vvp")
+    src = [os.path.join(bench.root, "model", f) for f in ("pisco_chan.sv", "tb_read.sv")]
+    proc = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True,
+                          text=True, timeout=600)
+    if proc.returncode != 0:
+        raise ModelError("iverilog failed: " + (proc.stdout + proc.stderr).strip())
+    return vvp
+
+
+def figures():
+    bench = ac.Bench()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        chan_f = pool.submit(bench.settled_levels, "chan")
+        net = net_block(bench)
+        beta_net = (net["cf0"] + sum(net["cfb"][:4])) / (net["cin0"] + sum(net["cinb"][:4]))
+        ota = ota_block(bench, beta_net / 2)
+        levels = chan_f.result()
+    noise = nbench.estimate(bench, levels)
+
+    cm = (levels["integrate"]["outp"] + levels["integrate"]["outn"]) / 2 - bench.vdd / 2
+    p = {"cf0": net["cf0"], "cin0": net["cin0"] + ota["cin_ota"],
+         "vos": levels["v0"], "vcm": cm, "vn_rms": noise["vn_uv"] * 1e-6,
+         "test_gain": net["test_gain"], "i_stand": net["i_stand"], "seed": 1}
+    for i in range(5):
+        p[f"cf_bit{i}"] = net["cfb"][i]
+        p[f"cin_bit{i}"] = net["cinb"][i]
+    table = ota["table"]
+    full = os.path.join(bench.dir, "model_params.txt")
+    quiet = os.path.join(bench.dir, "model_params_quiet.txt")
+    with open(full, "w") as f:
+        f.write(params_text(p, table, corner))
+    with open(quiet, "w") as f:
+        f.write(params_text(p, table, corner, quiet=True))
+
+    vvp = compile_model(bench)
+    r = model_run(bench, vvp, quiet, 15, 1, Q_FS)
+    if [x[2] for x in r] != [0.0, Q_FS]:
+        raise ModelError("the model's gain run did not read 0 and 4 pC")
+    g_model = (r[1][3] - r[0][3]) / Q_FS
+    g_tran = (levels["v4"] - levels["v0"]) / Q_FS
+    q_fs = Q_FS * V_FS / (r[1][3] - r[0][3])
+    rs = model_run(bench, vvp, quiet, 15, INL_STEPS, q_fs)
+    inl = inl_pct([x[2] for x in rs], [x[3] for x in rs])
+
+    c15 = p["cf0"] + sum(net["cfb"][:4])
+    beta15 = c15 / (p["cin0"] + sum(net["cinb"][:4]))
+    print(f"info: transistors (the OTA, CMFB and flip extracted where signoff gives them): "
+          f"V0 {levels['v0'] * 1e3:.4f} mV, V4 {levels['v4']:.6f} V, gain {g_tran * 1e-12:.6f} V/pC")
+    print(f"info: model: V0 {r[0][3] * 1e3:.4f} mV, V4 {r[1][3]:.6f} V, gain "
+          f"{g_model * 1e-12:.6f} V/pC; Cf(15) {c15 * 1e12:.5f} pF, beta(15) {beta15:.4f}, "
+          f"OTA input {ota['cin_ota'] * 1e12:.3f} pF, sides differ by {net['side_pct']:.4f} %, "
+          f"per-bit fits miss by {net['miss_pct'][0]:.4f} % (cf) and {net['miss_pct'][1]:.3f} % (cin), "
+          f"test gain {net['test_gain']:.6f}, standing {net['i_stand'] * 1e9:.2f} nA, "
+          f"vn {noise['vn_uv']:.1f} uV (estimate), table {table[0][0]:.3f} to {table[0][-1]:.3f} V, "
+          f"residual currents dm {ota['idm_max']:.2e} A cm {ota['icm_max']:.2e} A")
+    print("# every figure below is from the real-number model (model/pisco_chan.sv in Icarus) "
+          "with this corner's block-simulation parameters")
+    return {
+        "gain_agree_pct": agree_pct(g_model, g_tran),
+        "inl_pct": inl,
+        "a0_db": gain_db_at(*table, 0),
+        "a_fs_db": gain_db_at(*table, V_FS),
+        "gain_err_pct": (g_model / GAIN_TARGET - 1) * 100,
+    }
+
+
+def main():
+    return pm.report("model", figures, ERRORS)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

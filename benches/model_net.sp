@@ -1,0 +1,156 @@
+PISCO model bench, feedback network: Cint with its flip switches at every code, and the test path
+* Both sides of the channel's feedback network as pisco_chan wires them, each a
+* pisco_flip with its pisco_trimcap, held in the integrate phase by a pisco_phase whose
+* clock is held low through 1 kohm; vbp from the bias block (10 uA into ibias behind
+* 10 Mohm and 1 pF); vref = vdd/2 behind 50 ohm and 100 pF; the code's bits behind
+* 1 kohm, set by the loop. Side N carries the photodiode's 10 pF and 10 Gohm on `in` and
+* the tester's source (10 Mohm, 2 pF) on itest, as the fixture benches/pisco_tb.inc;
+* side P carries the dummy's, its test cell held off as in cells/pisco_chan.spice. Each
+* side's `in` and `out` are bench sources at vref (the summing node and the output at
+* the start of integrate), with 8 and 25 fF of wire as cells/pisco_chan.spice estimates.
+* Run by benches/model_bench.py, which includes the corner's header and the cells.
+*
+* For each code 0 to 31, one AC run at 100 kHz drives both outputs with 1 V, `in` held:
+*   cf   = Im(I into the `in` source) / (2 pi f): the charge that crosses from `out` to
+*          `in`, Cint and the flip network's stray capacitance across it
+* and one drives both `in` nodes with 1 V, `out` held:
+*   cin  = Im(I out of the `in` source) / (2 pi f): the summing node's whole capacitance,
+*          Cint, the off units parked on vref, the switches, the photodiode and the wire
+*          (the OTA's input is not in this deck: benches/model_ota.sp reads it)
+* written to net.dat, one row per code: code, cf_n, cf_p, cin_n, cin_p.
+*
+* Then side N's test path in DC, code 15, test_en high through 1 kohm, `in` at
+* vref - 70 mV (the summing node's level in a 4 pC window), `out` at vref + 0.5 V: the
+* current that the `in` source delivers with the tester's sink at 0 and at 4 uA, written
+* to test.dat: i0 (the cell's standing current) and i4.
+
+Vsup vdd 0 {vdd}
+Vref vref_src 0 {vdd/2}
+Rref vref_src vref 50
+Cref vref 0 100p
+Iib 0 ibias 10u
+Rib ibias 0 10meg
+Cib ibias 0 1p
+xbias ibias vbp vbpc vbnc vbn_ref vdd 0 pisco_bias
+
+* phases: integrate (clock low)
+Vclk clk_src 0 0
+Rclk clk_src clk 1k
+xphase clk phr phrb phe pheb phi phib trk vdd 0 pisco_phase
+
+* code bits behind 1 kohm, set by the loop
+Vb4 b4_src 0 dc 0
+Vb3 b3_src 0 dc 0
+Vb2 b2_src 0 dc 0
+Vb1 b1_src 0 dc 0
+Vb0 b0_src 0 dc 0
+Rb4 b4_src trim4 1k
+Rb3 b3_src trim3 1k
+Rb2 b2_src trim2 1k
+Rb1 b1_src trim1 1k
+Rb0 b0_src trim0 1k
+Vten ten_src 0 dc 0
+Rten ten_src test_en 1k
+
+* side N (photodiode): held `in` and `out`, AC magnitudes set by the loop
+Vin_n in_n_h 0 dc {vdd/2} ac 0
+Rin_n in_n_h in_n 1m
+Vout_n out_n_h 0 dc {vdd/2} ac 0
+Rout_n out_n_h out_n 1m
+Cpd in_n 0 10p
+Rpd in_n 0 10g
+cw_in_n in_n 0 8f
+cw_out_n out_n 0 25f
+Iitest itest 0 dc 0
+Ritest itest 0 10meg
+Citest itest 0 2p
+xflipn in_n out_n pa_n pb_n vref itest test_en vbp phr phrb phe pheb phi phib vdd 0 pisco_flip
+xtrimn pa_n pb_n vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+
+* side P (dummy)
+Vin_p in_p_h 0 dc {vdd/2} ac 0
+Rin_p in_p_h in_p 1m
+Vout_p out_p_h 0 dc {vdd/2} ac 0
+Rout_p out_p_h out_p 1m
+Cdmy in_p 0 10p
+Rdmy in_p 0 10g
+cw_in_p in_p 0 8f
+cw_out_p out_p 0 25f
+xflipp in_p out_p pa_p pb_p vref vref 0 vdd phr phrb phe pheb phi phib vdd 0 pisco_flip
+xtrimp pa_p pb_p vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+
+.control
+set wr_singlescale
+set numdgt=10
+op
+let vsup = v(vdd)
+set vsupv = "$&vsup"
+* loop state in variables: each op and ac run starts a new plot, without the old vectors
+set k = 0
+repeat 32
+  let rest = $k
+  let w = 16
+  let n = 4
+  while n >= 0
+    let bit = floor(rest/w)
+    let rest = rest - bit*w
+    let lev = bit*$vsupv
+    set levv = "$&lev"
+    set nv = "$&n"
+    alter vb$nv dc = $levv
+    let w = w/2
+    let n = n - 1
+  end
+  * each ac run finds its operating point at the code's levels first
+  * outputs driven, `in` held
+  alter @Vout_n[acmag] = 1
+  alter @Vout_p[acmag] = 1
+  alter @Vin_n[acmag] = 0
+  alter @Vin_p[acmag] = 0
+  ac lin 1 100k 100k
+  let cf_n = imag(i(Vin_n))/(2*pi*real(frequency))
+  let cf_p = imag(i(Vin_p))/(2*pi*real(frequency))
+  set cfnv = "$&cf_n"
+  set cfpv = "$&cf_p"
+  * `in` driven, outputs held
+  alter @Vout_n[acmag] = 0
+  alter @Vout_p[acmag] = 0
+  alter @Vin_n[acmag] = 1
+  alter @Vin_p[acmag] = 1
+  ac lin 1 100k 100k
+  let cin_n = -imag(i(Vin_n))/(2*pi*real(frequency))
+  let cin_p = -imag(i(Vin_p))/(2*pi*real(frequency))
+  let cf_n = $cfnv
+  let cf_p = $cfpv
+  let code = $k
+  wrdata net.dat code cf_n cf_p cin_n cin_p
+  set appendwrite
+  let kn = $k + 1
+  set k = "$&kn"
+end
+unset appendwrite
+
+* test path, code 15 = 01111
+alter vb4 dc = 0
+alter vb3 dc = $vsupv
+alter vb2 dc = $vsupv
+alter vb1 dc = $vsupv
+alter vb0 dc = $vsupv
+alter Vten dc = $vsupv
+let vin = $vsupv/2 - 0.07
+let vout = $vsupv/2 + 0.5
+set vinv = "$&vin"
+set voutv = "$&vout"
+alter Vin_n dc = $vinv
+alter Vout_n dc = $voutv
+op
+let i0 = -i(Vin_n)
+set i0v = "$&i0"
+alter Iitest dc = 4u
+op
+let i4 = -i(Vin_n)
+let i0 = $i0v
+echo "info: test path: itest $&v(itest) V, tsum $&v(xflipn.tsum) V"
+wrdata test.dat i0 i4
+.endc
+.end

@@ -1,0 +1,190 @@
+// tb_pisco_chan: self-checking bench of the pisco_chan model (make model-tb), run from
+// the project's root on the parameter files in tests/cases/model/; prints PASS or FAIL
+// for each check, then `PASS tb_pisco_chan`, or stops with $fatal (vvp exits 1)
+`timescale 1ns/1ps
+`default_nettype none
+
+module tb_pisco_chan;
+  localparam real T_CLK = 10_000.0;   // 100 kHz, reset (clk high) for the first half
+  // linear.txt, as written there: the expected readings are computed from these
+  localparam real CF0 = 3.4e-12, UNIT = 40e-15, CIN = 15e-12, A0 = 1e4, VOS = 1e-3;
+  localparam real VOD_MAX = 1.2;                        // the OTA table's end
+  localparam real TEST_GAIN = 0.999, I_STAND = 10e-9;   // test_path.txt
+  localparam int  N = 400;                              // noise readings
+
+  int fails = 0, rst_checks = 0;
+  bit noise_done = 0;
+
+  real  vdd = 1.8, vss = 0.0, vref = 0.9, ibias = 10e-6, zero = 0.0;
+  real  pd = 0.0, dmy = 0.0, itest = 0.0, vdd_r = 0.0;
+  logic clk = 1'b1, test_en = 1'b0, low = 1'b0, high = 1'b1;
+  logic [4:0] code = 5'd15;
+  always #(T_CLK / 2.0) clk = ~clk;
+
+  // known answers: linear.txt and test_path.txt on one stimulus
+  real  lin_p, lin_n, tp_p, tp_n;
+  logic lin_trk, tp_trk;
+  pisco_chan #(.PARAMS("tests/cases/model/linear.txt")) u_lin (.vdd, .vss, .pd, .dmy,
+    .outp(lin_p), .outn(lin_n), .vref, .ibias, .clk, .test_en, .itest, .trim4(code[4]),
+    .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(lin_trk));
+  pisco_chan #(.PARAMS("tests/cases/model/test_path.txt")) u_tp (.vdd, .vss, .pd, .dmy,
+    .outp(tp_p), .outn(tp_n), .vref, .ibias, .clk, .test_en, .itest, .trim4(code[4]),
+    .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(tp_trk));
+
+  // noise: zero charge at code 15, two instances on seed 1 and one on seed 2
+  real  n1a_p, n1a_n, n1b_p, n1b_n, n2_p, n2_n;
+  logic n1a_trk, n1b_trk, n2_trk;
+  pisco_chan #(.PARAMS("tests/cases/model/noise_seed1.txt")) u_n1a (.vdd, .vss, .pd(zero),
+    .dmy(zero), .outp(n1a_p), .outn(n1a_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
+    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n1a_trk));
+  pisco_chan #(.PARAMS("tests/cases/model/noise_seed1.txt")) u_n1b (.vdd, .vss, .pd(zero),
+    .dmy(zero), .outp(n1b_p), .outn(n1b_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
+    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n1b_trk));
+  pisco_chan #(.PARAMS("tests/cases/model/noise_seed2.txt")) u_n2 (.vdd, .vss, .pd(zero),
+    .dmy(zero), .outp(n2_p), .outn(n2_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
+    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n2_trk));
+
+  // reset test: the known-answer stimulus on a supply that ramps up
+  real  rst_p, rst_n;
+  logic rst_trk;
+  pisco_chan #(.PARAMS("tests/cases/model/linear.txt")) u_rst (.vdd(vdd_r), .vss, .pd, .dmy,
+    .outp(rst_p), .outn(rst_n), .vref, .ibias, .clk, .test_en, .itest, .trim4(code[4]),
+    .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(rst_trk));
+
+  // the expected reading of linear.txt's channel: Q/Cf (1 - 1/(A beta)) + vos
+  function automatic real expected(input real q, input int c);
+    real cf = CF0 + c * UNIT;
+    return q / cf * (1.0 - 1.0 / (A0 * cf / CIN)) + VOS;
+  endfunction
+
+  task automatic verdict(input bit ok, input string what);
+    $display("%s %s", ok ? "PASS" : "FAIL", what);
+    if (!ok) fails++;
+  endtask
+
+  task automatic check(input string what, input real got, input real want, input real tol);
+    verdict(got - want <= tol && want - got <= tol,
+            $sformatf("%s: %.9f V, expected %.9f V within %g V", what, got, want, tol));
+  endtask
+
+  // one cycle: charge through pd, dmy or the test path in 1 us, 3 us into integrate;
+  // the readings are outp - outn at trk's fall
+  task automatic cycle(input int c, input real q_pd, q_dmy, q_test, output real v_lin, v_tp);
+    code = c;
+    @(negedge clk);
+    #3000;
+    pd = q_pd / 1e-6;
+    dmy = q_dmy / 1e-6;
+    itest = q_test / 1e-6;
+    test_en = q_test != 0.0;
+    #1000;
+    pd = 0.0; dmy = 0.0; itest = 0.0; test_en = 1'b0;
+    @(negedge lin_trk);
+    v_lin = lin_p - lin_n;
+    v_tp = tp_p - tp_n;
+  endtask
+
+  real v, v_tp, v0, g, g_prev;
+  bit  falls = 1;
+  initial begin
+    repeat (2) cycle(15, 0.0, 0.0, 0.0, v, v_tp);   // warm-up
+
+    // 1. known answers
+    cycle(15, 4e-12, 0.0, 0.0, v, v_tp);
+    check("4 pC at code 15 through pd", v, expected(4e-12, 15), 1e-6);
+    cycle(15, 0.0, 0.0, 4e-12, v, v_tp);
+    check("4 pC at code 15 through the test path", v, expected(4e-12, 15), 1e-6);
+    check("4 pC at code 15 through the test path, test_gain 0.999, 10 nA standing", v_tp,
+          expected(TEST_GAIN * 4e-12 + I_STAND * 1e-6, 15), 1e-6);
+    cycle(15, 0.0, 0.0, 0.0, v, v_tp);
+    check("0 pC reads vos", v, VOS, 1e-6);
+    cycle(15, 0.0, 2e-12, 0.0, v, v_tp);
+    check("2 pC at code 15 through dmy", v, expected(-2e-12, 15), 1e-6);
+    cycle(0, 2e-12, 0.0, 0.0, v, v_tp);
+    check("2 pC at code 0 through pd", v, expected(2e-12, 0), 1e-6);
+    cycle(16, 2e-12, 0.0, 0.0, v, v_tp);
+    check("2 pC at code 16 (trim4 alone) through pd", v, expected(2e-12, 16), 1e-6);
+
+    // 2. gain (V4 - V0)/4 pC strictly falls from code 0 to code 31
+    for (int c = 0; c < 32; c++) begin
+      cycle(c, 0.0, 0.0, 0.0, v0, v_tp);
+      cycle(c, 4e-12, 0.0, 0.0, v, v_tp);
+      g = (v - v0) / 4.0;
+      if (c > 0 && !(g < g_prev)) begin
+        $display("FAIL gain at code %0d: %.6f V/pC, not below code %0d's", c, g, c - 1);
+        falls = 0;
+      end
+      g_prev = g;
+    end
+    verdict(falls, "gain (V4 - V0)/4 pC falls from code 0 to code 31");
+
+    // 3. clipping: 6 pC at code 15 asks for 1.5 V; the OTA table ends at 1.2 V
+    cycle(15, 6e-12, 0.0, 0.0, v, v_tp);
+    check("6 pC clips at the table's end", v, VOD_MAX, 1e-6);
+    cycle(15, -6e-12, 0.0, 0.0, v, v_tp);
+    check("-6 pC clips at the table's other end", v, -VOD_MAX, 1e-6);
+
+    wait (noise_done);
+    verdict(rst_checks >= 1000, $sformatf("reset test: %0d checks from power-up", rst_checks));
+    if (fails > 0) $fatal(1, "FAIL tb_pisco_chan: %0d checks failed", fails);
+    $display("PASS tb_pisco_chan");
+    $finish;
+  end
+
+  // a model whose trk stops falling stops the bench: it needs 402 cycles
+  initial begin
+    #(450 * T_CLK);
+    $fatal(1, "FAIL tb_pisco_chan: not done after 450 clock cycles (trk stopped?)");
+  end
+
+  // 4. noise: 1 mV rms about vos; the same seed repeats, another does not
+  initial begin
+    real va, sum, sum2, mean, rms;
+    int  same_ab, same_a2;
+    sum = 0.0; sum2 = 0.0; same_ab = 0; same_a2 = 0;
+    repeat (2) @(negedge n1a_trk);
+    for (int i = 0; i < N; i++) begin
+      @(negedge n1a_trk);
+      va = n1a_p - n1a_n;
+      sum += va;
+      sum2 += va * va;
+      same_ab += va == n1b_p - n1b_n;
+      same_a2 += va == n2_p - n2_n;
+    end
+    mean = sum / N;
+    rms = $sqrt(sum2 / N - mean * mean);
+    verdict(rms > 0.85e-3 && rms < 1.15e-3,
+            $sformatf("noise: rms %.4f mV of %0d readings, 1 mV within 15 %%", rms * 1e3, N));
+    verdict(mean - VOS < 0.2e-3 && VOS - mean < 0.2e-3,
+            $sformatf("noise: mean %.4f mV, vos within 0.2 mV", mean * 1e3));
+    verdict(same_ab == N, $sformatf("noise: seed 1 twice, %0d of %0d readings equal", same_ab, N));
+    verdict(same_a2 == 0, $sformatf("noise: seeds 1 and 2, %0d of %0d readings equal", same_a2, N));
+    noise_done = 1;
+  end
+
+  // 5. reset test: vdd from 0 to 1.8 V over 10 us, clk running from time 0; from the
+  // model's power-up on, trk must be 0 or 1 and outp, outn finite
+  initial for (int k = 1; k <= 10_000; k++) #1 vdd_r = 1.8 * k / 10_000;
+
+  function automatic bit finite(input real x);
+    return x == x && x - x == 0.0;
+  endfunction
+
+  task automatic rst_check(input string when);
+    string at = $sformatf("FAIL reset test: at %.3f ns (%s),", $realtime, when);
+    if (!(vdd_r - vss >= 1.62 && ibias >= 5e-6)) begin   // unpowered: the defined levels
+      if (rst_trk !== 1'b0 || rst_p != vss || rst_n != vss)
+        $fatal(1, "%s unpowered: trk %b, outp %g, outn %g", at, rst_trk, rst_p, rst_n);
+      return;
+    end
+    if ($isunknown(rst_trk)) $fatal(1, "%s trk is %b", at, rst_trk);
+    if (!finite(rst_p)) $fatal(1, "%s outp is %g", at, rst_p);
+    if (!finite(rst_n)) $fatal(1, "%s outn is %g", at, rst_n);
+    rst_checks++;
+  endtask
+
+  always @(rst_trk or rst_p or rst_n) rst_check("a change");
+  always #100 rst_check("every 100 ns");
+endmodule
+
+`default_nettype wire

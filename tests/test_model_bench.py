@@ -1,0 +1,215 @@
+"""Short tests of the model bench's measurements (benches/model_bench.py).
+
+Known answers tight enough to catch a factor of 2, a swapped sign or a swapped
+bit; unequal values in both orders where a worst is picked; missing or garbled
+inputs, which must fail. The readings files in tests/cases/modelbench are
+written by hand in model/tb_read.sv's format; the network tables are written
+by the tests themselves into their temporary folder.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model_bench as mb  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "modelbench")
+
+
+def ideal_cf(code, unit=40e-15, fixed=3.4e-12):
+    return fixed + sum(((code >> i) & 1) * unit * 2 ** i for i in range(5))
+
+
+def write_net(path, rows):
+    path.write_text("".join(" ".join(f"{x:.10e}" for x in r) + "\n" for r in rows))
+    return str(path)
+
+
+def net_rows(cf=ideal_cf, cin=lambda c: 15e-12):
+    return [[1e5, c, cf(c), cf(c), cin(c), cin(c)] for c in range(32)]
+
+
+# ---------------------------------------------------------------- fit_bits
+def test_fit_bits_known_answer():
+    c0, bits, miss = mb.fit_bits(range(32), [ideal_cf(c) for c in range(32)], "cf", 2e-4)
+    assert miss < 1e-9
+    assert c0 == pytest.approx(3.4e-12, rel=1e-9)
+    assert bits == pytest.approx([40e-15 * 2 ** i for i in range(5)], rel=1e-9)
+
+
+def test_fit_bits_keeps_bit_order():
+    # bit 4 drawn with 8 units and bit 3 with 16: the fit must say so, not re-sort
+    def swapped(c):
+        w = [1, 2, 4, 16, 8]
+        return 3.4e-12 + sum(((c >> i) & 1) * 40e-15 * w[i] for i in range(5))
+    _, bits, _ = mb.fit_bits(range(32), [swapped(c) for c in range(32)], "cf", 2e-4)
+    assert bits[3] == pytest.approx(640e-15, rel=1e-9)
+    assert bits[4] == pytest.approx(320e-15, rel=1e-9)
+
+
+def test_fit_bits_codes_in_any_order():
+    codes = list(range(31, -1, -1))
+    c0, bits, _ = mb.fit_bits(codes, [ideal_cf(c) for c in codes], "cf", 2e-4)
+    assert c0 == pytest.approx(3.4e-12, rel=1e-9)
+    assert bits[0] == pytest.approx(40e-15, rel=1e-9)
+
+
+def test_fit_bits_refuses_a_form_that_does_not_hold():
+    vals = [ideal_cf(c) for c in range(32)]
+    vals[21] *= 1.001          # one code 0.1 % off: no per-bit form gives it
+    with pytest.raises(mb.ModelError, match="misses a code"):
+        mb.fit_bits(range(32), vals, "cf", 2e-4)
+    # with a loose limit the fit stands, and says how far it misses (least squares
+    # spreads the 0.1 % over the other codes, so a little less at the odd code)
+    assert 0.5e-3 < mb.fit_bits(range(32), vals, "cin", 2e-2)[2] < 1e-3
+
+
+def test_fit_bits_refuses_missing_or_repeated_codes():
+    with pytest.raises(mb.ModelError, match="0 to 31"):
+        mb.fit_bits(list(range(31)) + [30], [ideal_cf(c) for c in range(32)], "cf", 2e-4)
+    with pytest.raises(mb.ModelError, match="not positive"):
+        mb.fit_bits(range(32), [-ideal_cf(c) for c in range(32)], "cf", 2e-4)
+
+
+# ---------------------------------------------------------------- read_table
+def test_read_table_known_file(tmp_path):
+    t = mb.read_table(write_net(tmp_path / "net.dat", net_rows()), 6)
+    assert t.shape == (32, 6)
+    assert t[15, 2] == pytest.approx(4.0e-12, rel=1e-9)
+
+
+def test_read_table_fails_on_missing_garbled_or_short(tmp_path):
+    with pytest.raises(mb.ModelError, match="no result file"):
+        mb.read_table(str(tmp_path / "none.dat"), 6)
+    rows = net_rows()
+    p = write_net(tmp_path / "net.dat", rows)
+    text = open(p).read().splitlines()
+    text[7] = text[7].replace(text[7].split()[2], "nan")
+    (tmp_path / "nan.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(mb.ModelError, match="line 8"):
+        mb.read_table(str(tmp_path / "nan.dat"), 6)
+    text[7] = "1e5 7 4e-12"
+    (tmp_path / "cut.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(mb.ModelError, match="3 columns"):
+        mb.read_table(str(tmp_path / "cut.dat"), 6)
+    (tmp_path / "empty.dat").write_text("\n")
+    with pytest.raises(mb.ModelError, match="no rows"):
+        mb.read_table(str(tmp_path / "empty.dat"), 6)
+
+
+# ---------------------------------------------------------------- ota_table, gain
+def sweep(a0=1e4, offset=0.3e-3, lo=-1.2, hi=1.2, step=0.025):
+    vod = np.round(np.arange(lo, hi + step / 2, step), 6)
+    return vod, vod / a0 + offset
+
+
+def test_ota_table_removes_offset_and_gives_a0():
+    tv, tx = mb.ota_table(*sweep())
+    assert tx[np.argmin(np.abs(tv))] == 0.0
+    assert mb.gain_db_at(tv, tx, 0) == pytest.approx(80.0, abs=1e-6)
+    assert mb.gain_db_at(tv, tx, 1.0) == pytest.approx(80.0, abs=1e-6)
+
+
+def test_secant_gain_at_full_scale():
+    # vid = v/1e4 + v^3/1e3: at 1 V, A = 1/(1e-4 + 1e-3) = 909.1 (59.17 dB)
+    vod, _ = sweep()
+    vid = vod / 1e4 + vod ** 3 / 1e3
+    tv, tx = mb.ota_table(vod, vid)
+    assert mb.gain_db_at(tv, tx, 1.0) == pytest.approx(20 * math.log10(1 / 1.1e-3), abs=0.01)
+    # at 0, the slope between the neighbours at -/+25 mV: 1/(1e-4 + 0.025^2/1e3)
+    assert mb.gain_db_at(tv, tx, 0) == pytest.approx(-20 * math.log10(1e-4 + 0.025 ** 2 / 1e3),
+                                                     abs=1e-6)
+
+
+def test_ota_table_ends_where_the_ota_gives_out():
+    vod, vid = sweep()
+    vid = vid.copy()
+    vid[vod > 1.15] = 0.2      # beyond 1.15 V the OTA needs 200 mV: the table stops
+    tv, _ = mb.ota_table(vod, vid)
+    assert tv[-1] == pytest.approx(1.15)
+    assert tv[0] == pytest.approx(-1.2)
+
+
+def test_ota_table_refuses_short_swing_or_wrong_sign():
+    vod, vid = sweep()
+    vid = vid.copy()
+    vid[vod > 0.9] = 0.2       # gives out before full scale
+    with pytest.raises(mb.ModelError, match="holds its output only"):
+        mb.ota_table(vod, vid)
+    v2, x2 = sweep()
+    with pytest.raises(mb.ModelError, match="does not rise"):
+        mb.ota_table(v2, -x2)  # inverting: a swapped sign
+    with pytest.raises(mb.ModelError, match="no point at vod = 0"):
+        mb.ota_table(v2 + 0.01, x2)
+
+
+# ---------------------------------------------------------------- readings
+def test_parse_readings_known_file():
+    with open(os.path.join(CASES, "readings_ok.txt")) as f:
+        r = mb.parse_readings(f.read())
+    assert r == [("pd", 15, 0.0, 0.001), ("pd", 15, 4e-12, 1.000625)]
+
+
+@pytest.mark.parametrize("name, match", [("readings_garbled.txt", "garbled"),
+                                         ("readings_cut.txt", "did not finish")])
+def test_parse_readings_refuses_garbled_or_cut(name, match):
+    with open(os.path.join(CASES, name)) as f:
+        with pytest.raises(mb.ModelError, match=match):
+            mb.parse_readings(f.read())
+
+
+def test_parse_readings_refuses_a_wrong_count():
+    text = "read path=pd code=15 q_pc=0.000000 v=0.0010000000\ndone readings=2\n"
+    with pytest.raises(mb.ModelError, match="counted 2"):
+        mb.parse_readings(text)
+
+
+# ---------------------------------------------------------------- INL and agreement
+def test_inl_known_bow():
+    q = np.linspace(0, 4e-12, 33)
+    v = q / 4e-12 + 0.002 * np.sin(np.pi * q / 4e-12)   # 2 mV bow at mid-scale on 1 V
+    assert mb.inl_pct(q, v) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_inl_picks_the_larger_deviation_in_both_orders():
+    q = np.linspace(0, 4e-12, 5)
+    up = np.array([0, 0.25 + 0.003, 0.5, 0.75 - 0.001, 1.0])
+    down = np.array([0, 0.25 - 0.001, 0.5, 0.75 + 0.003, 1.0])
+    assert mb.inl_pct(q, up) == pytest.approx(0.3, rel=1e-9)
+    assert mb.inl_pct(q, down) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_inl_refuses_bad_input():
+    with pytest.raises(mb.ModelError):
+        mb.inl_pct([0, 1e-12], [0, 0.25])
+    with pytest.raises(mb.ModelError):
+        mb.inl_pct([0, 2e-12, 1e-12], [0, 0.5, 0.25])
+    with pytest.raises(mb.ModelError):
+        mb.inl_pct([0, 1e-12, 2e-12], [0.5, 0.25, 0])   # falling: not a transfer
+
+
+def test_agree_sign_and_size():
+    assert mb.agree_pct(0.2505e12, 0.25e12) == pytest.approx(0.2, rel=1e-9)
+    assert mb.agree_pct(0.2495e12, 0.25e12) == pytest.approx(-0.2, rel=1e-9)
+    assert mb.agree_pct(0.5e12, 0.25e12) == pytest.approx(100.0)
+    with pytest.raises(mb.ModelError):
+        mb.agree_pct(0.25e12, -0.25e12)
+
+
+# ---------------------------------------------------------------- parameter file
+def test_params_text_has_every_key_once_and_quiet_zeroes_noise():
+    p = {k: 1.5e-3 for k in mb.KEYS}
+    p["seed"] = 7
+    table = (np.array([-1.0, 0.0, 1.0]), np.array([-1e-4, 0.0, 1e-4]))
+    full = mb.params_text(p, table, "tt").splitlines()
+    quiet = mb.params_text(p, table, "tt", quiet=True).splitlines()
+    keys = [ln.split()[0] for ln in full if ln and not ln.startswith("#")]
+    assert [k for k in keys if k != "ota"] == list(mb.KEYS)
+    assert keys.count("ota") == 3
+    assert "seed 7" in full
+    assert next(ln for ln in quiet if ln.startswith("vn_rms")).split()[1] == "0.000000000e+00"
+    assert next(ln for ln in full if ln.startswith("vn_rms")).split()[1] == "1.500000000e-03"

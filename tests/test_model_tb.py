@@ -1,0 +1,152 @@
+"""Tests of the pisco_chan real-number model's benches under Icarus Verilog.
+
+model/tb_pisco_chan.sv must pass on the model and fail, with its reset test's message,
+on a copy with tests/faults/model_x.patch applied. model/tb_read.sv must give the known
+readings of tests/cases/model/linear.txt, and refuse a missing or garbled parameter
+file, or a bad plusarg, with a non-zero exit and no reading.
+"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = "tests/cases/model"
+PATCH = ROOT / "tests" / "faults" / "model_x.patch"
+
+
+def build(tree, out, top):
+    """Compile TOP with the model of TREE into OUT, as make model-tb does."""
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out),
+                    str(tree / "model" / top), str(tree / "model" / "pisco_chan.sv")],
+                   check=True, capture_output=True, text=True)
+    return out
+
+
+def run(vvp, *args, cwd=ROOT):
+    p = subprocess.run(["vvp", "-n", str(vvp), *args], cwd=cwd,
+                       capture_output=True, text=True, timeout=300)
+    return p.returncode, p.stdout + p.stderr
+
+
+@pytest.fixture(scope="module")
+def tb_read(tmp_path_factory):
+    return build(ROOT, tmp_path_factory.mktemp("model") / "tb_read", "tb_read.sv")
+
+
+def readings(text):
+    """(path, code, q_pc, v) of each reading line; the count from the done line."""
+    rows = [(m[1], int(m[2]), float(m[3]), float(m[4])) for m in re.finditer(
+        r"^read path=(\w+) code=(\d+) q_pc=([-\d.]+) v=([-\d.]+)$", text, re.M)]
+    done = re.search(r"^done readings=(\d+)$", text, re.M)
+    return rows, int(done[1]) if done else None
+
+
+# the self-checking bench
+
+def test_tb_passes_on_the_model(tmp_path):
+    rc, out = run(build(ROOT, tmp_path / "tb", "tb_pisco_chan.sv"))
+    assert rc == 0, out
+    assert re.search(r"^PASS tb_pisco_chan$", out, re.M), out
+    assert "FAIL" not in out
+    assert len(re.findall(r"^PASS ", out, re.M)) >= 14, out
+
+
+def test_tb_catches_the_x_fault(tmp_path):
+    for f in ["model/pisco_chan.sv", "model/tb_pisco_chan.sv",
+              *(str(p.relative_to(ROOT)) for p in (ROOT / CASES).glob("*.txt"))]:
+        (tmp_path / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / f, tmp_path / f)
+    p = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(tmp_path),
+                        "-i", str(PATCH)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    rc, out = run(build(tmp_path, tmp_path / "tb", "tb_pisco_chan.sv"), cwd=tmp_path)
+    assert rc != 0, out
+    assert re.search(r"FAIL reset test: at [\d.]+ ns \(a change\), trk is x", out), out
+    assert "PASS tb_pisco_chan" not in out
+
+
+# the reading bench: known answers
+
+def test_tb_read_known_answers(tb_read):
+    # Cf = 3.40 pF + 15 x 40 fF = 4.0 pF, beta = 4/15, A = 1e4, vos = 1 mV:
+    # 4 pC reads 1.0 x (1 - 1/(1e4 x 4/15)) + 1e-3 = 1.000625 V, 0 pC reads vos
+    rc, out = run(tb_read, f"+pisco_params={CASES}/linear.txt")
+    assert rc == 0, out
+    rows, done = readings(out)
+    assert done == 2 and rows == [("pd", 15, 0.0, pytest.approx(1e-3, abs=1e-9)),
+                                  ("pd", 15, 4.0, pytest.approx(1.000625, abs=1e-9))]
+
+
+def test_tb_read_steps_codes_and_test_path(tb_read):
+    # test_gain 0.999 and 10 nA standing for 1 us: Q = 0.999 q + 10 fC
+    rc, out = run(tb_read, f"+pisco_params={CASES}/test_path.txt", "+path=test",
+                  "+codes=all", "+steps=2", "+qmax_pc=2")
+    assert rc == 0, out
+    rows, done = readings(out)
+    assert done == len(rows) == 32 * 3
+    assert [r[1] for r in rows] == [c for c in range(32) for _ in range(3)]
+    assert {r[0] for r in rows} == {"test"}
+    by = {(c, q): v for _, c, q, v in rows}
+    for c in (0, 31):
+        cf = 3.4e-12 + c * 40e-15
+        for q_pc in (0.0, 1.0, 2.0):
+            q = 0.999 * q_pc * 1e-12 + 10e-9 * 1e-6
+            want = q / cf * (1 - 15e-12 / (1e4 * cf)) + 1e-3
+            assert by[(c, q_pc)] == pytest.approx(want, abs=1e-9)
+
+
+def test_tb_read_code_bits_in_order(tb_read):
+    # code 1 is trim0 alone (one 40 fF unit), code 16 trim4 alone (16 units)
+    out = {c: readings(run(tb_read, f"+pisco_params={CASES}/linear.txt", f"+code={c}")[1])[0]
+           for c in (1, 16)}
+    for c in (1, 16):
+        cf = 3.4e-12 + c * 40e-15
+        want = 4e-12 / cf * (1 - 15e-12 / (1e4 * cf)) + 1e-3
+        assert out[c][1][3] == pytest.approx(want, abs=1e-9)
+
+
+# the reading bench refuses
+
+@pytest.mark.parametrize("args, says", [
+    ([], "+pisco_params=FILE"),
+    (["+pisco_params=tests/cases/model/no_such_file.txt"], "cannot open parameter file"),
+    ([f"+pisco_params={CASES}/linear.txt", "+path=dmy"], "+path=dmy"),
+    ([f"+pisco_params={CASES}/linear.txt", "+code=32"], "+code=32"),
+    ([f"+pisco_params={CASES}/linear.txt", "+code=1x"], "+code=1x"),
+    ([f"+pisco_params={CASES}/linear.txt", "+steps=0"], "+steps=0"),
+    ([f"+pisco_params={CASES}/linear.txt", "+qmax_pc=-4"], "+qmax_pc=-4"),
+    ([f"+pisco_params={CASES}/linear.txt", "+codes=some"], "+codes=some"),
+    ([f"+pisco_params={CASES}/linear.txt", "+codes=all", "+code=3"], "both given"),
+])
+def test_tb_read_refuses_bad_plusargs(tb_read, args, says):
+    rc, out = run(tb_read, *args)
+    assert rc != 0 and says in out, out
+    assert readings(out) == ([], None)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("garbled_number.txt", ":3: '3.4e-12x' is not a number"),
+    ("garbled_nan.txt", ":3: 'nan' is not a number"),
+    ("garbled_inf.txt", ":3: '1e999' is not finite"),
+    ("garbled_key.txt", ":4: unknown key 'cf_bit5'"),
+    ("garbled_repeat.txt", ":4: key 'cf0' repeated"),
+    ("garbled_line.txt", ":3: unreadable line"),
+    ("garbled_seed.txt", ":3: '1.5' is not an integer"),
+    ("garbled_vod_order.txt", ":4: ota vod 0 not above the line before"),
+    ("missing_key.txt", ": key 'vos' missing"),
+    ("cin0_zero.txt", ": cf0 and cin0 must be positive"),
+    ("beta_above_1.txt", ": beta = cf/cin not in (0, 1] at code 16"),
+    ("ota_two_lines.txt", ": 2 ota lines, at least 3 needed"),
+    ("ota_no_span.txt", ": the ota table does not span vod = 0"),
+    ("ota_offset.txt", ": ota vid at vod = 0 is 1e-06 V, not removed"),
+    ("ota_negative_gain.txt", ": ota vid against vod: the gain must be positive"),
+])
+def test_tb_read_refuses_garbled_parameters(tb_read, name, says):
+    rc, out = run(tb_read, f"+pisco_params={CASES}/{name}")
+    assert rc != 0, out
+    assert f"{CASES}/{name}{says}" in out, out
+    assert readings(out) == ([], None)
