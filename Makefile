@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 SIMS    := chan cycle stab noise phase ota trimcap
 
-.PHONY: sim test unit signoff pending clean crossings layout pex pictures
+.PHONY: sim test unit signoff pending clean crossings layout pex pictures plots
 
 # every bench runs, whatever the others gave; the exit status is non-zero when any
 # `signoff sim` was (a missed row or a failed run)
@@ -78,6 +78,14 @@ PYTHON_EXE ?= python3
 pictures: layout
 	$(PYTHON_EXE) docs/layout_png.py build/gds doc/layout
 
+# the datasheet's plots (committed, doc/plots/; matplotlib) from a sign-off run's spec
+# folder and the model's records; each picture names its source, a missing input fails
+RUN     ?= build/signoff/pisco/spec
+RECORDS ?= build/records
+PLOT_LABEL ?=
+plots:
+	$(PYTHON) docs/plots.py --run $(RUN) --records $(RECORDS) --out doc/plots --label "$(PLOT_LABEL)"
+
 # crossings: each block's shortest bench at the corners of signoff/dev_crossings.toml,
 # once, outside CI; logs in build/crossings/, table in doc/crossings.rst
 CROSS_CORNERS := ff_lowv_hot ss_cold_caplow ff_hot_caphigh sf_cold sf_hot fs_cold fs_hot
@@ -92,3 +100,49 @@ crossings:
 	    done ) & \
 	done; wait
 	$(PYTHON) docs/crossings.py build/crossings doc/crossings.rst
+
+# the model's long records, outside CI. model-params: the model bench at the four
+# corners of signoff/pisco.limits.toml, two at a time, each under a configuration of
+# its own (signoff empties build/signoff/NAME.sim.model at each start); the parameter
+# files go to build/model/params/CORNER/. inl and trimstats read MODEL_RUNS, one
+# folder a corner (after `make signoff`: MODEL_RUNS=build/signoff/pisco/spec/model)
+.PHONY: model-params inl trimstats
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_RUNS    ?= build/model/params
+
+model-params:
+	@mkdir -p build/model/cfg build/model/logs && rm -f build/model/logs/*.rc
+	@for c in $(MODEL_CORNERS); do printf 'include = "signoff/pisco.toml"\n' > build/model/cfg/model_$$c.toml; \
+	  rm -rf build/model/params/$$c; done
+	@run() { $(SIGNOFF) sim build/model/cfg/model_$$1.toml model --corner $$1 --samples 0 \
+	    > build/model/logs/$$1.log 2>&1; echo $$? > build/model/logs/$$1.rc; }; \
+	( run tt; run ss_hot ) & ( run ss_cold; run ff_hot ) & wait; \
+	bad=""; for c in $(MODEL_CORNERS); do d=build/signoff/model_$$c.sim.model/spec/model/$$c; \
+	  if [ "$$(cat build/model/logs/$$c.rc)" = 0 ] && [ -s $$d/model_params.txt ] && [ -s $$d/model_params_quiet.txt ]; then \
+	    mkdir -p build/model/params/$$c && cp $$d/model_params.txt $$d/model_params_quiet.txt build/model/params/$$c/; \
+	    echo "make model-params: $$c: build/model/params/$$c/"; \
+	  else bad="$$bad $$c"; echo "== $$c failed (build/model/logs/$$c.log):"; tail -15 build/model/logs/$$c.log; fi; \
+	done; \
+	if [ -n "$$bad" ]; then echo "make model-params: the model bench failed at:$$bad"; exit 1; fi
+
+inl:
+	@for c in $(MODEL_CORNERS); do [ -s $(MODEL_RUNS)/$$c/model_params_quiet.txt ] || { \
+	  echo "make inl: no $(MODEL_RUNS)/$$c/model_params_quiet.txt: run make model-params first"; exit 1; }; done
+	$(PYTHON) model/records.py inl --runs $(MODEL_RUNS)
+
+trimstats:
+	@[ -s $(MODEL_RUNS)/tt/model_params_quiet.txt ] || { \
+	  echo "make trimstats: no $(MODEL_RUNS)/tt/model_params_quiet.txt: run make model-params first"; exit 1; }
+	$(PYTHON) model/records.py trimstats --params $(MODEL_RUNS)/tt/model_params_quiet.txt
+
+# the circuit fault that moves a figure of the model, shown outside CI: the model bench
+# at tt in a copy of the project (build/fault_model/: the tracked files and the built
+# layouts' netlists) with tests/faults/cascode_tap.patch applied; the copy's own run
+# folder is build/fault_model/build/signoff/pisco.sim.model/
+.PHONY: fault-model
+fault-model: pex
+	rm -rf build/fault_model && mkdir -p build/fault_model/build
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C build/fault_model
+	cp -r build/pex build/gds build/fault_model/build/
+	cd build/fault_model && patch -p1 < tests/faults/cascode_tap.patch && \
+	  $(SIGNOFF) sim signoff/pisco.toml model --corner tt --samples 0

@@ -189,6 +189,16 @@ def parse_readings(text):
     return out
 
 
+def step_charges(readings, qmax, steps):
+    """The charges k/steps x qmax of a sweep's readings, exact (the reading bench prints
+    them to 1e-6 pC, a rounding that would show in the INL); fails unless the
+    readings are the steps in order, each printed within 1e-6 pC of its charge."""
+    q = [k * qmax / steps for k in range(steps + 1)]
+    if len(readings) != len(q) or any(abs(r[2] - x) > 1e-18 for r, x in zip(readings, q)):
+        raise ModelError(f"the model's sweep did not read the {steps + 1} charges asked for")
+    return q
+
+
 def inl_pct(q, v):
     """Largest |v - the line through the first and last points|, in % of the span
     v[-1] - v[0], over charges q that rise; fails on fewer than 3 points, charges
@@ -323,7 +333,7 @@ def figures():
     g_tran = (levels["v4"] - levels["v0"]) / Q_FS
     q_fs = Q_FS * V_FS / (r[1][3] - r[0][3])
     rs = model_run(bench, vvp, quiet, 15, INL_STEPS, q_fs)
-    inl = inl_pct([x[2] for x in rs], [x[3] for x in rs])
+    inl = inl_pct(step_charges(rs, q_fs, INL_STEPS), [x[3] for x in rs])
 
     c15 = p["cf0"] + sum(net["cfb"][:4])
     beta15 = c15 / (p["cin0"] + sum(net["cinb"][:4]))

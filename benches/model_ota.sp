@@ -38,8 +38,11 @@ Bop op_h 0 v = v(vref) + v(vod)/2
 Bon on_h 0 v = v(vref) - v(vod)/2
 Vmp op_h outp 0
 Vmn on_h outn 0
-* servos (bench-only): 1e7 V/A, loop gains of about 1e3 with the pair's and the sinks' gm
-Bvid vid_s 0 v = 1e7*(i(Vmp) - i(Vmn))
+* servos (bench-only): 1e7 V/A, loop gains of about 1e3 with the pair's and the sinks' gm;
+* vid held within -/+0.2 V, so that where the OTA can no longer hold its output the
+* servo stops instead of driving the inputs to tens of volts (model_bench.py keeps the
+* table only where vid stays within 50 mV)
+Bvid vid_s 0 v = max(-0.2, min(0.2, 1e7*(i(Vmp) - i(Vmn))))
 Rvid vid_s vid 1
 Cvid vid 0 1
 Bcm vcm_s 0 v = 0.6 - 1e7*(i(Vmp) + i(Vmn))
@@ -53,7 +56,7 @@ Vacn inn_h inn dc 0 ac 0
 .control
 set wr_singlescale
 set numdgt=10
-dc Vod -1.2 1.2 0.025
+dc Vod -1.6 1.6 0.025
 let idm = (i(Vmp) - i(Vmn))/2
 let icm = i(Vmp) + i(Vmn)
 wrdata ota_dc.dat v(vid) v(vcmfb) idm icm

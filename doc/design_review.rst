@@ -7,7 +7,8 @@ two cases, and the review of the changed plan of the noise redesign (V1 to V5:
 the reordered reset phases, the OTA's new currents and loads, the test cell's
 standing current and the widened integrate switches, reviewed by reading after
 they were built, with hand calculations and no simulation), and the cases found
-while the OTA, the CMFB and the flip network were drawn (L1 to L6). Each row gives
+while the OTA, the CMFB and the flip network were drawn (L1 to L6) and while the
+real-number model and its bench were built (M1 to M4). Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures stand in the README's table of results, which names
 the run that made them; a row of this table names the row or test that holds the
@@ -265,3 +266,42 @@ budget; *minor* a case that leaves every row met but hides a failure.
        integration capacitors are in the trim arrays, which stay schematic, so
        no gain row depends on it until they are drawn.
      - Row ``cm_err`` of ``pisco_cmfb``; rows ``pm_cm`` and ``cm_mc``.
+   * - M1
+     - The model's gain must follow the transistors within 0.5 %, but the trim
+       array alone misses the flip network's stray capacitance across Cint
+       (L4: about 0.35 % at tt) and the finite loop gain of the OTA (about
+       0.07 %).
+     - moderate
+     - The model's Cf is read from both sides' flip network and trim array
+       together (the charge from ``out`` to ``in``), and its loop gain from
+       the OTA's own DC transfer with the summing node's capacitance; the
+       offset and noise from the same corner's channel transient and noise
+       estimate.
+     - Row ``model_gain`` at every corner; ``tests/test_model_bench.py``.
+   * - M2
+     - A model solved with the small-signal gain alone would miss the gain's
+       fall near the swing's ends, which is what INL is made of.
+     - minor
+     - ``A(vout)`` is the secant gain of the OTA's DC transfer, read with the
+       outputs held over -/+1.6 V and the inputs falling with the output as the
+       summing nodes do; the table ends where the OTA needs more than 50 mV of
+       input, and the bench fails if that is inside the channel's swing.
+     - Row ``inl_stretch``; ``make inl``.
+   * - M3
+     - At ss, 1.62 V, 0 C one code's off units read 0.4 % low in the summing
+       node's capacitance (their parking switches near their dead zone), and
+       the bench's per-bit fit refused the corner.
+     - minor
+     - No change to the circuit: that capacitance enters the gain only through
+       beta in 1/(A beta); the fit is held to 0.02 % for Cf and 2 % for Cin,
+       and both misfits are printed (``notes/model-cin-fit-ss-cold.md``).
+     - Row ``model_gain`` at ss_cold.
+   * - M4
+     - A fault that lowers the OTA's gain must show in the model, not only in
+       the OTA's row.
+     - moderate
+     - The model's A is taken from the bias block and the OTA as built, so a
+       wrong bias tap moves it; the planted fault swaps the bias block's
+       ``vbn_ref`` and ``vbnc`` ports.
+     - Fault ``cascode_tap`` (row ``ota_gain``); ``make fault-model`` reads the
+       model's A with the fault planted (recorded in ``docs/datasheet.md``).

@@ -213,3 +213,13 @@ def test_params_text_has_every_key_once_and_quiet_zeroes_noise():
     assert "seed 7" in full
     assert next(ln for ln in quiet if ln.startswith("vn_rms")).split()[1] == "0.000000000e+00"
     assert next(ln for ln in full if ln.startswith("vn_rms")).split()[1] == "1.500000000e-03"
+
+
+def test_step_charges_exact_and_checked():
+    r = [("pd", 15, round(k * 4.0 / 3, 6) * 1e-12, 0.0) for k in range(4)]
+    assert mb.step_charges(r, 4e-12, 3) == pytest.approx([0, 4e-12 / 3, 8e-12 / 3, 4e-12],
+                                                         rel=1e-12, abs=0)
+    with pytest.raises(mb.ModelError):
+        mb.step_charges(r[:3], 4e-12, 3)           # a reading missing
+    with pytest.raises(mb.ModelError):
+        mb.step_charges(r[::-1], 4e-12, 3)         # out of order

@@ -98,14 +98,20 @@ Run: `.ci/run` (`make test`: `signoff run` on each configuration in `signoff/`) 
 | Phase margin of the test cell's regulation loop, the worst of the tester at 2 and 30 pF and 0 and 4 uA (R17) | at least 45 | 47.95 | deg | ff_hot | 47.95 | 60.743 | met on the schematic |
 <!-- results:end -->
 
-Not built yet, and so not measured (each stands in `signoff/pending`): the
-real-number model and its rows (`model_gain`, `inl_stretch`), the datasheet, and
-the planted fault that must move a figure of the model (the OTA's cascode bias from
-the wrong tap). The six built faults (trim bit 3 drawn with 4 units, the phase
-generator's non-overlap delay removed, a swapped sign, a factor of 2 and an accepted
-garbled reading in the trim procedure, and a finger of the OTA's input pair wired to
-the other side's gate) are patches in `tests/faults/`, each planted by `signoff run`
-in a copy of the project.
+The model rows come from the real-number model (`model/pisco_chan.sv`), whose
+parameters the command bench `model` (`benches/model_bench.py`) takes at each
+corner from block simulations of the feedback network, the OTA with its bias, a
+channel transient and the noise estimate, and which it compares with that
+transient's transistor gain. The eight planted faults (trim bit 3 drawn with 4
+units; the phase generator's non-overlap delay removed; the bias block's `vbn_ref`
+and `vbnc` ports swapped, so that the OTA's NMOS cascodes take the sinks' tap and
+the OTA's and the model's gain fall; the model left unknown after power-up; a
+swapped sign, a factor of 2 and an accepted garbled reading in the trim procedure;
+and a finger of the OTA's input pair wired to the other side's gate) are patches in
+`tests/faults/`, each planted by `signoff run` in a copy of the project. The
+datasheet, [`docs/datasheet.md`](docs/datasheet.md), gives the characteristics with
+minimum, typical and maximum, the model, the main curves and the records made
+outside CI.
 
 ## Layout
 
@@ -150,42 +156,24 @@ names each run).
 
 ## Interface
 
-| pin | kind | notes |
+| pin | kind | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| pd | analog in | photodiode cathode (anode at vss); photocurrent flows out of the pin. Contract: signal light flows only during integrate (`clk` low) and ends at least 1 us before `clk` rises, so the output has settled when the ADC samples; ambient light may flow all the time, and its charge over integrate counts in the 4 pC full scale (0.2 uA over 5 us leaves 3 pC for the signal) |
+| pd | analog in | photodiode cathode; photocurrent flows out of the pin |
 | dmy | analog in | matched 10 pF dummy |
 | outp, outn | analog out | to the ADC's 2 pF sampling capacitors; `outp - outn = +Q/Cint` |
-| trk | digital out | the ADC's track signal: high only while `phi` is closed, rising after `phi` closes and falling before `phi` opens; the ADC tracks while `trk` is high and holds when it falls |
-| vref | analog in | reference and output common mode, vdd/2, from the chip's buffer |
-| ibias | analog in | 10 uA into the pin from the chip's reference current |
-| clk | digital in | high = reset, low = integrate; 100 kHz, 50 % in the benches |
-| test_en | digital in | high steers the tester's current, and the test cell's own standing current of about 0.5 uA, from `pd`; low from `vref` |
-| itest | analog in | the tester's precision current sink, held at a fixed voltage by the test cell |
-| trim4..trim0 | digital in | static code; Cint = 3.40 pF + code x 40 fF |
+| trk | digital out | the ADC's track signal, inside the integrate phase |
+| vref | analog in | reference and output common mode, vdd/2 |
+| ibias | analog in | 10 uA into the pin |
+| clk | digital in | high: reset, low: integrate |
+| test_en, itest | digital in, analog in | the tester's test path: a known charge through the channel |
+| trim4..trim0 | digital in | static code: Cint = 3.40 pF + code x 40 fF |
 
-Timing (one 10 us cycle; the phases are internal, `trk` is a pin):
-
-```
-clk   ‾‾‾‾‾‾‾‾‾‾‾‾|__________________________|‾‾‾‾‾‾‾‾‾‾   high: reset, low: integrate
-phe   ‾‾‾‾‾‾‾‾‾‾‾‾‾|____________________________|‾‾‾‾‾‾‾   plate B off vref, opens first
-phr   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________________|‾‾‾‾‾‾‾   short and plate A, >= 3 ns later
-phi   _______________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________   closes >= 3 ns after phr opens
-trk   ________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________   inside phi by >= 3 ns each side
-pd light                     |‾‾‾‾‾|                    ends >= 1 us before clk rises
-```
-
-`phe` takes plate B of each integration capacitor off `vref` while the unity-gain
-short on `phr` still closes the loop, so the capacitor is sampled in closed loop;
-the short and plate A's switch open with `phr`, and `phi` then flips the
-capacitor across the OTA.
-
-The production trim (`trim/pisco_trim.py`) runs once per die at 1.8 V and 27 C:
-it reads 0 and 4 pC through the test path (`test_en` high for a 1 us window while
-the tester's sink draws 4 uA; the 0 pC reading with the same window at zero
-current) at codes 15 and 31, solves for the fixed and unit capacitance, and closes
-out at the derived code and its neighbours. It refuses a missing, non-numeric or
-out-of-range reading, a wrong-sign difference and a code outside -0.5 to 31.5.
+The datasheet, [`docs/datasheet.md`](docs/datasheet.md), gives each pin's full
+function and the light's timing contract, the phases and their timing diagram, the
+test path and the production trim (`trim/pisco_trim.py`), the characteristics with
+minimum, typical and maximum over the corners, the real-number model, the main
+curves and the records made outside CI.
 
 ## Running it
 
@@ -199,14 +187,24 @@ out-of-range reading, a wrong-sign difference and a code outside -0.5 to 31.5.
   (`layout/pisco_ota.tcl`, `pisco_cmfb.tcl`, `pisco_flip.tcl`); `make pex`: their
   extracted netlists, fingers merged, in `build/pex/`; `make pictures`: the layout
   pictures in `doc/layout/`.
+- `make model-tb`: the real-number model's self-checking testbench in Icarus Verilog.
+- `make model-params`: the model bench at the four corners, its parameter files in
+  `build/model/params/`; then, outside CI, `make inl` (the model's transfer over full
+  scale in 4000 steps at each corner), `make trimstats` (the production trim on 1000
+  model dies whose capacitors spread as the kit's MIM corners and mismatch allow) and
+  `make fault-model` (the model bench at tt with the fault `cascode_tap` planted in a
+  copy); `make plots`: the datasheet's curves in `doc/plots/` from a sign-off run and
+  those records.
 - `make test`: the project's tests (`pytest`: the trim procedure, the benches'
-  measurements, the finger merge, the table generators), the layouts and their
-  extraction, then `signoff run` on every configuration in `signoff/` side by side
-  (with the planted faults of `tests/faults/`), then `signoff/pending`. `.ci/run`
-  installs what it needs and calls `make test`.
+  measurements, the model bench, the finger merge, the table generators), the model's
+  testbench, the layouts and their extraction, then `signoff run` on every
+  configuration in `signoff/` side by side (with the planted faults of
+  `tests/faults/`), then `signoff/pending`. `.ci/run` installs what it needs and calls
+  `make test`.
 
 Tools needed: ngspice 45, Magic and Netgen, KLayout (its Python module for the
-pictures), Python 3 with numpy and pytest, the SKY130 kit under `$PDK_ROOT`, and
+pictures), Icarus Verilog 13, Python 3 with numpy and pytest (matplotlib for
+`make plots`), the SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the sign-off command of this machine (`signoff help`),
 which runs every bench at every corner and holds each figure to its row. Its last
 line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every
@@ -218,11 +216,13 @@ failing item stands in `signoff/pending`.
 blocks' Magic scripts and the finger merge; `benches/` ngspice decks and command
 benches (`pisco_tb.inc` is the chip around the channel: sources with their
 impedances, photodiode and dummy models, the ADC's switches and 2 pF); `trim/` the
-production trim; `signoff/` the sign-off configurations (the channel's and one for
+production trim; `model/` the real-number model, its testbench and reading bench,
+and the records' script; `signoff/` the sign-off configurations (the channel's and one for
 each drawn block), the copy of the locked limits, the pending list and the crossings
 configuration (`dev_crossings.toml`, never run by CI); `tests/` unit tests, their
-cases and the planted faults; `docs/` the generators of the README's tables, of the
-crossing table and of the layout pictures; `doc/layout/` the pictures;
+cases and the planted faults; `docs/` the datasheet and the generators of its
+tables and curves, of the README's tables, of the crossing table and of the layout
+pictures; `doc/layout/` and `doc/plots/` the pictures;
 `doc/design_review.rst` the review table (every finding, its severity, fix and
 covering test), `doc/crossings.rst` the crossing runs; `notes/` design failures,
 each with its cause and fix.
