@@ -82,9 +82,9 @@ pictures: layout
 # folder and the model's records; each picture names its source, a missing input fails
 RUN     ?= build/signoff/pisco/spec
 RECORDS ?= build/records
-PLOT_LABEL ?=
+RUN_LABEL ?=
 plots:
-	$(PYTHON) docs/plots.py --run $(RUN) --records $(RECORDS) --out doc/plots --label "$(PLOT_LABEL)"
+	$(PYTHON) docs/plots.py --run $(RUN) --records $(RECORDS) --out doc/plots --run-label "$(RUN_LABEL)"
 
 # crossings: each block's shortest bench at the corners of signoff/dev_crossings.toml,
 # once, outside CI; logs in build/crossings/, table in doc/crossings.rst
