@@ -18,7 +18,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import write_between  # noqa: E402
+from results import write_table  # noqa: E402
 
 BEGIN, END = "<!-- characteristics:begin -->", "<!-- characteristics:end -->"
 CHAN = "extracted (1)"
@@ -144,11 +144,9 @@ def main(argv):
     except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as exc:
         print(f"characteristics: {exc}")
         return 1
-    if not write_between(Path("docs/datasheet.md"), BEGIN, END,
-                         "docs/characteristics.py from the run's spec/values.csv", argv[1], body):
-        print("docs/datasheet.md has no characteristics markers")
-        return 1
-    return 0
+    return write_table("docs/datasheet.md", BEGIN, END,
+                       "docs/characteristics.py from the run's spec/values.csv", argv[1], body,
+                       "characteristics")
 
 
 if __name__ == "__main__":

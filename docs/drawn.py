@@ -12,7 +12,7 @@ import json
 import sys
 from pathlib import Path
 
-from results import write_between
+from results import write_table
 
 BEGIN, END = "<!-- drawn:begin -->", "<!-- drawn:end -->"
 BLOCKS = ["pisco_ota", "pisco_cmfb", "pisco_flip"]
@@ -73,11 +73,9 @@ def main(argv):
     except DrawnError as exc:
         print(f"drawn.py: {exc}")
         return 1
-    if not write_between(Path("README.md"), BEGIN, END,
-                         "docs/drawn.py from the runs' report.json and spec/table.md", argv[1], body):
-        print("README.md has no drawn-block markers")
-        return 1
-    return 0
+    return write_table("README.md", BEGIN, END,
+                       "docs/drawn.py from the runs' report.json and spec/table.md", argv[1], body,
+                       "drawn-block")
 
 
 if __name__ == "__main__":

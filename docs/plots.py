@@ -69,14 +69,18 @@ def _read(path, what):
 
 
 # limits and provenance
-def limit(limits_path, row, key):
-    """The bound `key` (min or max) of the specification row `row` in the locked limits."""
+def _limits_table(limits_path, key):
+    """The entries `key` ("spec" or "corner") of the locked limits file."""
     try:
         with open(limits_path, "rb") as f:
-            spec = tomllib.load(f).get("spec", [])
+            return tomllib.load(f).get(key, [])
     except (OSError, tomllib.TOMLDecodeError) as exc:
         raise PlotError(f"cannot read the limits {limits_path}: {exc}") from exc
-    rows = [r for r in spec if r.get("name") == row]
+
+
+def limit(limits_path, row, key):
+    """The bound `key` (min or max) of the specification row `row` in the locked limits."""
+    rows = [r for r in _limits_table(limits_path, "spec") if r.get("name") == row]
     if len(rows) != 1:
         raise PlotError(f"{limits_path}: expected one row {row}, found {len(rows)}")
     value = rows[0].get(key)
@@ -87,12 +91,7 @@ def limit(limits_path, row, key):
 
 def corner_text(limits_path, name):
     """A corner of the locked limits as the plots name it: `ss_cold: ss, 1.62 V, 0 C, cap high`."""
-    try:
-        with open(limits_path, "rb") as f:
-            corners = tomllib.load(f).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise PlotError(f"cannot read the limits {limits_path}: {exc}") from exc
-    rows = [c for c in corners if c.get("name") == name]
+    rows = [c for c in _limits_table(limits_path, "corner") if c.get("name") == name]
     if len(rows) != 1 or not all(k in rows[0] for k in ("process", "vdd", "temp")):
         raise PlotError(f"{limits_path}: no single corner {name} with process, vdd and temp")
     c = rows[0]

@@ -27,6 +27,15 @@ def write_between(readme, begin, end, source, label, body):
     return True
 
 
+def write_table(target, begin, end, source, label, body, what):
+    """write_between, as a command's exit status: 0, or 1 with a line saying that
+    TARGET has no markers for WHAT."""
+    if not write_between(Path(target), begin, end, source, label, body):
+        print(f"{target} has no {what} markers")
+        return 1
+    return 0
+
+
 def main(argv):
     if len(argv) < 2:
         print(__doc__)
@@ -37,11 +46,8 @@ def main(argv):
     if not body.startswith("| Row"):
         print(f"{table} is not a sign-off table")
         return 1
-    if not write_between(Path("README.md"), BEGIN, END,
-                         "docs/results.py from the run's spec/table.md", label, body):
-        print("README.md has no results markers")
-        return 1
-    return 0
+    return write_table("README.md", BEGIN, END, "docs/results.py from the run's spec/table.md",
+                       label, body, "results")
 
 
 if __name__ == "__main__":
