@@ -34,3 +34,16 @@ stopped at 80 us to set the full-scale charge and resumed (ngspice's `stop` and
 `resume`), which gave the same figures but ran 13 % slower; KLU as the solver, 5 %
 faster, not worth a second solver in the benches. The remaining time is the 30
 warm-up cycles that every channel bench runs (R4) times the runs that the rows need.
+
+With the model bench (issue of the real-number model): the clean-clone `.ci/run` of
+commit 2321514 took 38 minutes and 265 CPU-minutes (696 % of one core), against 35
+minutes and 243 CPU-minutes for eae4a52 and 26 minutes and 186 CPU-minutes for
+d83c850, whose circuits and benches were the same but for the model. The model bench
+runs 210 to 340 s a corner (its channel transient of 31 cycles, the feedback network
+at 32 codes, the OTA's DC transfer, the noise estimate and the model), about 16
+CPU-minutes at the four corners; the fault cascode_tap reruns the ota bench at four
+corners. The run is CPU-bound (265 CPU-minutes over 8 cores is 33 minutes), so it
+stays 8 minutes over the 30-minute aim. Not done: the stab, noise and model benches
+each run the same 31-cycle settling transient at each corner (benches share no
+results), about 26 CPU-minutes in all; the 40 mismatch runs of the cycle bench are
+the largest part (about 140 CPU-minutes).
