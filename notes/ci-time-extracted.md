@@ -42,8 +42,13 @@ d83c850, whose circuits and benches were the same but for the model. The model b
 runs 210 to 340 s a corner (its channel transient of 31 cycles, the feedback network
 at 32 codes, the OTA's DC transfer, the noise estimate and the model), about 16
 CPU-minutes at the four corners; the fault cascode_tap reruns the ota bench at four
-corners. The run is CPU-bound (265 CPU-minutes over 8 cores is 33 minutes), so it
-stays 8 minutes over the 30-minute aim. Not done: the stab, noise and model benches
+corners. That run is CPU-bound (265 CPU-minutes over 8 cores is 33 minutes), 8 minutes over
+the 30-minute aim. The next clean-clone run (commit 048334a, which changed only the
+datasheet, the README's tables, the pending list and the plots) took 26 minutes and
+182 CPU-minutes with an identical values.csv. Nothing else heavy ran on the machine
+during either run as far as this session started it; the spread in CPU time between
+runs of the same benches (here 182 to 265 CPU-minutes, before 186 to 243) was not
+analysed. Not done: the stab, noise and model benches
 each run the same 31-cycle settling transient at each corner (benches share no
 results), about 26 CPU-minutes in all; the 40 mismatch runs of the cycle bench are
 the largest part (about 140 CPU-minutes).
