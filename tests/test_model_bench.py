@@ -223,3 +223,31 @@ def test_step_charges_exact_and_checked():
         mb.step_charges(r[:3], 4e-12, 3)           # a reading missing
     with pytest.raises(mb.ModelError):
         mb.step_charges(r[::-1], 4e-12, 3)         # out of order
+
+
+# ---------------------------------------------------------------- the network deck's loads
+def _values(path, names):
+    """{element name: value text} of the named two-terminal elements of a netlist file."""
+    out = {}
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if parts and parts[0].lower() in names:
+                out[parts[0].lower()] = parts[3].lower()
+    return out
+
+
+def test_network_deck_carries_the_fixtures_loads():
+    # benches/model_net.sp types in the photodiode's and dummy's capacitors (the fixture,
+    # benches/pisco_tb.inc) and the wire estimates of cells/pisco_chan.spice: they must
+    # stay equal, or the model's beta would be read on another summing node
+    root = os.path.join(os.path.dirname(__file__), "..")
+    net = _values(os.path.join(root, "benches", "model_net.sp"),
+                  {"cpd", "cdmy", "cw_in_n", "cw_in_p", "cw_out_n", "cw_out_p"})
+    fix = _values(os.path.join(root, "benches", "pisco_tb.inc"), {"cpd", "cdmy"})
+    chan = _values(os.path.join(root, "cells", "pisco_chan.spice"),
+                   {"cw_pd", "cw_dmy", "cw_outp", "cw_outn"})
+    assert len(net) == 6 and len(fix) == 2 and len(chan) == 4
+    assert (net["cpd"], net["cdmy"]) == (fix["cpd"], fix["cdmy"])
+    assert (net["cw_in_n"], net["cw_in_p"]) == (chan["cw_pd"], chan["cw_dmy"])
+    assert (net["cw_out_n"], net["cw_out_p"]) == (chan["cw_outp"], chan["cw_outn"])
