@@ -293,6 +293,11 @@ other side (LVS of `pisco_ota`).
 - Magic's extraction adds each MIM's plate fringe to the model's own perimeter term,
   so a drawn MIM reads a few per cent high (`doc/design_review.rst`, L6); no gain
   row depends on it while the trim arrays stay schematic.
+- The model's INL comes from the OTA's DC transfer alone: its capacitances are
+  linear (the kit's MIM model has no voltage coefficient), and the flip switches'
+  junctions, which are not linear, enter at the start-of-integrate levels of the
+  network's block simulation. No transistor run measures INL over full scale; the
+  model bench compares the transistors with the model on gain at code 15 only.
 - The model's timing (phase and `trk` delays) is nominal, not taken from the phase
   generator's simulation; its OTA, test path and offset are those of each corner,
   while `make trimstats` keeps them at tt for every die.
