@@ -31,12 +31,12 @@ Cref vref 0 100p
 Iib 0 ibias 10u
 Rib ibias 0 10meg
 Cib ibias 0 1p
-xbias ibias vbp vbpc vbnc vbn_ref vdd 0 pisco_bias
+xbias ibias vbp vbpc vbnc vbn_ref slp slpb vdd 0 pisco_bias
 
 * phases: integrate (clock low)
 Vclk clk_src 0 0
 Rclk clk_src clk 1k
-xphase clk phr phrb phe pheb phi phib trk vdd 0 pisco_phase
+xphase clk vdd phr phrb phe pheb phi phib trk slp slpb vdd 0 pisco_phase
 
 * code bits behind 1 kohm, set by the loop
 Vb4 b4_src 0 dc 0

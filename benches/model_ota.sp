@@ -27,7 +27,7 @@ Iib 0 ibias 10u
 Rib ibias 0 10meg
 Cib ibias 0 1p
 
-xbias ibias vbp vbpc vbnc vbn_ref vdd 0 pisco_bias
+xbias ibias vbp vbpc vbnc vbn_ref 0 vdd vdd 0 pisco_bias
 xota inp inn outp outn vcmfb vbp vbpc vbnc vdd 0 pisco_ota
 
 * input common-mode slope, written in here by benches/model_bench.py

@@ -51,7 +51,7 @@ Cib ibias 0 1p
 * bench-only DC search source on the sinks' gates
 Vcm vcmfb 0 0.6
 
-xbias ibias vbp vbpc vbnc vbn_ref vdd 0 pisco_bias
+xbias ibias vbp vbpc vbnc vbn_ref slp slpb vdd 0 pisco_bias
 
 * instance A: gain, ugf, input margin
 xota inp inn outp outn vcmfb vbp vbpc vbnc vdd 0 pisco_ota
@@ -73,7 +73,7 @@ Cdmy inp 0 10p
 * phases: the phase generator with its clock held low (integrate) through 1 kohm
 Vclk clk_src 0 0
 Rclk clk_src clk 1k
-xphase clk phr phrb phe pheb phi phib trk vdd 0 pisco_phase
+xphase clk vdd phr phrb phe pheb phi phib trk slp slpb vdd 0 pisco_phase
 * the summing nodes of the flips: bench-only sources at the inputs' operating level
 Esum sum 0 icm_b 0 1
 * code 15 = 01111, behind 1 kohm

@@ -30,14 +30,31 @@ Vref vref_src 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
 Rref vref_src vref 50
 Cref vref 0 100p
 
-* bias current: 10 uA into the ibias pin, 10 Mohm and 1 pF source
-Iib 0 ibias dc 10u pwl(0 0 10u 10u)
-Rib ibias 0 10meg
-Cib ibias 0 1p
+* bias current: 10 uA into the ibias pin, 10 Mohm and 1 pF source. tb_ibias_kit=1 (set
+* by the deck after this file) moves the 10 uA to a mirror of kit devices on its own
+* supply, whose compliance ends at that supply; Vibias reads the pin's current
+.param tb_ibias_kit=0
+Iib 0 ib_src dc {10u*(1-tb_ibias_kit)} pwl(0 0 10u {10u*(1-tb_ibias_kit)})
+Vibsup vdd_ib 0 dc {vdd} pwl(0 0 10u {vdd})
+Iibref ib_d 0 dc {10u*tb_ibias_kit} pwl(0 0 10u {10u*tb_ibias_kit})
+xibd ib_d ib_d vdd_ib vdd_ib sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xibo ib_src ib_d vdd_ib vdd_ib sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Rib ib_src 0 10meg
+Cib ib_src 0 1p
+Vibias ib_src ibias 0
 
 * clock: 100 kHz, 50 %, high = reset; 2 ns edges behind 1 kohm
 Vclk clk_src 0 dc {tb_clk_dc} pulse(0 {vdd} 0 2n 2n 4.998u 10u)
 Rclk clk_src clk 1k
+
+* enable behind 1 kohm: high with the supply; a deck may set tb_en_fall1 < tb_en_rise1 <
+* tb_en_fall2 ... (after 10 us, after this file) for up to three sleeps
+.param tb_en_fall1=1 tb_en_rise1=2 tb_en_fall2=3 tb_en_rise2=4 tb_en_fall3=5 tb_en_rise3=6
+Ven en_src 0 dc {vdd} pwl(0 0 10u {vdd}
++ {tb_en_fall1} {vdd} {tb_en_fall1+2n} 0 {tb_en_rise1} 0 {tb_en_rise1+2n} {vdd}
++ {tb_en_fall2} {vdd} {tb_en_fall2+2n} 0 {tb_en_rise2} 0 {tb_en_rise2+2n} {vdd}
++ {tb_en_fall3} {vdd} {tb_en_fall3+2n} 0 {tb_en_rise3} 0 {tb_en_rise3+2n} {vdd})
+Ren en_src enable 1k
 
 * test_en behind 1 kohm (the deck drives ten_src)
 Rten ten_src test_en 1k
@@ -61,7 +78,7 @@ Rdmy dmy 0 {tb_rleak}
 
 * the channel
 xchan vdd 0 pd dmy outp outn vref ibias clk test_en itest
-+ trim4 trim3 trim2 trim1 trim0 trk pisco_chan
++ trim4 trim3 trim2 trim1 trim0 trk enable pisco_chan
 
 * ADC load: a CMOS sampling switch of kit devices and 2 pF MIM per output, tracking
 * while trk is high. Its inverter runs from its own supply so that the channel's

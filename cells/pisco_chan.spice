@@ -1,10 +1,10 @@
 * pisco_chan: one PISCO channel, the top level
 
 .subckt pisco_chan vdd vss pd dmy outp outn vref ibias clk test_en itest
-+ trim4 trim3 trim2 trim1 trim0 trk
++ trim4 trim3 trim2 trim1 trim0 trk enable
 
 * bias from the chip's 10 uA reference
-xbias ibias vbp vbpc vbnc vbn_ref vdd vss pisco_bias
+xbias ibias vbp vbpc vbnc vbn_ref slp slpb vdd vss pisco_bias
 
 * amplifier
 * inn is the photodiode side, so charge drawn from pd drives outp up
@@ -14,7 +14,10 @@ xota dmy pd outp outn vcmfb vbp vbpc vbnc vdd vss pisco_ota
 xcmfb outp outn vref vbn_ref vcmfb phr phrb phi phib vdd vss pisco_cmfb
 
 * phases and the ADC's track signal
-xphase clk phr phrb phe pheb phi phib trk vdd vss pisco_phase
+xphase clk enable phr phrb phe pheb phi phib trk slp slpb vdd vss pisco_phase
+
+* sleep hold of both outputs
+xhold outp outn vref slp slpb vdd vss pisco_hold
 
 * side N, photodiode
 xflipn pd outp pa_n pb_n vref itest test_en vbp phr phrb phe pheb phi phib vdd vss pisco_flip
@@ -38,4 +41,6 @@ cw_pe    phe   vss 20f
 cw_peb   pheb  vss 20f
 cw_pi    phi   vss 30f
 cw_pib   phib  vss 30f
+cw_slp   slp   vss 20f   $ to the bias block and the hold gates, about 200 um
+cw_slpb  slpb  vss 20f
 .ends pisco_chan

@@ -110,7 +110,9 @@ cw_vref vref vss 10f
 
 * bit inverter
 .subckt pisco_trimcap_inv a y vdd vss
-* minimum nfet, pfet twice as wide for about equal edges; the bits are static
+* minimum nfet, pfet twice as wide for about equal edges; the bits are static, so the
+* pfet takes L = 0.25 um: at L = 0.15 um its off leakage (29 nA/um at ff, 70 C) would be
+* a quarter of the channel's current in sleep
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends pisco_trimcap_inv

@@ -126,11 +126,39 @@ def source_text(cells_path):
     return text
 
 
-def shown_path(path):
-    """A path as the picture names it: relative to the project's root when inside it."""
-    full = os.path.abspath(path)
-    rel = os.path.relpath(full, ROOT)
-    return full if rel.startswith("..") else rel
+def run_root(path):
+    """The project that a run's folder lies in: the nearest folder above it that holds
+    signoff/pisco.toml (the project itself, or a clean clone that CI ran in)."""
+    d = os.path.abspath(path)
+    while True:
+        if os.path.isfile(os.path.join(d, "signoff", "pisco.toml")):
+            return d
+        up = os.path.dirname(d)
+        if up == d:
+            raise PlotError(f"{path} lies in no PISCO project, so the picture cannot name its run")
+        d = up
+
+
+def run_commit(root):
+    """The commit checked out in the run's project (git), abbreviated."""
+    import subprocess
+    try:
+        out = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise PlotError(f"no commit for the run in {root}: {exc}") from exc
+    if not re.fullmatch(r"[0-9a-f]{7,40}", out):
+        raise PlotError(f"no commit for the run in {root}: git said {out!r}")
+    return out
+
+
+def shown_path(path, with_commit=True):
+    """A path as the picture names it: relative to its run's project, never the machine's
+    folders, with that project's commit: 'commit abc1234, build/signoff/...' (records
+    name their own commit, so they take with_commit=False)."""
+    root = run_root(path)
+    rel = os.path.relpath(os.path.abspath(path), root)
+    return f"commit {run_commit(root)}, {rel}" if with_commit else rel
 
 
 # 1: settling
@@ -653,13 +681,13 @@ def main(argv=None):
         if "transfer_inl" in want:
             records, commit = inl_records(args.records)
             lim = limit(args.limits, "inl_stretch", "max")
-            stamp = (f"{shown_path(os.path.join(args.records, 'inl.txt'))} and inl_*.csv "
+            stamp = (f"{shown_path(os.path.join(args.records, 'inl.txt'), False)} and inl_*.csv "
                      f"(commit {commit}); model: model/pisco_chan.sv")
             jobs.append(("transfer_inl.png", draw_transfer_inl, (records, lim), stamp))
         if "trim_hist" in want:
             stats = read_trimstats(args.records)
             lo, hi = limit(args.limits, "gain_trim", "min"), limit(args.limits, "gain_trim", "max")
-            stamp = (f"{shown_path(os.path.join(args.records, 'trimstats.csv'))} "
+            stamp = (f"{shown_path(os.path.join(args.records, 'trimstats.csv'), False)} "
                      f"(commit {stats['commit']}); model: model/pisco_chan.sv")
             jobs.append(("trim_hist.png", draw_trim_hist, (stats, lo, hi), stamp))
     except ERRORS as exc:

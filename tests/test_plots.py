@@ -22,6 +22,47 @@ LOCKED = os.path.join(HERE, "..", "signoff", "pisco.limits.toml")
 
 
 # limits and provenance
+def _project(tmp_path, git=True):
+    """A run's project as a clean clone holds it: signoff/pisco.toml, a commit, a run."""
+    import subprocess
+    root = tmp_path / "clone"
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff" / "pisco.toml").write_text("# a clone's configuration\n")
+    run = root / "build" / "signoff" / "pisco" / "spec" / "cycle" / "ss_cold"
+    run.mkdir(parents=True)
+    (run / "cycle.dat").write_text("0 0\n")
+    if git:
+        env = dict(os.environ, GIT_AUTHOR_NAME="ci", GIT_AUTHOR_EMAIL="ci@localhost",
+                   GIT_COMMITTER_NAME="ci", GIT_COMMITTER_EMAIL="ci@localhost", HOME=str(tmp_path))
+        for cmd in (["init", "-q"], ["add", "signoff"], ["commit", "-q", "-m", "run"]):
+            subprocess.run(["git", "-C", str(root)] + cmd, check=True, env=env)
+    return root, run / "cycle.dat"
+
+
+def test_shown_path_names_commit_and_project_relative_folder(tmp_path):
+    import subprocess
+    root, dat = _project(tmp_path)
+    head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True, check=True).stdout.strip()
+    shown = plots.shown_path(str(dat))
+    assert shown == f"commit {head}, build/signoff/pisco/spec/cycle/ss_cold/cycle.dat"
+    assert str(tmp_path) not in shown
+    assert plots.shown_path(str(dat), False) == "build/signoff/pisco/spec/cycle/ss_cold/cycle.dat"
+
+
+def test_shown_path_refuses_a_folder_outside_any_project(tmp_path):
+    stray = tmp_path / "stray.dat"
+    stray.write_text("0 0\n")
+    with pytest.raises(plots.PlotError, match="no PISCO project"):
+        plots.shown_path(str(stray))
+
+
+def test_shown_path_refuses_a_project_with_no_commit(tmp_path):
+    _, dat = _project(tmp_path, git=False)
+    with pytest.raises(plots.PlotError, match="no commit"):
+        plots.shown_path(str(dat))
+
+
 def test_limits_of_the_locked_rows():
     assert plots.limit(LOCKED, "settling", "max") == 1.5
     assert plots.limit(LOCKED, "gain_trim", "min") == -1.0
