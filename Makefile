@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
-SIMS    := chan cycle stab noise phase ota trimcap
+SIMS    := chan cycle stab noise phase ota trimcap sleep
 
 .PHONY: sim test unit signoff pending clean crossings layout pex pictures plots
 
@@ -134,6 +134,22 @@ trimstats:
 	@[ -s $(MODEL_RUNS)/tt/model_params_quiet.txt ] || { \
 	  echo "make trimstats: no $(MODEL_RUNS)/tt/model_params_quiet.txt: run make model-params first"; exit 1; }
 	$(PYTHON) model/records.py trimstats --params $(MODEL_RUNS)/tt/model_params_quiet.txt
+
+# the 10 ms sleep at 70 C, outside CI (signoff/dev_records.toml): the floating nodes'
+# droop and the wake after it, at ss_hot and ff_hot side by side; each run's figures
+# and log in build/records/sleep_long/CORNER.log
+.PHONY: sleep-long
+SLEEP_CORNERS := ss_hot ff_hot
+sleep-long:
+	@mkdir -p build/records/sleep_long
+	@for c in $(SLEEP_CORNERS); do \
+	  ( $(SIGNOFF) sim signoff/dev_records.toml sleep_long --corner $$c --samples 0 \
+	      --out build/records/sleep_long/$$c > build/records/sleep_long/$$c.log 2>&1; \
+	    echo $$? > build/records/sleep_long/$$c.rc ) & \
+	done; wait; \
+	bad=""; for c in $(SLEEP_CORNERS); do echo "== $$c"; cat build/records/sleep_long/$$c.log; \
+	  [ "$$(cat build/records/sleep_long/$$c.rc)" = 0 ] || bad="$$bad $$c"; done; \
+	if [ -n "$$bad" ]; then echo "make sleep-long: failed at:$$bad"; exit 1; fi
 
 # the circuit fault that moves a figure of the model, shown outside CI: the model bench
 # at tt in a copy of the project (build/fault_model/: the tracked files and the built

@@ -53,8 +53,8 @@ def wake_cycles(readings, cms, ref, tol=TOL, cm_tol=CM_TOL):
     return count
 
 
-def figures(path):
-    t, v = pm.read_wrdata(path, COLUMNS)
+def figures(path, sleeps=SLEEPS, columns=COLUMNS):
+    t, v = pm.read_wrdata(path, columns)
     vout = v["outp"] - v["outn"]
     cm = (v["outp"] + v["outn"]) / 2 - v["vref"]
     half = 0.5 * 2 * float(np.median(v["vref"]))          # vdd/2: the logic threshold
@@ -72,7 +72,7 @@ def figures(path):
 
     figs = {"ref_v": ref, "steady_diff_mv": (steady[1] - steady[0]) * 1e3}
     idds, wakes, holds = [], [], []
-    for name, t_fall, t_rise in SLEEPS:
+    for name, t_fall, t_rise in sleeps:
         t0, t1 = t_rise - WINDOW, t_rise
         if t0 <= t_fall:
             raise pm.MeasureError(f"sleep {name} is shorter than its current window")

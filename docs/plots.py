@@ -16,6 +16,9 @@ RUN is a signoff run's spec folder (build/signoff/pisco/spec), RECORDS the folde
                     RECORDS/inl.txt lists (RECORDS/inl_CORNER.csv), against the INL row
   trim_hist.png     the model dies' gain error after trim and before it, at code 15
                     (RECORDS/trimstats.csv and .txt), against the gain-error row
+  wake.png          sleep bench at ss_cold (RUN/sleep/ss_cold/sleep.dat): the outputs
+                    through the first sleep and its wake, and each integrate's reading
+                    against the steady one, with the bench's own wake count
 Each picture names, in a corner, the folder or record it was made from and whether
 its source is the model or the transistors (and which blocks were extracted).
 
@@ -37,6 +40,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import cycle_post  # noqa: E402
+import sleep_post  # noqa: E402
 import netlist_devices as nd  # noqa: E402
 import noise_bench as nb  # noqa: E402
 import pisco_meas as pm  # noqa: E402
@@ -511,6 +515,34 @@ def share_within(errs, n_all, lo, hi):
     return sum(1 for e in errs if lo <= e <= hi) / n_all * 100
 
 
+# 5: wake
+WAKE_CORNER = "ss_cold"
+WAKE_SPAN = (-2, 6)          # cycles around the first sleep: from its fall to after its wake
+
+
+def wake_series(dat_path):
+    """The first sleep of the sleep bench (benches/sleep.sp) and its wake: the outputs
+    against time, the sleep and rest intervals, and each integrate's reading against the
+    steady one (mV) with the bench's own wake count. Fails as the bench's post does."""
+    figs = sleep_post.figures(dat_path)
+    t, v = pm.read_wrdata(dat_path, sleep_post.COLUMNS)
+    name, t_fall, t_rise = sleep_post.SLEEPS[0]
+    c0 = sleep_post.first_counted(t_rise)
+    n_fall = int(t_fall // sleep_post.PERIOD)
+    t0 = (n_fall + WAKE_SPAN[0]) * sleep_post.PERIOD
+    t1 = (c0 + sleep_post.READS) * sleep_post.PERIOD
+    sel = (t >= t0) & (t <= t1)
+    vout = v["outp"] - v["outn"]
+    cycles = list(range(n_fall + WAKE_SPAN[0], c0 + sleep_post.READS))
+    reads = [(pm.sample(t, vout, pm.end_of_integrate(n, sleep_post.PERIOD)) - figs["ref_v"]) * 1e3
+             for n in cycles]
+    return {"t_us": t[sel] * 1e6, "outp": v["outp"][sel], "outn": v["outn"][sel],
+            "vref": v["vref"][sel], "fall_us": t_fall * 1e6, "rise_us": t_rise * 1e6,
+            "wake_us": c0 * sleep_post.PERIOD * 1e6, "cycles": cycles, "reads_mv": reads,
+            "counted": c0, "wake_cycles": figs[f"wake_{name}_cycles"],
+            "idd_ua": figs[f"idd_sleep_{name}_ua"], "tol_mv": sleep_post.TOL * 1e3}
+
+
 # drawing
 def _figure(ncols=1, nrows=1, **kw):
     import matplotlib
@@ -646,6 +678,33 @@ def draw_trim_hist(stats, lo, hi, png, stamp):
     _save(plt, fig, png, stamp)
 
 
+def draw_wake(s, corner, png, stamp):
+    plt, fig, axes = _figure(1, 2, sharex=False, gridspec_kw={"height_ratios": [3, 2]})
+    ax = axes[0]
+    ax.axvspan(s["fall_us"], s["rise_us"], color="0.85", lw=0, label="enable low")
+    ax.axvspan(s["rise_us"], s["wake_us"], color="0.93", lw=0, label="resting until clk rises")
+    ax.plot(s["t_us"], s["outp"], color="tab:blue", label="outp")
+    ax.plot(s["t_us"], s["outn"], color="tab:orange", label="outn")
+    ax.plot(s["t_us"], s["vref"], color="0.4", ls=":", lw=0.8, label="vref")
+    ax.set_ylabel("output (V)")
+    ax.set_xlabel("time (us)")
+    ax.legend(loc="upper right", framealpha=0.85, edgecolor="none", ncol=2)
+    ax.set_title(f"Sleep and wake with 0.8 uA of ambient light, {corner}: "
+                 f"{s['idd_ua']:.3f} uA asleep, reading valid in integrate {s['wake_cycles']}")
+    ax = axes[1]
+    x = [c - s["counted"] + 1 for c in s["cycles"]]
+    ax.axhspan(-s["tol_mv"], s["tol_mv"], color="tab:green", alpha=0.18, lw=0,
+               label=f"-/+{s['tol_mv']:g} mV")
+    ax.plot(x, s["reads_mv"], "o-", color="tab:blue", ms=3, label="reading - steady reading")
+    ax.set_yscale("symlog", linthresh=2 * s["tol_mv"])
+    ax.set_xlabel("integrate, counted from the first after a whole reset after enable rose")
+    ax.set_ylabel("mV")
+    ax.legend(loc="lower right", framealpha=0.85, edgecolor="none")
+    ax.grid(True, lw=0.3, color="0.8")
+    fig.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.12, hspace=0.45)
+    _save(plt, fig, png, stamp)
+
+
 # command
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -656,10 +715,10 @@ def main(argv=None):
     ap.add_argument("--run-label", default="",
                     help="what the run was (e.g. a CI run of a commit), printed before its folder")
     ap.add_argument("--limits", default=LIMITS)
-    ap.add_argument("--only", nargs="*", choices=["settling", "noise", "transfer_inl", "trim_hist"],
+    ap.add_argument("--only", nargs="*", choices=["settling", "noise", "transfer_inl", "trim_hist", "wake"],
                     help="make these plots only")
     args = ap.parse_args(argv)
-    want = args.only or ["settling", "noise", "transfer_inl", "trim_hist"]
+    want = args.only or ["settling", "noise", "transfer_inl", "trim_hist", "wake"]
     label = args.run_label + ": " if args.run_label else ""
     try:
         jobs = []
@@ -678,6 +737,13 @@ def main(argv=None):
                      f"{source_text(os.path.join(d, 'cells.spice'))}")
             corner = corner_text(args.limits, args.noise_corner)
             jobs.append(("noise.png", draw_noise, (series, corner), stamp))
+        if "wake" in want:
+            d = os.path.join(args.run, "sleep", WAKE_CORNER)
+            series = wake_series(os.path.join(d, "sleep.dat"))
+            stamp = (f"{label}{shown_path(os.path.join(d, 'sleep.dat'))}\n"
+                     f"{source_text(os.path.join(d, 'cells.spice'))}")
+            corner = corner_text(args.limits, WAKE_CORNER)
+            jobs.append(("wake.png", draw_wake, (series, corner), stamp))
         if "transfer_inl" in want:
             records, commit = inl_records(args.records)
             lim = limit(args.limits, "inl_stretch", "max")

@@ -385,3 +385,30 @@ def test_main_fails_and_draws_nothing_from_a_missing_run(tmp_path):
     rc = plots.main(["--run", str(tmp_path / "none"), "--records", REC, "--out", str(out)])
     assert rc == 1
     assert not out.exists() or not os.listdir(out)
+
+
+# wake
+def test_wake_series_known_answer(tmp_path):
+    sys.path.insert(0, os.path.join(HERE))
+    import test_sleep_post as tsp
+    path = tsp.write(tmp_path, *tsp.waves(first_off_mv=(5.0, None, None)))
+    s = plots.wake_series(path)
+    assert s["wake_cycles"] == 2
+    assert s["counted"] == 39
+    k = s["cycles"].index(39)
+    assert s["reads_mv"][k] == pytest.approx(5.0, abs=0.01)
+    assert s["reads_mv"][k + 1] == pytest.approx(0.0, abs=0.01)
+    # the integrates read while asleep read nothing, about a full scale below the steady one
+    assert s["reads_mv"][s["cycles"].index(34)] == pytest.approx(-1000.0, abs=2.0)
+    assert s["fall_us"] == pytest.approx(326.5) and s["rise_us"] == pytest.approx(382.0)
+    assert s["t_us"][0] >= 300.0 and s["t_us"][-1] <= 420.0 + 1e-6
+
+
+def test_wake_series_refuses_a_dead_run(tmp_path):
+    sys.path.insert(0, os.path.join(HERE))
+    import test_sleep_post as tsp
+    path = tsp.write(tmp_path, *tsp.waves(reading=0.05))
+    with pytest.raises(plots.pm.MeasureError):
+        plots.wake_series(path)
+    with pytest.raises(plots.pm.MeasureError):
+        plots.wake_series(str(tmp_path / "none.dat"))

@@ -1,0 +1,31 @@
+PISCO sleep_long: a 10 ms sleep, the floating nodes' droop and the wake after it
+.param tb_citest=2p
+.include cells/pisco_chan.spice
+.include benches/pisco_tb.inc
+.param tb_ibias_kit=1
+
+* sleep
+* falls 1.5 us into the integrate of cycle 32, rises inside the reset of cycle 1033
+.param tb_en_fall1=326.5u tb_en_rise1=10.332m
+
+* code 15 = 01111
+Vb4 b4_src 0 0
+Vb3 b3_src 0 {vdd}
+Vb2 b2_src 0 {vdd}
+Vb1 b1_src 0 {vdd}
+Vb0 b0_src 0 {vdd}
+
+* light
+* the largest ambient throughout, as the sleep bench
+Iamb pd 0 dc 0.8u pwl(0 0 10u 0.8u)
+Vten ten_src 0 0
+Iitest itest 0 0
+
+* Gear integration, as the sleep bench
+.option method=gear
+.save v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias) v(xchan.vcmfb) v(xchan.vbn_ref)
+.control
+tran 5n 10.37m 0 1u uic
+wrdata sleep_long.dat v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias) v(xchan.vcmfb) v(xchan.vbn_ref)
+.endc
+.end
