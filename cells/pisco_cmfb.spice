@@ -6,7 +6,9 @@
 * side p
 * a MIM's first terminal is its top plate: vcmfb and csb there, away from the
 * substrate; the bottom plates on the driven outputs and cst (layout/pisco_cmfb.tcl)
-* Cc = 2 fF/um2 x (12.25 um)^2 = 0.30 pF from outp to vcmfb, always in the loop
+* Cc = 2 fF/um2 x (12.25 um)^2 = 0.30 pF from outp to vcmfb, always in the loop; in sleep
+* the phases rest in reset and vcmfb, joined to csb_p and csb_n by the reset switches, floats
+* on Cc, Cs and the OTA's sink gates, so its charge, the CMFB's settled level, is kept
 xcc_p vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * Cs = 2 fF/um2 x (7.07 um)^2 = 0.10 pF: Cs/(Cs+Cc) = 0.25 of the error corrected each cycle
 xcs_p csb_p cst_p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

@@ -57,7 +57,8 @@ xmcg tsum vg itest vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6
 * leaves xmcg its headroom), L = 1 um for a steady threshold; drains on vg
 xmamp vg itest vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * xmload: current-source load on vbp, 12/1 (12/40 of the bias block's 5 uA replica,
-* about 1.6 uA), for a high gain; off on the dummy side (vbp on vdd)
+* about 1.6 uA), for a high gain; off on the dummy side (vbp on vdd), and in sleep on
+* both sides, which leaves vg and, through xmzr, vz floating
 xmload vg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * xmzr + xcz: the zero on vg. 0.42/0.8 PMOS in triode (gate on vss, no DC current),
 * tens of kohm: higher puts vg's parasitic pole too near the fastest case's crossover
@@ -73,7 +74,8 @@ xcz vz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * itest's pole falls to kilohertz with 30 pF; the 0 pC reading, with the same test_en
 * window, carries the same charge and cancels it (R17). xmsp: 2/1 on vbp, about
 * 0.5 uA (narrow channel: more than 2/12 of xmload's current); xmsd diode and xmss
-* sink 1/4 (L = 4 um: high output resistance on itest); off on the dummy side
+* sink 1/4 (L = 4 um: high output resistance on itest); off on the dummy side, and in
+* sleep on both, where sd floats above xmsd
 xmsp sd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsd sd sd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmss itest sd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

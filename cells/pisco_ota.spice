@@ -5,7 +5,8 @@
 
 * tail current source
 * 60 uA, twelve units of the bias block's 40/1 source replica at 5 uA; L = 1 um for output
-* resistance, wide for the low Vdsat (0.07 to 0.08 V) that the input common-mode margin needs
+* resistance, wide for the low Vdsat (0.07 to 0.08 V) that the input common-mode margin needs;
+* off in sleep (vbp on vdd), which leaves tail floating above the pair
 xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=24 ad=69.6 as=75.4 pd=6.96 ps=47.54
 
 * input pair
@@ -22,7 +23,8 @@ xminp pc_n inp tail tail sky130_fd_pr__pfet_01v8 w=1080 l=0.15 nf=60 ad=178.2 as
 
 * pair cascodes
 * 30 uA, gate on vss: its Vsg parks the pair's drain near 0.9 V and lifts the fold node's
-* resistance over the short pair's gm*ro of about 8; L = 0.5 um, W in step with the current
+* resistance over the short pair's gm*ro of about 8; L = 0.5 um, W in step with the current;
+* in sleep no current flows, and pc_p and pc_n float between the pair and these devices
 xmpc_inn fold_p vss pc_p pc_p sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=14 ad=40.6 as=46.4 pd=4.06 ps=44.64
 xmpc_inp fold_n vss pc_n pc_n sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=14 ad=40.6 as=46.4 pd=4.06 ps=44.64
 
@@ -30,7 +32,8 @@ xmpc_inp fold_n vss pc_n pc_n sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=14 ad=40.6 
 * 40 uA each (pair plus branch), gate vcmfb; W/L = 24 for gm/Id about 15 and a Vdsat of
 * 0.11 to 0.13 V inside their Vds of 0.17 to 0.20 V; L = 3 um for ro (the gain); 216 um2
 * of gate for flicker and no more, since the gates load vcmfb and slow the CMFB's start-up
-* (notes/ota-noise-attempt-1.md)
+* (notes/ota-noise-attempt-1.md). In sleep their gate vcmfb is never driven: it floats on
+* Cc and Cs of the CMFB and these gates, and its charge holds the CMFB's level for the wake
 xmsink_p fold_p vcmfb vss vss sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
 xmsink_n fold_n vcmfb vss vss sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
 
@@ -43,7 +46,8 @@ xmncas_p outp vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=186 l=3.5 nf=8 ad=33.712
 xmncas_n outn vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=186 l=3.5 nf=8 ad=33.7125 as=26.97 pd=49.4 ps=2.32
 
 * pmos cascodes
-* 10 uA, twice the bias block's 40/2 replica at 5 uA; L = 2 um for gm*ro
+* 10 uA, twice the bias block's 40/2 replica at 5 uA; L = 2 um for gm*ro; off in sleep
+* (vbpc on vdd), as are the sources below (vbp on vdd): src_p and src_n float between them
 xmpcas_p outp vbpc src_p vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
 xmpcas_n outn vbpc src_n vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.74
 
