@@ -10,7 +10,11 @@ module pisco_chan #(
   parameter real   T_INT_START = 5.0,   // clk fall to integration start (phi closes)
   parameter real   T_TRK_RISE  = 10.0,  // clk fall to trk rise
   parameter real   T_TRK_FALL  = 5.0,   // clk rise to trk fall (the ADC samples)
-  parameter real   T_INT_END   = 10.0   // clk rise to integration end (phi opens)
+  parameter real   T_INT_END   = 10.0,  // clk rise to integration end (phi opens)
+  // integrates after a wake that read off, each as a 0 pC integrate (vos + vn, the
+  // charge not counted); 0: the first integrate after the wake's reset reads in full
+  // (the sleep bench's wake_cycles less one)
+  parameter int    WAKE_CYCLES = 0
 ) (
   input  real  vdd, vss,       // supply, V
   input  real  pd,             // photocurrent drawn out of pin pd, A
@@ -22,7 +26,8 @@ module pisco_chan #(
   input  logic test_en,        // high: the tester's current is drawn from the summing node
   input  real  itest,          // the tester's sink current, A
   input  logic trim4, trim3, trim2, trim1, trim0,
-  output logic trk
+  output logic trk,
+  input  logic enable          // high = active, low = sleep; asynchronous to clk
 );
   localparam real VDD_MIN   = 1.62;    // the specification's lowest supply
   localparam real IBIAS_MIN = 5e-6;    // half the chip's 10 uA reference
@@ -47,7 +52,14 @@ module pisco_chan #(
   // state
   wire [4:0] code = {trim4, trim3, trim2, trim1, trim0};
   logic powered = 1'b0, int_ph = 1'b0, trk_ph = 1'b0, active = 1'b0;
+  logic rest = 1'b0, reads_off = 1'b0;
+  int   wake_left = 0;
   real  q = 0.0, i_prev = 0.0, t_prev = 0.0, vn = 0.0;
+
+  // the level the phases follow: not clk, held in reset by rest; unpowered, none
+  wire  phase_level = powered ? ~(clk | rest) : 1'b0;
+  // sleep: the bias off and both outputs held on vref, from the end of integration in rest
+  wire  sleep = rest & ~int_ph;
 
   function automatic real nan();   // an unknown real
     return $bitstoreal(64'h7ff8_0000_0000_0000);
@@ -102,20 +114,23 @@ module pisco_chan #(
 
   // Q += i_prev (now - t_prev): currents are constant between events
   task automatic accumulate();
-    if (active) q += i_prev * ($realtime - t_prev) * 1e-9;
+    if (active && !reads_off) q += i_prev * ($realtime - t_prev) * 1e-9;
     t_prev = $realtime;
     i_prev = i_in();
   endtask
 
-  // outputs: vss unpowered, the common mode in reset, vout/2 about it in integrate, not a
-  // number after an unknown clk, code or test_en; trk last, so that a reading at its fall
-  // sees the outputs of that instant
+  // outputs: vss unpowered, vref in sleep, the common mode in reset, vout/2 about it in
+  // integrate, not a number after an unknown clk, enable, code or test_en; trk last, so
+  // that a reading at its fall sees the outputs of that instant
   task automatic update();
     real v;
     if (!powered) begin
       outp = vss; outn = vss;
-    end else if ($isunknown({int_ph, code}) || (active && $isunknown(test_en))) begin
+    end else if ($isunknown(int_ph) || $isunknown(code) || $isunknown(sleep)
+                 || (active && $isunknown(test_en))) begin
       outp = nan(); outn = nan();
+    end else if (sleep) begin
+      outp = vref; outn = vref;
     end else begin
       v = active ? vout(q, code) : 0.0;
       outp = vref + vcm + v / 2.0;
@@ -124,37 +139,70 @@ module pisco_chan #(
     trk = powered ? trk_ph : 1'b0;
   endtask
 
-  // each process below runs once at time 0, then at each change it waits for
+  // each process below runs once at time 0 (the rest's clock edge excepted), then at
+  // each change it waits for
 
-  // powered: supply and bias in range
+  // powered: supply and bias in range; in sleep the bias is off and the supply suffices
   initial begin
     if (T_TRK_RISE < T_INT_START + 3.0 || T_INT_END < T_TRK_FALL + 3.0)
       $fatal(1, "pisco_chan %m: trk must sit 3 ns inside the integrate phase on each side");
+    if (WAKE_CYCLES < 0) $fatal(1, "pisco_chan %m: WAKE_CYCLES %0d is negative", WAKE_CYCLES);
     read_params(PARAMS);
     forever begin
-      powered = (vdd - vss >= VDD_MIN) && (ibias >= IBIAS_MIN);
+      powered = (vdd - vss >= VDD_MIN) && (ibias >= IBIAS_MIN || sleep === 1'b1);
       update();
-      @(vdd or vss or ibias);
+      @(vdd or vss or ibias or sleep);
     end
   end
 
-  // phases follow clk with the nominal delays; unpowered, none; clk unknown, unknown
+  // rest: entered at once when enable falls, left at the first clk rise after it rises,
+  // so that the channel wakes in reset; an unknown enable, or an unknown clk edge that
+  // would end it, leaves it unknown
   always begin
-    if (!powered) begin
-      int_ph <= 1'b0; trk_ph <= 1'b0;
-    end else case (clk)
-      1'b0:    begin int_ph <= #(T_INT_START) 1'b1; trk_ph <= #(T_TRK_RISE) 1'b1; end
-      1'b1:    begin trk_ph <= #(T_TRK_FALL) 1'b0; int_ph <= #(T_INT_END) 1'b0; end
-      default: begin int_ph <= 1'bx; trk_ph <= 1'bx; end
-    endcase
-    @(clk or powered);
+    if (enable !== 1'b1) rest = enable === 1'b0 ? 1'b1 : 1'bx;
+    @(enable);
+  end
+
+  always @(posedge clk)
+    if (enable === 1'b1 && rest !== 1'b0) begin
+      rest = clk === 1'b1 ? 1'b0 : 1'bx;
+      wake_left = WAKE_CYCLES;
+    end
+
+  // phases follow phase_level with the nominal delays, at once when unpowered or unknown;
+  // a level that lasts less than its delay makes no phase, as in the generator (no runt)
+  function automatic real delay(input logic want, input real rise, input real fall);
+    return !powered || $isunknown(want) ? 0.0 : want ? rise : fall;
+  endfunction
+
+  always begin
+    if (int_ph !== phase_level)
+      fork
+        #(delay(phase_level, T_INT_START, T_INT_END)) int_ph = phase_level;
+        @(phase_level);
+      join_any
+    else @(phase_level);
+    disable fork;
+  end
+
+  always begin
+    if (trk_ph !== phase_level)
+      fork
+        #(delay(phase_level, T_TRK_RISE, T_TRK_FALL)) trk_ph = phase_level;
+        @(phase_level);
+      join_any
+    else @(phase_level);
+    disable fork;
   end
 
   // integration: Q from 0 and a fresh noise draw at each start; vn = vn_rms N(0, 1), the
-  // integer draw of $dist_normal in steps of 1e-6 sigma, from the file's seed
+  // integer draw of $dist_normal in steps of 1e-6 sigma, from the file's seed; the first
+  // WAKE_CYCLES integrates after a wake read off
   always begin
     if (powered && int_ph === 1'b1 && !active) begin
       q = 0.0; t_prev = $realtime; i_prev = i_in();
+      reads_off = wake_left > 0;
+      if (reads_off) wake_left--;
       vn = vn_rms * $dist_normal(seed, 0, 1_000_000) / 1e6;
       active = 1'b1;
     end else if (active && !(powered && int_ph === 1'b1)) begin
@@ -168,7 +216,7 @@ module pisco_chan #(
   always begin
     accumulate();
     update();
-    @(pd or dmy or itest or test_en or vref or code or trk_ph);
+    @(pd or dmy or itest or test_en or vref or code or trk_ph or sleep);
   end
 
   // parameter file: `KEY VALUE` or `ota VOD VID` lines, '#' comments

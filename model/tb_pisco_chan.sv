@@ -12,8 +12,8 @@ module tb_pisco_chan;
   localparam real TEST_GAIN = 0.999, I_STAND = 10e-9;   // test_path.txt
   localparam int  N = 400;                              // noise readings
 
-  int fails = 0, rst_checks = 0;
-  bit noise_done = 0;
+  int fails = 0, rst_checks = 0, rst_sleep_checks = 0, rst_wake_checks = 0;
+  bit noise_done = 0, sleep_done = 0;
 
   real  vdd = 1.8, vss = 0.0, vref = 0.9, ibias = 10e-6, zero = 0.0;
   real  pd = 0.0, dmy = 0.0, itest = 0.0, vdd_r = 0.0;
@@ -26,30 +26,61 @@ module tb_pisco_chan;
   logic lin_trk, tp_trk;
   pisco_chan #(.PARAMS("tests/cases/model/linear.txt")) u_lin (.vdd, .vss, .pd, .dmy,
     .outp(lin_p), .outn(lin_n), .vref, .ibias, .clk, .test_en, .itest, .trim4(code[4]),
-    .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(lin_trk));
+    .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(lin_trk),
+    .enable(high));
   pisco_chan #(.PARAMS("tests/cases/model/test_path.txt")) u_tp (.vdd, .vss, .pd, .dmy,
     .outp(tp_p), .outn(tp_n), .vref, .ibias, .clk, .test_en, .itest, .trim4(code[4]),
-    .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(tp_trk));
+    .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(tp_trk),
+    .enable(high));
 
   // noise: zero charge at code 15, two instances on seed 1 and one on seed 2
   real  n1a_p, n1a_n, n1b_p, n1b_n, n2_p, n2_n;
   logic n1a_trk, n1b_trk, n2_trk;
   pisco_chan #(.PARAMS("tests/cases/model/noise_seed1.txt")) u_n1a (.vdd, .vss, .pd(zero),
     .dmy(zero), .outp(n1a_p), .outn(n1a_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
-    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n1a_trk));
+    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n1a_trk),
+    .enable(high));
   pisco_chan #(.PARAMS("tests/cases/model/noise_seed1.txt")) u_n1b (.vdd, .vss, .pd(zero),
     .dmy(zero), .outp(n1b_p), .outn(n1b_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
-    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n1b_trk));
+    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n1b_trk),
+    .enable(high));
   pisco_chan #(.PARAMS("tests/cases/model/noise_seed2.txt")) u_n2 (.vdd, .vss, .pd(zero),
     .dmy(zero), .outp(n2_p), .outn(n2_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
-    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n2_trk));
+    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n2_trk),
+    .enable(high));
 
-  // reset test: the known-answer stimulus on a supply that ramps up
+  // reset test: the known-answer stimulus on a supply that ramps up, then a sleep from
+  // inside an integrate to inside a reset, and the wake at the clk rise that follows
+  localparam real T_RST_SLEEP = 157_500.0, T_RST_RISE = 203_300.0, T_RST_WAKE = 210_000.0;
   real  rst_p, rst_n;
-  logic rst_trk;
+  logic rst_trk, rst_en = 1'b1;
   pisco_chan #(.PARAMS("tests/cases/model/linear.txt")) u_rst (.vdd(vdd_r), .vss, .pd, .dmy,
     .outp(rst_p), .outn(rst_n), .vref, .ibias, .clk, .test_en, .itest, .trim4(code[4]),
-    .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(rst_trk));
+    .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(rst_trk),
+    .enable(rst_en));
+  initial begin #(T_RST_SLEEP) rst_en = 1'b0; #(T_RST_RISE - T_RST_SLEEP) rst_en = 1'b1; end
+
+  // sleep and wake: sleep.txt at code 15 with light through pd throughout, sleep included,
+  // 2 pC in each integrate (the reading takes the 5 us from integration start to trk's
+  // fall); u_sl as built, u_off with one integrate after a wake that reads off, u_nb with
+  // no bias current
+  localparam real VCM = 5e-3, LIGHT = 2e-12 / 5e-6;
+  real  light = LIGHT;
+  logic sl_en = 1'b1;
+  real  sl_p, sl_n, off_p, off_n, nb_p, nb_n;
+  logic sl_trk, off_trk, nb_trk;
+  pisco_chan #(.PARAMS("tests/cases/model/sleep.txt")) u_sl (.vdd, .vss, .pd(light),
+    .dmy(zero), .outp(sl_p), .outn(sl_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
+    .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(sl_trk),
+    .enable(sl_en));
+  pisco_chan #(.PARAMS("tests/cases/model/sleep.txt"), .WAKE_CYCLES(1)) u_off (.vdd, .vss,
+    .pd(light), .dmy(zero), .outp(off_p), .outn(off_n), .vref, .ibias, .clk, .test_en(low),
+    .itest(zero), .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high),
+    .trk(off_trk), .enable(sl_en));
+  pisco_chan #(.PARAMS("tests/cases/model/sleep.txt")) u_nb (.vdd, .vss, .pd(light),
+    .dmy(zero), .outp(nb_p), .outn(nb_n), .vref, .ibias(zero), .clk, .test_en(low),
+    .itest(zero), .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high),
+    .trk(nb_trk), .enable(sl_en));
 
   // the expected reading of linear.txt's channel: Q/Cf (1 - 1/(A beta)) + vos
   function automatic real expected(input real q, input int c);
@@ -124,8 +155,12 @@ module tb_pisco_chan;
     cycle(15, -6e-12, 0.0, 0.0, v, v_tp);
     check("-6 pC clips at the table's other end", v, -VOD_MAX, 1e-6);
 
-    wait (noise_done);
+    wait (noise_done && sleep_done);
     verdict(rst_checks >= 1000, $sformatf("reset test: %0d checks from power-up", rst_checks));
+    verdict(rst_sleep_checks >= 400,
+            $sformatf("reset test: %0d checks in sleep", rst_sleep_checks));
+    verdict(rst_wake_checks >= 1000,
+            $sformatf("reset test: %0d checks after the wake", rst_wake_checks));
     if (fails > 0) $fatal(1, "FAIL tb_pisco_chan: %0d checks failed", fails);
     $display("PASS tb_pisco_chan");
     $finish;
@@ -163,7 +198,8 @@ module tb_pisco_chan;
   end
 
   // 5. reset test: vdd from 0 to 1.8 V over 10 us, clk running from time 0; from the
-  // model's power-up on, trk must be 0 or 1 and outp, outn finite
+  // model's power-up on, through the sleep and after the wake, trk must be 0 or 1 and
+  // outp, outn finite
   initial for (int k = 1; k <= 10_000; k++) #1 vdd_r = 1.8 * k / 10_000;
 
   function automatic bit finite(input real x);
@@ -181,10 +217,132 @@ module tb_pisco_chan;
     if (!finite(rst_p)) $fatal(1, "%s outp is %g", at, rst_p);
     if (!finite(rst_n)) $fatal(1, "%s outn is %g", at, rst_n);
     rst_checks++;
+    if (rst_en === 1'b0) rst_sleep_checks++;
+    if ($realtime > T_RST_WAKE) rst_wake_checks++;
   endtask
 
   always @(rst_trk or rst_p or rst_n) rst_check("a change");
   always #100 rst_check("every 100 ns");
+
+  // 6. sleep and wake on u_sl, u_off and u_nb. While asleep (enable fell, until the clk
+  // rise that wakes the channel) trk must not rise; while held (20 ns after enable fell
+  // until 1 ns before that rise) trk must be low and both outputs on vref
+  bit   asleep = 0, held = 0;
+  int   sl_rises = 0, sl_held = 0, sl_off_vref = 0;
+  real  t_trk_fall = 0.0, v_trk_fall = 0.0;   // u_sl's last trk fall and its reading
+  always @(posedge sl_trk) if (asleep) sl_rises++;
+  always @(negedge sl_trk) begin t_trk_fall = $realtime; v_trk_fall = sl_p - sl_n; end
+
+  task automatic held_check();
+    if (!held) return;
+    sl_held++;
+    if (sl_trk !== 1'b0 || sl_p != vref || sl_n != vref) begin
+      if (sl_off_vref == 0)
+        $display("FAIL sleep: at %.3f ns trk %b, outp %.9f V, outn %.9f V, not low on vref",
+                 $realtime, sl_trk, sl_p, sl_n);
+      sl_off_vref++;
+    end
+  endtask
+  always @(sl_trk or sl_p or sl_n) held_check();
+  always #100 held_check();
+
+  // one reading of u_sl and u_off at u_sl's next trk fall
+  task automatic sleep_read(output real v, v_off, t);
+    @(negedge sl_trk);
+    v = sl_p - sl_n;
+    v_off = off_p - off_n;
+    t = $realtime;
+  endtask
+
+  // enable falls AT ns after a clk rise (in a reset) or fall (in an integrate)
+  task automatic fall_asleep(input bit in_reset, input real at, output real t_en);
+    if (in_reset) @(posedge clk); else @(negedge clk);
+    #(at);
+    sl_en = 1'b0;
+    asleep = 1;
+    t_en = $realtime;
+    #20 held = 1;
+  endtask
+
+  // three cycles asleep with clk running, then enable rises AT ns after a clk rise or
+  // fall; the channel wakes at the next clk rise, and the integrate after that whole
+  // reset reads as a steady one; WAKE_CYCLES 1 reads that integrate off, the next in full
+  task automatic wake(input string where, input bit in_reset, input real at, input real v_steady);
+    real t_wake, t, v, v_off;
+    repeat (3) @(posedge clk);
+    if (in_reset) @(posedge clk); else @(negedge clk);
+    #(at);
+    sl_en = 1'b1;
+    t_wake = T_CLK * ($rtoi($realtime / T_CLK) + 1);   // clk rises at each multiple of T_CLK
+    #(t_wake - 1.0 - $realtime) held = 0;
+    @(posedge clk);
+    asleep = 0;
+    verdict(sl_rises == 0, $sformatf("enable rising %s: %0d trk rises asleep", where, sl_rises));
+    sl_rises = 0;
+    #20;
+    verdict(sl_trk === 1'b0 && sl_p == vref + VCM && sl_n == vref + VCM,
+            $sformatf("enable rising %s: in reset, trk low, 20 ns after the next clk rise", where));
+    sleep_read(v, v_off, t);
+    verdict(t - t_wake > T_CLK && t - t_wake < T_CLK + 20.0,
+            $sformatf("enable rising %s: the first reading %.3f ns after the wake's clk rise",
+                      where, t - t_wake));
+    check($sformatf("enable rising %s: that integrate reads as a steady one", where),
+          v, v_steady, 1e-9);
+    check($sformatf("enable rising %s: WAKE_CYCLES 1 reads it off, at vos", where),
+          v_off, VOS, 1e-9);
+    sleep_read(v, v_off, t);
+    check($sformatf("enable rising %s: WAKE_CYCLES 1, the next integrate", where),
+          v_off, v_steady, 1e-9);
+  endtask
+
+  initial begin
+    real v_steady, v_off, v, t, t_en;
+    repeat (3) sleep_read(v_steady, v_off, t);
+    check("sleep.txt: a steady integrate of light reads 2 pC", v_steady, expected(2e-12, 15), 1e-6);
+    check("WAKE_CYCLES 1: the same from power-up", v_off, v_steady, 1e-9);
+    #2500 verdict(sl_p == vref + VCM && sl_n == vref + VCM && sl_trk === 1'b0,
+                  "sleep.txt: in a reset after an integrate, both outputs at vref + vcm");
+    verdict(nb_p == vss && nb_n == vss, "no bias current, active: outputs on vss");
+
+    // enable falls 2.5 us into an integrate: trk falls on the 1 pC so far, then vref
+    fall_asleep(0, 2500.0, t_en);
+    verdict(t_trk_fall > t_en && t_trk_fall <= t_en + 10.0,
+            $sformatf("enable falling inside an integrate: trk fell %.3f ns after it",
+                      t_trk_fall - t_en));
+    check("enable falling inside an integrate: the reading at trk's fall", v_trk_fall,
+          expected(1e-12, 15), 1e-6);
+    verdict(sl_p == vref && sl_n == vref, "enable falling inside an integrate: outputs on vref");
+    verdict(nb_p == vref && nb_n == vref, "no bias current, asleep: outputs on vref");
+    wake("inside a reset, 2.5 us into it", 1, 2500.0, v_steady);
+    verdict(nb_p == vss && nb_n == vss, "no bias current, awake: outputs on vss");
+
+    // enable falls 1 us into a reset, rises 0.5 us before clk falls
+    fall_asleep(1, 1000.0, t_en);
+    verdict(sl_p == vref && sl_n == vref, "enable falling inside a reset: outputs on vref");
+    wake("0.5 us before clk falls", 1, 4500.0, v_steady);
+
+    // enable falls 2 ns after clk falls, before phi closes: no integrate, no trk pulse
+    fall_asleep(0, 2.0, t_en);
+    wake("inside an integrate, 2.5 us into it", 0, 2500.0, v_steady);
+
+    // an unknown enable: unknown outputs in an integrate and in a reset; known again, the
+    // channel wakes at the next clk rise
+    @(negedge clk);
+    #2500 sl_en = 1'bx;
+    #20 verdict(!finite(sl_p) && !finite(sl_n),
+                "unknown enable inside an integrate: outputs unknown");
+    @(posedge clk);
+    #2500 verdict(!finite(sl_p) && !finite(sl_n), "unknown enable inside a reset: outputs unknown");
+    sl_en = 1'b1;
+    @(posedge clk);
+    #20 sleep_read(v, v_off, t);
+    check("enable known again: the integrate after the next whole reset", v, v_steady, 1e-9);
+
+    verdict(sl_held >= 1000 && sl_off_vref == 0,
+            $sformatf("sleep: trk low and outputs on vref at %0d of %0d checks while held",
+                      sl_held - sl_off_vref, sl_held));
+    sleep_done = 1;
+  end
 endmodule
 
 `default_nettype wire

@@ -9,13 +9,13 @@ module tb_read;
 
   real  vdd = 1.8, vss = 0.0, vref = 0.9, ibias = 10e-6;
   real  pd = 0.0, dmy = 0.0, itest = 0.0, outp, outn;
-  logic clk = 1'b1, test_en = 1'b0, trk;
+  logic clk = 1'b1, test_en = 1'b0, trk, enable = 1'b1;
   logic [4:0] code = 5'd15;
   real  t_read = 0.0;          // time of the last reading
 
   pisco_chan dut (.vdd, .vss, .pd, .dmy, .outp, .outn, .vref, .ibias, .clk, .test_en, .itest,
                   .trim4(code[4]), .trim3(code[3]), .trim2(code[2]), .trim1(code[1]),
-                  .trim0(code[0]), .trk);
+                  .trim0(code[0]), .trk, .enable);
 
   always #(T_CLK / 2.0) clk = ~clk;
 

@@ -1,9 +1,10 @@
 """Tests of the pisco_chan real-number model's benches under Icarus Verilog.
 
-model/tb_pisco_chan.sv must pass on the model and fail, with its reset test's message,
-on a copy with tests/faults/model_x.patch applied. model/tb_read.sv must give the known
-readings of tests/cases/model/linear.txt, and refuse a missing or garbled parameter
-file, or a bad plusarg, with a non-zero exit and no reading.
+model/tb_pisco_chan.sv must pass on the model, its sleep and wake answers included, and
+fail, with its reset test's message, on a copy with tests/faults/model_x.patch applied.
+model/tb_read.sv must give the known readings of tests/cases/model/linear.txt, and refuse
+a missing or garbled parameter file, a bad plusarg or a negative WAKE_CYCLES, with a
+non-zero exit and no reading.
 """
 
 import re
@@ -18,12 +19,13 @@ CASES = "tests/cases/model"
 PATCH = ROOT / "tests" / "faults" / "model_x.patch"
 
 
-def build(tree, out, top):
-    """Compile TOP with the model of TREE into OUT, as make model-tb does."""
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out),
-                    str(tree / "model" / top), str(tree / "model" / "pisco_chan.sv")],
-                   check=True, capture_output=True, text=True)
-    return out
+def build(tree, out, top, *more):
+    """Compile TOP with the model of TREE (and MORE sources) into OUT, as make model-tb
+    does; the compiler's warnings are returned with OUT."""
+    p = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out),
+                        str(tree / "model" / top), str(tree / "model" / "pisco_chan.sv"),
+                        *map(str, more)], check=True, capture_output=True, text=True)
+    return out, (p.stdout + p.stderr).strip()
 
 
 def run(vvp, *args, cwd=ROOT):
@@ -34,7 +36,12 @@ def run(vvp, *args, cwd=ROOT):
 
 @pytest.fixture(scope="module")
 def tb_read(tmp_path_factory):
-    return build(ROOT, tmp_path_factory.mktemp("model") / "tb_read", "tb_read.sv")
+    return build(ROOT, tmp_path_factory.mktemp("model") / "tb_read", "tb_read.sv")[0]
+
+
+@pytest.fixture(scope="module")
+def tb_out(tmp_path_factory):
+    return run(build(ROOT, tmp_path_factory.mktemp("model") / "tb", "tb_pisco_chan.sv")[0])
 
 
 def readings(text):
@@ -47,12 +54,54 @@ def readings(text):
 
 # the self-checking bench
 
-def test_tb_passes_on_the_model(tmp_path):
-    rc, out = run(build(ROOT, tmp_path / "tb", "tb_pisco_chan.sv"))
+@pytest.mark.parametrize("top", ["tb_pisco_chan.sv", "tb_read.sv"])
+def test_benches_connect_every_port(tmp_path, top):
+    # a port left unconnected (enable, say) is a -Wall warning
+    assert build(ROOT, tmp_path / "tb", top)[1] == ""
+
+
+def test_tb_passes_on_the_model(tb_out):
+    rc, out = tb_out
     assert rc == 0, out
     assert re.search(r"^PASS tb_pisco_chan$", out, re.M), out
     assert "FAIL" not in out
-    assert len(re.findall(r"^PASS ", out, re.M)) >= 14, out
+    assert len(re.findall(r"^PASS ", out, re.M)) >= 50, out
+
+
+@pytest.mark.parametrize("where", ["inside a reset, 2.5 us into it", "0.5 us before clk falls",
+                                   "inside an integrate, 2.5 us into it"])
+def test_tb_wakes_from_each_rise(tb_out, where):
+    # no trk rise asleep; the first reading one cycle after the wake's clk rise (10 us and
+    # trk's 5 ns), as a steady one; WAKE_CYCLES 1 reads it off, at vos, the next in full
+    out = tb_out[1]
+    lines = [l for l in out.splitlines() if l.startswith(f"PASS enable rising {where}: ")]
+    assert len(lines) == 6, out
+    assert f"PASS enable rising {where}: 0 trk rises asleep" in lines
+    assert (f"PASS enable rising {where}: the first reading 10005.000 ns after the wake's "
+            "clk rise") in lines
+    assert any(": that integrate reads as a steady one: 0.500812500 V" in l for l in lines)
+    assert any(": WAKE_CYCLES 1 reads it off, at vos: 0.001000000 V" in l for l in lines)
+
+
+def test_tb_sleep_answers(tb_out):
+    out = tb_out[1]
+    for says in [
+            "PASS enable falling inside an integrate: trk fell 5.000 ns after it",
+            # 2.5 us of 0.4 uA, 1 pC on 4 pF: 0.25 V x (1 - 15/(1e4 x 4)) + 1 mV
+            "PASS enable falling inside an integrate: the reading at trk's fall: 0.250906250 V",
+            "PASS enable falling inside an integrate: outputs on vref",
+            "PASS enable falling inside a reset: outputs on vref",
+            "PASS no bias current, asleep: outputs on vref",
+            "PASS no bias current, awake: outputs on vss",
+            "PASS unknown enable inside an integrate: outputs unknown",
+            "PASS unknown enable inside a reset: outputs unknown"]:
+        assert says in out, out
+    held = re.search(r"^PASS sleep: trk low and outputs on vref at (\d+) of (\d+) checks",
+                     out, re.M)
+    assert held and held[1] == held[2] and int(held[1]) >= 1000, out
+    sleep = re.search(r"^PASS reset test: (\d+) checks in sleep$", out, re.M)
+    wake = re.search(r"^PASS reset test: (\d+) checks after the wake$", out, re.M)
+    assert sleep and int(sleep[1]) >= 400 and wake and int(wake[1]) >= 1000, out
 
 
 def test_tb_catches_the_x_fault(tmp_path):
@@ -63,7 +112,7 @@ def test_tb_catches_the_x_fault(tmp_path):
     p = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(tmp_path),
                         "-i", str(PATCH)], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
-    rc, out = run(build(tmp_path, tmp_path / "tb", "tb_pisco_chan.sv"), cwd=tmp_path)
+    rc, out = run(build(tmp_path, tmp_path / "tb", "tb_pisco_chan.sv")[0], cwd=tmp_path)
     assert rc != 0, out
     assert re.search(r"FAIL reset test: at [\d.]+ ns \(a change\), trk is x", out), out
     assert "PASS tb_pisco_chan" not in out
@@ -125,6 +174,13 @@ def test_tb_read_code_bits_in_order(tb_read):
 def test_tb_read_refuses_bad_plusargs(tb_read, args, says):
     rc, out = run(tb_read, *args)
     assert rc != 0 and says in out, out
+    assert readings(out) == ([], None)
+
+
+def test_tb_read_refuses_a_negative_wake_cycles(tmp_path):
+    vvp = build(ROOT, tmp_path / "tb", "tb_read.sv", ROOT / CASES / "wake_negative.sv")[0]
+    rc, out = run(vvp, f"+pisco_params={CASES}/linear.txt")
+    assert rc != 0 and "WAKE_CYCLES -1 is negative" in out, out
     assert readings(out) == ([], None)
 
 
