@@ -1,32 +1,7 @@
-PISCO phase bench: non-overlap gaps and the ADC track margins of pisco_phase
-* pisco_phase driven from the bench clock (1 kohm, 2 ns edges, 100 kHz, 50 %) with its
-* real loads: both pisco_flip and both pisco_trimcap wired as in pisco_chan, the
-* pisco_cmfb, the top level's estimated phase-line wires, and the ADC's track switch
-* and 2 pF kit MIM per output as in the bench fixture. The OTA is not in this bench:
-* its outputs are held at vref through 1 kohm, and the CMFB's vcmfb and vbn_ref at
-* 0.6 V (their settled level, 0.57 to 0.64 V over the corners) through 1 kohm each.
-* The supply ramps from zero over the first 10 us with every node at zero; the
-* edges measured are clk rising at 30 us (integrate -> reset) and clk falling at
-* 35 us (reset -> integrate).
-*
-* Printed (ns, schematic):
-*   gap_ns      the shortest non-overlap gap of either clock edge. A switch's
-*               opening time is the later of its phase and complement crossing
-*               vdd/2; a closing time is the earlier of the two. At clk falling:
-*               phi closing minus phr opening; at clk rising: the earliest of phe
-*               and phr closing minus phi opening. gap_ns is the smaller
-*               (gap_rise_ns and gap_fall_ns are the two edges apart).
-*   early_ns    phe's lead at clk falling: phr's first crossing minus phe's opening
-*   trk_lead_ns trk rising through vdd/2 minus phi's closing (clk falling)
-*   trk_lag_ns  phi's first opening crossing minus trk falling through vdd/2 (clk rising)
-*   skew_ns     the largest |phase - complement| crossing difference of the six edges
-* The block's supply current is part of the channel's, which the chan bench measures.
-* The deck fails (exit 1, no figures) unless every phase and trk sit at the right
-* level in the middle of the reset and integrate phases around the measured edges.
-
+PISCO phase bench: gaps, track margins, shortest pulse and the rest state of pisco_phase
 * supplies
-* the phase generator and its loads on separate 1 ohm feeds from one source, which
-* ramps as the bench fixture's supply
+* bench-only sources: the phase generator and its loads on separate 1 ohm feeds from one
+* source, which ramps as the bench fixture's supply
 Vsup vdd_src 0 pwl(0 0 10u {vdd})
 Rsph vdd_src vdd_ph 1
 Rssw vdd_src vdd_sw 1
@@ -38,12 +13,36 @@ Rref vref_src vref 50
 Cref vref 0 100p
 
 * clock
-* 100 kHz, 50 %, high = reset, 2 ns edges behind 1 kohm
+* 100 kHz, 50 %, high = reset, 2 ns edges behind 1 kohm: rises at n x 10 us, falls at
+* n x 10 us + 5 us
 Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 4.998u 10u)
 Rclk clk_src clk 1k
 
+* enable
+* a bench-only source behind 1 kohm with 2 ns edges, high with the supply; eight sleeps,
+* each edge placed against a clk edge (offsets between the edges' starts; both cross
+* vdd/2 1 ns after their start)
+* sleep 1: falls 3 ns after clk falls (25 us), rises 3 ns before clk rises (40 us)
+* sleep 2: falls 8 ns after clk falls (45 us), rises 3 ns after clk rises (50 us)
+* sleep 3: falls 14 ns after clk falls (65 us), rises 3 ns before clk falls (75 us)
+* sleep 4: falls 1 ns after clk falls (85 us), rises inside that integrate
+* sleep 5: falls 3 ns after clk rises (100 us), rises 3 ns after clk falls (105 us)
+* sleep 6: falls 3 ns before clk rises (120 us), rises inside that reset
+* sleep 7: falls 3 ns before clk falls (135 us), rises with clk's rise (140 us)
+* sleep 8: falls inside an integrate (157.5 us), rises inside a reset (162.5 us)
+Ven en_src 0 pwl(0 0 10u {vdd}
++ 25.003u {vdd} 25.005u 0 39.997u 0 39.999u {vdd}
++ 45.008u {vdd} 45.010u 0 50.003u 0 50.005u {vdd}
++ 65.014u {vdd} 65.016u 0 74.997u 0 74.999u {vdd}
++ 85.001u {vdd} 85.003u 0 87.5u 0 87.502u {vdd}
++ 100.003u {vdd} 100.005u 0 105.003u 0 105.005u {vdd}
++ 119.997u {vdd} 119.999u 0 122.5u 0 122.502u {vdd}
++ 134.997u {vdd} 134.999u 0 140u 0 140.002u {vdd}
++ 157.5u {vdd} 157.502u 0 162.5u 0 162.502u {vdd})
+Ren en_src enable 1k
+
 * block under test
-xphase clk phr phrb phe pheb phi phib trk vdd_ph 0 pisco_phase
+xphase clk enable phr phrb phe pheb phi phib trk slp slpb vdd_ph 0 pisco_phase
 
 * flips and trim arrays, both sides as in pisco_chan
 * the OTA is not in this bench: its outputs are held at vref through 1 kohm
@@ -86,6 +85,24 @@ Cw_peb pheb 0 20f
 Cw_pi  phi  0 30f
 Cw_pib phib 0 30f
 
+* sleep-line loads as in pisco_chan
+* the bias block's sleep gates are a pisco_bias instance, fed 10 uA into ibias from a
+* bench-only source through a mirror of kit devices on its own supply, as the
+* fixture's (an opened pin rises only to that supply); its bias lines drive nothing
+* here, and its vbn_ref is its own node, apart from the CMFB's held one above
+Vibsup vdd_ib 0 pwl(0 0 10u {vdd})
+Iibref ib_d 0 pwl(0 0 10u 10u)
+xibd ib_d ib_d vdd_ib vdd_ib sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xibo ibias ib_d vdd_ib vdd_ib sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Rib ibias 0 10meg
+Cib ibias 0 1p
+xbias ibias vbp vbpc vbnc vbn_bias slp slpb vdd_sw 0 pisco_bias
+* the output hold on the bench's outputs
+xhold outp outn vref slp slpb vdd_sw 0 pisco_hold
+* the top level's estimated sleep-line wires (as in pisco_chan)
+Cw_slp  slp  0 20f
+Cw_slpb slpb 0 20f
+
 * ADC track switches
 * as in the bench fixture, on their own supply
 Vadc vdda 0 pwl(0 0 10u {vdd})
@@ -103,113 +120,19 @@ xadc_cn2 adcn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * trk pin wire at the top level, about 100 um
 Cw_trk trk 0 10f
 
-.save v(clk) v(phr) v(phrb) v(phe) v(pheb) v(phi) v(phib) v(trk) v(vdd_src)
-* 20 ns steps at most: the edges set their own steps, and the gaps agree within
-* 0.02 ns with a 2 ns bound (tt and ff_hot, notes/phase-bench-time.md)
-.tran 50p 40u 0 20n uic
+* run
+* 100 ns steps at most: the edges set their own steps (notes/phase-bench-time.md);
+* reltol 3e-4: at the default 1e-3 the same gap read 4.46 to 5.27 ns from edge to edge
+* at tt (notes/phase-bench-edge-noise.md). The figures and the rest-state checks are
+* benches/phase_post.py's, from phase.dat
+.option reltol=3e-4
+.save v(vdd_src) v(clk) v(enable) v(phe) v(pheb) v(phr) v(phrb) v(phi) v(phib) v(trk) v(slp) v(slpb)
+.tran 50p 180.2u 0 100n uic
 
 .control
 set noaskquit
 run
-* supply at the measured cycle, and vdd/2
-meas tran vsup find v(vdd_src) at=30u > /dev/null
-let vh = vsup/2
-
-* levels
-* every phase toggles (mid-integrate 27.5 us and 37.5 us, mid-reset 32.5 us)
-let ok = 1
-let hi = 0.9*vsup
-let lo = 0.1*vsup
-* in reset: phr, phe, phib high; phrb, pheb, phi, trk low. In integrate the reverse.
-meas tran a_phr  find v(phr)  at=27.5u > /dev/null
-meas tran a_phrb find v(phrb) at=27.5u > /dev/null
-meas tran a_phe  find v(phe)  at=27.5u > /dev/null
-meas tran a_pheb find v(pheb) at=27.5u > /dev/null
-meas tran a_phi  find v(phi)  at=27.5u > /dev/null
-meas tran a_phib find v(phib) at=27.5u > /dev/null
-meas tran a_trk  find v(trk)  at=27.5u > /dev/null
-meas tran b_phr  find v(phr)  at=32.5u > /dev/null
-meas tran b_phrb find v(phrb) at=32.5u > /dev/null
-meas tran b_phe  find v(phe)  at=32.5u > /dev/null
-meas tran b_pheb find v(pheb) at=32.5u > /dev/null
-meas tran b_phi  find v(phi)  at=32.5u > /dev/null
-meas tran b_phib find v(phib) at=32.5u > /dev/null
-meas tran b_trk  find v(trk)  at=32.5u > /dev/null
-meas tran c_phr  find v(phr)  at=37.5u > /dev/null
-meas tran c_phrb find v(phrb) at=37.5u > /dev/null
-meas tran c_phe  find v(phe)  at=37.5u > /dev/null
-meas tran c_pheb find v(pheb) at=37.5u > /dev/null
-meas tran c_phi  find v(phi)  at=37.5u > /dev/null
-meas tran c_phib find v(phib) at=37.5u > /dev/null
-meas tran c_trk  find v(trk)  at=37.5u > /dev/null
-let good_a = (a_phr lt lo) and (a_phe lt lo) and (a_phib lt lo) and (a_phrb gt hi) and (a_pheb gt hi) and (a_phi gt hi) and (a_trk gt hi)
-let good_b = (b_phr gt hi) and (b_phe gt hi) and (b_phib gt hi) and (b_phrb lt lo) and (b_pheb lt lo) and (b_phi lt lo) and (b_trk lt lo)
-let good_c = (c_phr lt lo) and (c_phe lt lo) and (c_phib lt lo) and (c_phrb gt hi) and (c_pheb gt hi) and (c_phi gt hi) and (c_trk gt hi)
-if good_a = 0
-  echo "phase: ERROR wrong level in integrate at 27.5 us: phr $&a_phr phrb $&a_phrb phe $&a_phe pheb $&a_pheb phi $&a_phi phib $&a_phib trk $&a_trk"
-  let ok = 0
-end
-if good_b = 0
-  echo "phase: ERROR wrong level in reset at 32.5 us: phr $&b_phr phrb $&b_phrb phe $&b_phe pheb $&b_pheb phi $&b_phi phib $&b_phib trk $&b_trk"
-  let ok = 0
-end
-if good_c = 0
-  echo "phase: ERROR wrong level in integrate at 37.5 us: phr $&c_phr phrb $&c_phrb phe $&c_phe pheb $&c_pheb phi $&c_phi phib $&c_phib trk $&c_trk"
-  let ok = 0
-end
-if ok = 0
-  echo "phase: ERROR the phase generator does not toggle; no figures"
-  quit 1
-end
-
-* clk rising at 30 us
-* trk falls, phi opens, then phe and phr close
-meas tran r_trk   when v(trk)=$&vh  fall=1 td=29.9u > /dev/null
-meas tran r_phi   when v(phi)=$&vh  fall=1 td=29.9u > /dev/null
-meas tran r_phib  when v(phib)=$&vh rise=1 td=29.9u > /dev/null
-meas tran r_phe   when v(phe)=$&vh  rise=1 td=29.9u > /dev/null
-meas tran r_pheb  when v(pheb)=$&vh fall=1 td=29.9u > /dev/null
-meas tran r_phr   when v(phr)=$&vh  rise=1 td=29.9u > /dev/null
-meas tran r_phrb  when v(phrb)=$&vh fall=1 td=29.9u > /dev/null
-* clk falling at 35 us
-* phe opens, phr opens, phi closes, trk rises
-meas tran f_phe   when v(phe)=$&vh  fall=1 td=34.9u > /dev/null
-meas tran f_pheb  when v(pheb)=$&vh rise=1 td=34.9u > /dev/null
-meas tran f_phr   when v(phr)=$&vh  fall=1 td=34.9u > /dev/null
-meas tran f_phrb  when v(phrb)=$&vh rise=1 td=34.9u > /dev/null
-meas tran f_phi   when v(phi)=$&vh  rise=1 td=34.9u > /dev/null
-meas tran f_phib  when v(phib)=$&vh fall=1 td=34.9u > /dev/null
-meas tran f_trk   when v(trk)=$&vh  rise=1 td=34.9u > /dev/null
-
-* opening = later crossing of phase and complement, closing = earlier
-let r_iopen  = max(r_phi, r_phib)
-let r_iopen1 = min(r_phi, r_phib)
-let r_close  = min(min(r_phe, r_pheb), min(r_phr, r_phrb))
-let f_eopen  = max(f_phe, f_pheb)
-let f_ropen  = max(f_phr, f_phrb)
-let f_ropen1 = min(f_phr, f_phrb)
-let f_iclose = min(f_phi, f_phib)
-let f_iclosed = max(f_phi, f_phib)
-let gap_r = r_close - r_iopen
-let gap_f = f_iclose - f_ropen
-let gap = min(gap_r, gap_f)
-let early = f_ropen1 - f_eopen
-let lead = f_trk - f_iclosed
-let lag = r_iopen1 - r_trk
-let sk = max(max(max(abs(r_phi-r_phib), abs(r_phe-r_pheb)), max(abs(r_phr-r_phrb), abs(f_phe-f_pheb))), max(abs(f_phr-f_phrb), abs(f_phi-f_phib)))
-let gap_ns = gap*1e9
-let gap_rise_ns = gap_r*1e9
-let gap_fall_ns = gap_f*1e9
-let early_ns = early*1e9
-let trk_lead_ns = lead*1e9
-let trk_lag_ns = lag*1e9
-let skew_ns = sk*1e9
-echo "gap_ns = $&gap_ns"
-echo "gap_rise_ns = $&gap_rise_ns"
-echo "gap_fall_ns = $&gap_fall_ns"
-echo "early_ns = $&early_ns"
-echo "trk_lead_ns = $&trk_lead_ns"
-echo "trk_lag_ns = $&trk_lag_ns"
-echo "skew_ns = $&skew_ns"
+wrdata phase.dat v(vdd_src) v(clk) v(enable) v(phe) v(pheb) v(phr) v(phrb) v(phi) v(phib)
++ v(trk) v(slp) v(slpb)
 .endc
 .end

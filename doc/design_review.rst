@@ -7,8 +7,10 @@ two cases, and the review of the changed plan of the noise redesign (V1 to V5:
 the reordered reset phases, the OTA's new currents and loads, the test cell's
 standing current and the widened integrate switches, reviewed by reading after
 they were built, with hand calculations and no simulation), and the cases found
-while the OTA, the CMFB and the flip network were drawn (L1 to L6) and while the
-real-number model and its bench were built (M1 to M4). Each row gives
+while the OTA, the CMFB and the flip network were drawn (L1 to L6), while the
+real-number model and its bench were built (M1 to M4), and the review of the plan for
+the power-down mode, the second range and the drawn macro (P1 to P6, P4 being the
+range's), with the cases found while the power-down mode was built (S1 to S3). Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures stand in the README's table of results, which names
 the run that made them; a row of this table names the row or test that holds the
@@ -305,3 +307,56 @@ budget; *minor* a case that leaves every row met but hides a failure.
        ``vbn_ref`` and ``vbnc`` ports.
      - Fault ``cascode_tap`` (row ``ota_gain``); ``make fault-model`` reads the
        model's A with the fault planted (recorded in ``docs/datasheet.md``).
+   * - P1
+     - Holding the sinks off erases the CMFB's stored level: ``vcmfb`` pulled to
+       ``vss`` wakes 0.6 V off, about nine cycles at 25 % a cycle; a floating sink
+       gate as the planned fault would move no figure.
+     - serious
+     - The OTA is turned off through ``vbp``, ``vbpc`` and ``vbnc`` alone;
+       ``vcmfb`` and the sink gates are never driven, and float on Cc, Cs and the
+       gates with their charge kept. The fault is the tail's gate left unpulled.
+     - Row ``wake`` at every corner; fault ``sleep_tail`` (row ``sleep_idd``).
+   * - P2
+     - Pulling ``vbn_ref`` to ``vss`` corrupts Cs, at once when ``enable`` falls in
+       an integrate, or by leakage over a long sleep.
+     - serious
+     - The phase generator rests at once with its gaps and leaves rest only at the
+       first ``clk`` rise after ``enable`` rises; the bias block opens a small hold
+       switch apart from its filter resistor and keeps ``vbn_ref`` on its 0.2 pF at
+       its active level.
+     - Row ``wake`` (``enable`` falls in an integrate before each sleep);
+       ``make sleep-long`` (10 ms at 70 C, recorded in ``docs/datasheet.md``).
+   * - P3
+     - ``ibias`` dumped to ``vss`` in sleep is ten times the 1 uA limit, and a
+       ``vdd``-only figure would not see it.
+     - serious
+     - The bias block opens its input (a transmission gate, L = 0.5 um); the sleep
+       figure counts ``vdd`` and the ``ibias`` pin; the bench's source is a kit
+       mirror on its own supply, whose compliance ends there.
+     - Row ``sleep_idd`` at every corner.
+   * - P4
+     - Range-high reset slewing miscounted (the range's case, taken with the second
+       range).
+     - moderate
+     - Taken with the second range, which is not built yet.
+     - None yet (the range's rows come with the range).
+   * - P5
+     - The sleep bench showed only a best case: ambient light in sleep, ``enable``
+       rising near a ``clk`` edge or in an integrate, and runt phases were not
+       tried.
+     - moderate
+     - 0.8 uA of ambient light, the 4 pC full scale over an integrate, flows through
+       the whole sleep bench, and ``pisco_hold`` keeps the outputs and, through the
+       closed short, the summing nodes on ``vref`` in sleep; ``enable`` rises in a
+       reset, 0.5 us before ``clk`` falls and in an integrate; the phase bench moves
+       ``enable`` across both ``clk`` edges.
+     - Rows ``wake``, ``phase_gap`` and ``pulse_min``.
+   * - P6
+     - The CI budget did not close: 182 to 265 CPU-minutes, over two hours on two
+       cores.
+     - moderate
+     - The channel benches that do not measure start-up begin from a settled
+       channel and show that it settled before they measure; the CPU time of each
+       bench stands in a table.
+     - ``notes/ci-cpu-time.md``, from the clean-clone CI run that it names.
+

@@ -39,6 +39,8 @@ ROWS = [
     ("pm_test", "Phase margin, test cell's loop", "tester at 2 and 30 pF, 0 and 4 uA", CHAN),
     ("startup", "Start-up, cycles to a settled common mode", "from the supply ramp", CHAN),
     ("supply", "Supply current, vdd pin plus ibias", "tt, 1.8 V, 27 C, cycle average", CHAN),
+    ("sleep_idd", "Supply current asleep, vdd pin plus ibias", "each corner, clk running, 0.8 uA of ambient light", CHAN),
+    ("wake", "Integrates after a wake to a valid reading", "each corner, worst of three wake times, 0.8 uA of ambient light", CHAN),
     ("amb_err", "2 pC reading on 0.2 uA of ambient light", "each corner, against no ambient", CHAN),
     ("trim_path", "Test path against photodiode path, code 15", "1.8 V, 27 C", CHAN),
     ("ota_gain", "OTA open-loop gain", "outputs at vref + 20 mV, with its bias", "extracted OTA, schematic bias"),
@@ -47,6 +49,7 @@ ROWS = [
     ("phase_gap", "Non-overlap gap of the phases", "each corner", "schematic (phase generator)"),
     ("trk_after_phi", "trk rise after phi closes", "each corner", "schematic (phase generator)"),
     ("trk_before_phi", "trk fall before phi opens", "each corner", "schematic (phase generator)"),
+    ("pulse_min", "Shortest phase pulse", "each corner, enable moved across both clk edges", "schematic (phase generator)"),
     ("model_gain", "Model gain against the transistors, code 15", "each corner", "model"),
     ("inl_stretch", "INL over full scale, code 15 (32 steps)", "each corner", "model"),
 ]

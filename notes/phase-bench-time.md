@@ -16,3 +16,9 @@ within 0.1 ns of the CI run named above. The two supply-current figures (idd_pha
 idd_sw_ua) could not follow: with the coarser steps the integral of the switch
 blocks' spiky current read -0.07 uA at tt. They held no row, and the channel's supply is measured by chan, so
 the bench no longer prints them.
+
+With enable (eight sleeps over 180 us, the bias block and the hold on slp and slpb),
+the bound is 100 ns: 4014 points and 34 s at tt against 77 s with 20 ns, the run's
+figures within 0.01 ns of the 20 ns run's once the first edge after the ramp had left
+the measured window (scratch copies of the deck, schematic); both moved by up to half a
+ns from edge to edge at the default reltol (notes/phase-bench-edge-noise.md).
