@@ -9,11 +9,12 @@ included; for integration the capacitor is flipped across the OTA, which cancels
 them with no separate CDS capacitor (the scheme of "Low-Power and Compact CMOS APS
 Circuits for Hybrid Cryogenic Infrared Fast Imaging", Serra-Graells et al., sections
 III-A and III-B). SKY130 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1),
-1.62 to 1.98 V, 0 to 70 C. Every block is a hand-written SPICE subcircuit in
-`cells/`. The OTA, the CMFB and the flip network are drawn in Magic from the kit's
+1.62 to 1.98 V, 0 to 70 C. A power-down input (`enable`) takes the channel to
+under 0.1 uA between light pulses, and its first integrate after a wake reads as in
+steady operation. Every block is a hand-written SPICE subcircuit in `cells/`. The OTA, the CMFB and the flip network are drawn in Magic from the kit's
 device generators (`layout/`), pass DRC and LVS, and are simulated from their
-extracted netlists in every bench of the channel; the bias block, the trim arrays
-and the phase generator stay schematic.
+extracted netlists in every bench of the channel; the bias block, the trim arrays,
+the phase generator and the output hold stay schematic.
 
 ## Block diagram
 
@@ -21,7 +22,7 @@ and the phase generator stay schematic.
               ibias (10 uA in)                    vref (vdd/2, chip buffer)
                 |                                   |
           +-----v-----+ vbp vbpc vbnc               |      +------------------+
-          | pisco_bias|---------------------------->|      |    pisco_cmfb    |
+ slp ---->| pisco_bias|---------------------------->|      |    pisco_cmfb    |
           +-----------+ vbn_ref ----------------------------->| SC: Cs, Cc       |
                                                     |      +--^--------+------+
   test_en  itest (regulated common-gate cell)       |         |outp outn| vcmfb
@@ -33,13 +34,23 @@ and the phase generator stay schematic.
   (10 pF dummy)  |pisco_flip|<----->|pisco_trimcap | |  +-------------------+
                  | side P   |       +--------------+          ^ inn = pd, inp = dmy
                  +----------+   trim4..trim0 (pins, to both arrays)
-  clk -> pisco_phase -> phe pheb phr phrb phi phib (to flips, cmfb)
-                     -> trk (pin: the ADC's track signal)
+  clk, enable -> pisco_phase -> phe pheb phr phrb phi phib (to flips, cmfb)
+                             -> trk (pin: the ADC's track signal)
+                             -> slp slpb (sleep: to the bias and pisco_hold, which
+                                holds outp and outn on vref)
 ```
 
 Side N: flip `in` = OTA `inn` = `pd`, `out` = `outp`. Side P: `in` = `inp` = `dmy`,
 `out` = `outn`. Charge drawn out of `pd` drives `outp` up and `outn` down:
 `vout = outp - outn = +Q/Cint`.
+
+In sleep (`enable` low) the phase generator rests in reset at once, with its gaps,
+and leaves the rest state only at the first `clk` rise after `enable` rises, so that
+the channel wakes in reset. While it rests, the bias block opens its `ibias` input,
+pulls the OTA's bias lines off and holds `vbn_ref` on its filter capacitor;
+`vcmfb` is never driven and keeps the CMFB's level on its own charge; `pisco_hold`
+keeps both outputs, and through the closed reset short both summing nodes, on `vref`,
+so ambient light is drawn from `vref` and not integrated.
 
 The OTA runs its input pair at 30 uA a device over 10 uA output branches, so the
 NMOS sinks' noise current, which in this kit follows their drain current, falls
@@ -167,6 +178,7 @@ names each run).
 | vref | analog in | reference and output common mode, vdd/2 |
 | ibias | analog in | 10 uA into the pin |
 | clk | digital in | high: reset, low: integrate |
+| enable | digital in | high: active; low: sleep, asynchronous to `clk`; the first integrate after a whole `clk`-high phase after it rises reads as in steady operation |
 | test_en, itest | digital in, analog in | the tester's test path: a known charge through the channel |
 | trim4..trim0 | digital in | static code: Cint = 3.40 pF + code x 40 fF |
 
@@ -179,7 +191,7 @@ curves and the records made outside CI.
 ## Running it
 
 - `make sim`: the whole channel at typical (`chan`, `cycle`, `stab`, `noise`, `phase`,
-  `ota` and `trimcap` benches, no mismatch samples), printing their figures; it runs
+  `ota`, `trimcap` and `sleep` benches, no mismatch samples), printing their figures; it runs
   every bench and exits non-zero when a row at typical is missed or a run fails.
 - `make crossings`: each block's shortest bench (`ota`, `phase`, `trimcap`, `cycle`)
   at the seven corners of `signoff/dev_crossings.toml`, once, outside CI; it writes
@@ -189,6 +201,8 @@ curves and the records made outside CI.
   extracted netlists, fingers merged, in `build/pex/`; `make pictures`: the layout
   pictures in `doc/layout/`.
 - `make model-tb`: the real-number model's self-checking testbench in Icarus Verilog.
+- `make sleep-long`: a 10 ms sleep at ss_hot and ff_hot (70 C), outside CI: the floating
+  nodes' droop and the wake after it (`signoff/dev_records.toml`).
 - `make model-params`: the model bench at the four corners, its parameter files in
   `build/model/params/`; then, outside CI, `make inl` (the model's transfer over full
   scale in 4000 steps at each corner), `make trimstats` (the production trim on 1000

@@ -11,7 +11,8 @@ included; for integration it is flipped across the OTA, which cancels them.
 Every figure in this sheet says where it comes from: the **extracted** channel (the
 OTA, the CMFB and the flip network simulated from their drawn layouts, the bias
 block, the trim arrays and the phase generator from their schematics), a
-**schematic** block, or the real-number **model** (`model/pisco_chan.sv`), and
+**schematic** block (the bias block, the trim arrays, the phase generator and the
+output hold), or the real-number **model** (`model/pisco_chan.sv`), and
 names the run that made it. `signoff` is the project's sign-off command; only its
 last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that every failing item
 stands in `signoff/pending`). In the run named below it gave SIGNOFF PASS for the
@@ -21,7 +22,8 @@ channel's configuration and for each drawn block.
   capacitor, 1 % steps, from a test path built into the channel
 - Residual offset after CDS below 0.1 mV (mean and 3 sigma of 40 mismatch runs)
 - Settling to 0.1 % within 0.9 us at 1.62 V, slow, 0 and 70 C
-- About 107 uA from 1.8 V with the 10 uA bias input
+- About 107 uA from 1.8 V with the 10 uA bias input; under 0.1 uA asleep, with the
+  first integrate after a wake reading as in steady operation
 - A real-number SystemVerilog model whose parameters come from block simulations at
   each corner, agreeing with the transistors on gain
 
@@ -32,7 +34,8 @@ channel's configuration and for each drawn block.
                       --vbn_ref-------> pisco_cmfb (switched capacitor) --vcmfb--^
  pd  (10 pF photodiode) -> pisco_flip N <-> pisco_trimcap N (3.40 pF + 5 bits of 40 fF)
  dmy (10 pF dummy)      -> pisco_flip P <-> pisco_trimcap P
- clk -> pisco_phase -> phe phr phi (and complements) to the flips and the CMFB; trk (pin)
+ clk, enable -> pisco_phase -> phe phr phi (and complements) to the flips and the CMFB;
+                trk (pin); slp, slpb to the bias block and pisco_hold (outp, outn on vref)
  test_en, itest -> the test cell in pisco_flip N (regulated common gate)
 ```
 
@@ -42,8 +45,9 @@ channel's configuration and for each drawn block.
 | pisco_cmfb | cells/pisco_cmfb.spice (drawn) | switched-capacitor CMFB: Cc = 0.30 pF from each output to `vcmfb`, Cs = 0.10 pF refreshed between `vref` and `vbn_ref` in integrate, in parallel with Cc in reset |
 | pisco_flip | cells/pisco_flip.spice (drawn) | one side's switches: the unity-gain short, the capacitor's four switches, and on side N the test cell that steers the tester's current onto the summing node |
 | pisco_trimcap | cells/pisco_trimcap.spice (schematic) | the integration capacitor: two 29 um MIM plates (3.40 pF) and 31 units of 4.32 um (40 fF), bit k with 2^k units; an off unit's plate B is parked on `vref` |
-| pisco_bias | cells/pisco_bias.spice (schematic) | cascode mirrors from the 10 uA input: replicas of the OTA's devices give `vbp`, `vbpc`, `vbnc`, and `vbn_ref` for the CMFB |
-| pisco_phase | cells/pisco_phase.spice (schematic) | non-overlapping phases from `clk` (cross-coupled NOR pair with long-L delay pairs) and the ADC's track signal `trk` |
+| pisco_bias | cells/pisco_bias.spice (schematic) | cascode mirrors from the 10 uA input: replicas of the OTA's devices give `vbp`, `vbpc`, `vbnc`, and `vbn_ref` for the CMFB; in sleep its input opens, its lines are pulled off and `vbn_ref` is held on its filter capacitor |
+| pisco_phase | cells/pisco_phase.spice (schematic) | non-overlapping phases from `clk` (cross-coupled NOR pair with long-L delay pairs), the ADC's track signal `trk`, and the rest latch of sleep with the sleep lines `slp`, `slpb` |
+| pisco_hold | cells/pisco_hold.spice (schematic) | a transmission gate from each output to `vref`, closed in sleep |
 
 Side N: the flip's `in` is the OTA's `inn` and `pd`, its `out` is `outp`. Side P: `in`
 = `inp` = `dmy`, `out` = `outn`. Charge drawn out of `pd` drives `outp` up and `outn`
@@ -61,9 +65,10 @@ test or run that covers it.
 | dmy | analog in | the matched 10 pF dummy input |
 | outp, outn | analog out | to the ADC's 2 pF sampling capacitors; common mode at `vref` |
 | trk | digital out | the ADC's track signal: high only while `phi` is closed, rising at least 3 ns after `phi` closes and falling at least 3 ns before it opens; the ADC holds when it falls |
-| vref | analog in | reference and output common mode, vdd/2, from the chip's buffer |
-| ibias | analog in | 10 uA into the pin from the chip's reference current |
-| clk | digital in | high: reset; low: integrate (100 kHz, 50 % in every bench) |
+| vref | analog in | reference and output common mode, vdd/2, from the chip's buffer; driven in sleep too, when it carries the photodiode's ambient current (up to 0.8 uA) |
+| ibias | analog in | 10 uA into the pin from the chip's reference current; the pin opens in sleep and rises to its source's compliance, so the source may stay on |
+| clk | digital in | high: reset; low: integrate (100 kHz, 50 % in every bench); may keep running in sleep |
+| enable | digital in | high: active; low: sleep. Asynchronous to `clk`. The first integrate after a whole `clk`-high phase after it rises reads as in steady operation |
 | test_en | digital in | high: the test cell draws the tester's current, and its own standing current of about 0.5 uA, from the summing node; low: from `vref` |
 | itest | analog in | the tester's precision current sink, held at a fixed voltage by the test cell |
 | trim4..trim0 | digital in | static code: Cint = 3.40 pF + code x 40 fF |
@@ -100,6 +105,32 @@ solves for the fixed and the unit capacitance, derives the code for 0.25 V/pC, a
 closes out at that code and its neighbours, keeping the one whose reading is nearest.
 It refuses a missing, non-numeric or out-of-range reading, a difference of the wrong
 sign and a code outside -0.5 to 31.5.
+
+Sleep. `enable` low puts the channel to sleep at once: the phase generator opens
+`phi` (an integrate in progress ends there), closes `phe` and `phr` with the usual
+gaps, drops `trk`, and only then raises `slp`. The bias block then opens its `ibias`
+input, pulls `vbp` and `vbpc` to `vdd` and `vbnc` to `vss`, which turns off the OTA's
+tail, sources and cascodes and the test cell, and holds `vbn_ref` on its 0.2 pF
+filter capacitor behind a small switch. `vcmfb` is never driven: it floats on Cc, Cs
+and the sink gates and keeps the CMFB's level. `pisco_hold` keeps both outputs on
+`vref`, and through the closed reset short both summing nodes, so ambient light flows
+from `vref` and keeps the photodiode reverse-biased. `clk` may keep running and
+moves no phase. The channel leaves the rest state only at the first `clk` rise after
+`enable` rises, so it wakes in reset, and the bias has that whole reset to settle:
+
+```
+clk      ‾‾‾‾‾‾|_______|‾‾‾‾‾‾‾|_______|‾‾‾‾‾‾‾|_______|‾‾‾‾‾‾‾|_______   high: reset
+enable   ‾‾‾‾‾‾‾‾‾‾|_______________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   asynchronous
+phi      _______|‾‾‾|___________________________________________|‾‾‾‾‾‾   integrate
+phe, phr ‾‾‾‾‾‾|_____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______   reset
+slp      _____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______________   rest: bias off, outputs held
+                                                                ^ first valid integrate
+```
+
+No phase pulse is shorter than a gap, whichever `clk` level or edge `enable` changes
+near: an integrate that has just begun goes on until `phi` and `trk` have been
+closed for a gap before the rest is entered. The photodiode's contract is the same
+in sleep; ambient charge in sleep is not integrated.
 
 ## Characteristics
 
@@ -172,14 +203,24 @@ the same netlists as every other bench:
 | vos, vcm | a transient of the whole channel: the 0 pC reading after 30 warm-up cycles |
 | vn | the noise estimate at the same settled levels (benches/noise_bench.py) |
 
+Sleep: `enable` low ends an integrate as a `clk` rise would (`trk` falls, then
+integration ends), after which both outputs sit on `vref` with `trk` low and nothing
+is integrated; the supply alone keeps them defined. The rest ends at the first `clk`
+rise after `enable` rises, the model wakes in reset, and the integrate after that
+whole `clk`-high phase reads in full, as the transistors do (row `wake`). The
+parameter `WAKE_CYCLES` (default 0, one less than the sleep bench's count) makes that
+many integrates after a wake read as 0 pC ones; an unknown `enable` gives unknown
+outputs.
+
 The bench then runs the model in Icarus Verilog (`model/tb_read.sv`) with its noise
 set to zero and compares its gain at code 15, (V4 - V0)/4 pC, with the same
 transient's transistor gain (row `model_gain`, within -/+0.5 % at every corner), and
 reads the model's INL over full scale (the charge that reads 1.0 V) in 32 steps
 (row `inl_stretch`). `make model-tb` runs the model's self-checking testbench
 (`model/tb_pisco_chan.sv`: known answers from given parameters, gain falling with the
-code, the 0 pC reading, clipping, seeded noise, and a reset test that fails on an
-unknown output after power-up).
+code, the 0 pC reading, clipping, seeded noise, the sleep and the wake after
+`enable` rises in a reset, 0.5 us before `clk` falls and in an integrate, and a reset
+test that fails on an unknown output after power-up and after a sleep and wake).
 
 ## Curves
 
@@ -267,6 +308,29 @@ The model follows the transistors with the fault in place too. In CI the fault i
 caught by the ota bench's row `ota_gain` (at least 73 dB), the shortest bench that
 sees it.
 
+The 10 ms sleep at 70 C (`make sleep-long`, that is `signoff sim
+signoff/dev_records.toml sleep_long --corner C` at ss_hot and ff_hot, on a clean clone
+of commit 2ae4d58; 9.6 minutes, 18.5 CPU-minutes for both; exit 0). The channel
+settles from a supply ramp, sleeps from 1.5 us into an integrate for 10.0 ms with
+`clk` running and 0.8 uA of ambient light, and wakes inside a reset; the figures follow
+the sleep bench's rules (benches/sleep_long_post.py):
+
+| Figure | ss_hot | ff_hot |
+|---|---|---|
+| Supply current asleep, vdd and ibias, last two clock periods (uA) | 0.0104 | 0.0687 |
+| vcmfb's droop over the sleep (mV) | -11.5 | -11.7 |
+| vbn_ref's droop over the sleep (mV) | -107.5 | -182.8 |
+| First reading after the wake against the steady one (mV) | -0.139 | -0.007 |
+| Output common mode, end of that cycle's reset and integrate (mV) | 43.4, 50.2 | 57.2, 66.3 |
+| Integrates to a valid reading and common mode (the row's count) | 2 | 3 |
+
+The readings are valid in the first integrate after a long sleep too; the common mode
+enters its -/+50 mV window one or two integrates later, because vcmfb, which floats
+in sleep, loses about 1.15 mV a millisecond at 70 C to leakage and the outputs move
+about seven times that before the sinks are back at their current
+(`notes/sleep-long-cm-droop.md`). The row `wake` is held for the 50 us sleeps of the
+sleep bench.
+
 ## Verification
 
 `signoff run` on each configuration in `signoff/` (`make test`, which `.ci/run`
@@ -281,10 +345,25 @@ generator's non-overlap delay removed (`phase_gap`), the bias block's ports
 `vbn_ref` and `vbnc` swapped so that the OTA's NMOS cascodes take the sinks' tap
 (`ota_gain`; it moves the model's A, see the records), the model left unknown after
 power-up (its reset test), a swapped sign, a factor of 2 and a garbled reading in
-the trim procedure (its tests), and a finger of the OTA's input pair wired to the
-other side (LVS of `pisco_ota`).
+the trim procedure (its tests), a finger of the OTA's input pair wired to the
+other side (LVS of `pisco_ota`), and the bias block's sleep pull-up on `vbp` left out,
+so that the tail's current keeps flowing in sleep (`sleep_idd`). The sleep bench
+(benches/sleep.sp) starts from a settled channel with 0.8 uA of ambient light
+throughout, puts the channel to sleep three times, each from inside an integrate for
+50 to 58 us with `clk` running, and wakes it inside a reset, 0.5 us before `clk`
+falls and inside an integrate; the bias source is a mirror of kit devices on its own
+supply, and the sleep current is the mean of `vdd` and the `ibias` pin over each
+sleep's last two clock periods.
 
 ## Open points
+
+- After a 10 ms sleep at 70 C the first reading is valid but the output common mode
+  starts 50 to 66 mV off and needs one or two more integrates to enter its -/+50 mV
+  window (the record above): `vcmfb` floats in sleep and leaks about 1.15 mV a
+  millisecond at 70 C.
+- The phase generator's rest latch has two stable states with `enable` high and
+  `clk` held, so a DC operating point may find it resting: a bench that holds `clk` at
+  a level sets the latch's nets (`notes/phase-dc-rest-state.md`).
 
 - signoff's Status column says "on the schematic" for every row of the channel's
   configuration, since the bias block, the trim arrays and the phase generator are
