@@ -1,4 +1,4 @@
-"""Figures of the chan bench from chan.dat (see benches/chan.sp for their definitions)."""
+"""Figures of the chan bench from chan.dat (benches/chan.sp)."""
 
 import os
 import sys
@@ -26,13 +26,26 @@ def figures(path):
         raise pm.MeasureError("too few samples in the supply-current cycle")
     idd = -np.trapezoid(v["isup"][sel], t[sel]) / PERIOD
     return {
+        # fs_v: vout(4 pC) - vout(0 pC) at the end of integrate, code 15, photodiode path
         "fs_v": read[31] - read[30],
+        # half_v: vout(2 pC) - vout(0 pC)
         "half_v": half,
+        # zero_mv: vout at the end of the 0 pC integrate
         "zero_mv": read[30] * 1e3,
+        # idd_ua: the mean vdd-pin current over settled cycle 29 plus the ibias input
         "idd_ua": (idd + IBIAS) * 1e6,
+        # start_cycles: cycles from the ramp until the output common mode stays within
+        # -/+50 mV of vref, sampled at the end of each phase of cycles 0..29
         "start_cycles": pm.start_cycles(t, cm, PERIOD, WARMUP, 0.050),
+        # ten_zero_mv: vout of the cycle with test_en toggled and no tester current against
+        # the 0 pC cycle: the test cell's own standing current (about 0.5 uA) over the 1 us
+        # window and no more; a steering switch that joined pd to vref would read far
+        # beyond it (R10)
         "ten_zero_mv": (read[33] - read[30]) * 1e3,
+        # amb_err_pct: 2 pC read on top of steady ambient light against the same 2 pC
+        # without it, (v36 - v35)/(v32 - v30) - 1 (R16)
         "amb_err_pct": ((read[36] - read[35]) / half - 1) * 100,
+        # amb_v: the ambient charge's own reading, v35 - v30
         "amb_v": read[35] - read[30],
     }
 

@@ -1,19 +1,9 @@
 PISCO CMFB alone: common-mode error of the switched-capacitor CMFB at full-scale output
-* The drawn block's own row (signoff/pisco_cmfb.toml): pisco_cmfb and nothing else of
-* the IP. Bench sources hold the outputs at vref + 0.5 V and vref - 0.5 V (the full
-* scale, 100 ohm each), vref (50 ohm, 100 pF) and vbn_ref (20 kohm, the bias filter's
-* order); vcmfb carries its next stage, the gates of two kit nfets sized as the OTA's
-* sinks (72/3, drains at 0.19 V). The phases are bench pulses, 1 ns edges behind
-* 500 ohm, 10 ns apart: phr (reset) over the first half of each 10 us cycle, phi over
-* the second. With the outputs held and nothing but capacitors on vcmfb, the CMFB
-* settles vcmfb at vbn_ref - (vcm - vref) less what its switches inject, about 6 % of
-* the error a cycle with the sinks' gates on vcmfb. vcmfb starts 150 mV below vbn_ref,
-* so a CMFB that does not correct ends the run off by that much and gives no figure;
-* after 150 cycles a working one keeps 0.02 mV of that start at ff_hot.
-*   cm_err_mv   vbn_ref - vcmfb at the end of the last integrate phase: the output
-*               common-mode error that the CMFB puts into the channel's loop
-* No figure, and an ERROR line, when vcmfb is more than 100 mV off (a dead CMFB).
+* the drawn block's own row (signoff/pisco_cmfb.toml): pisco_cmfb alone, its outputs held
+* at full scale and vcmfb on the gates of two kit nfets sized as the OTA's sinks; vcmfb
+* starts 150 mV below vbn_ref, so a CMFB that does not correct gives no figure
 
+* supplies, vbn_ref behind 20 kohm (the bias filter's order), outputs at vref -/+ 0.5 V
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
 Rref vref_src vref 50
@@ -27,7 +17,8 @@ Elo olo 0 vref 0 1
 Vlo outn_src olo -0.5
 Ron outn_src outn 100
 
-* phases: phr 5 ns to 4.995 us, phi 5.005 us to 9.995 us, and their complements
+* phases: bench pulses with 1 ns edges behind 500 ohm, 10 ns apart; phr 5 ns to 4.995 us
+* (reset), phi 5.005 us to 9.995 us (integrate), and their complements
 Vphr phr_src 0 pulse(0 {vdd} 5n 1n 1n 4.989u 10u)
 Vphrb phrb_src 0 pulse({vdd} 0 5n 1n 1n 4.989u 10u)
 Vphi phi_src 0 pulse(0 {vdd} 5.005u 1n 1n 4.989u 10u)
@@ -49,6 +40,11 @@ xsk_n fold vcmfb 0 0 sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=
 .save v(vcmfb) v(vbn_ref)
 .control
 run
+* cm_err_mv: vbn_ref - vcmfb at the end of the last integrate phase, the output common-
+* mode error that the CMFB puts into the channel's loop; with the outputs held and only
+* capacitors on vcmfb the CMFB settles vcmfb at vbn_ref - (vcm - vref) less what its
+* switches inject, about 6 % of the error a cycle; after 150 cycles a working one keeps
+* 0.02 mV of the 150 mV start at ff_hot; no figure beyond 100 mV (a dead CMFB)
 let err = (v(vbn_ref) - v(vcmfb))*1e3
 meas tran cmerr find err at=1499.99u
 if abs(cmerr) > 100

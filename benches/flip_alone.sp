@@ -1,16 +1,9 @@
 PISCO flip network alone: the test path's current gain
-* The drawn block's own row (signoff/pisco_flip.toml): pisco_flip and nothing else of
-* the IP, held in its integrate phase (phases at DC behind 500 ohm, phi high) with
-* test_en high, so that the test cell steers the tester's current onto `in`. A bench
-* source holds `in` at vref - 70 mV (the summing node's level in a 4 pC window) and
-* reads its current; `out` is held at vref + 0.5 V. vbp comes from a bench replica of
-* the bias block's source device (kit pfet 40/1 as a diode at 5 uA). The tester sinks
-* 0 and then 4 uA from itest through its 10 Mohm and 2 pF.
-*   test_gain_err_pct   (i(in) at 4 uA - i(in) at 0 uA) / 4 uA - 1: the charge that the
-*                       test path delivers to `in` against what the tester draws,
-*                       after the 0 pC reading has taken out the standing current
-* No figure, and an ERROR line, when less than half the tester's current arrives.
+* the drawn block's own row (signoff/pisco_flip.toml): pisco_flip alone, held in integrate
+* with test_en high, so that the test cell steers the tester's current onto `in`; `in` and
+* `out` on bench sources, vbp from a bench replica of the bias block's source device
 
+* supplies; `in` held at vref - 70 mV (a 4 pC window's summing node), `out` at vref + 0.5 V
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
 Rref vref_src vref 50
@@ -49,6 +42,7 @@ Ritest itest 0 10meg
 Citest itest 0 2p
 
 .control
+* the tester sinks 0 and then 4 uA
 op
 let i0 = i(vin)
 let v0 = v(itest)
@@ -58,6 +52,9 @@ alter Iitest dc = 4u
 op
 let i1 = i(vin)
 let v1 = v(itest)
+* test_gain_err_pct: (i(in) at 4 uA - i(in) at 0 uA) / 4 uA - 1, the charge that the test
+* path delivers to `in` against what the tester draws, after the 0 pC reading has taken
+* out the standing current; no figure when less than half the current arrives
 let gerr = ((i1 - $i0v)/4e-6 - 1)*100
 echo "info: i(in) $i0v A at 0 uA, $&i1 A at 4 uA; itest $v0v V, $&v1 V; tsum $&v(xflip.tsum) V"
 if abs(gerr) > 50

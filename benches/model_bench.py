@@ -17,25 +17,18 @@ Block simulations, each a deck of its own:
   ota    benches/model_ota.sp: the OTA with its bias; its DC transfer with the outputs
          held (vid that holds each vod, inputs falling as in integrate by beta/2 of
          vod) and its input capacitance.
-  chan   the whole channel from the supply ramp (pisco_ac.Bench.settled_levels): 30
-         warm-up cycles at code 15, then 0 pC and 4 pC. V0 gives the residual offset and
-         common mode; (V4 - V0)/4 pC is the transistor gain.
+  chan   the whole channel from its settled state (pisco_ac.Bench.settled_levels): six
+         warm-up cycles at code 15, the last read as 0 pC, then 4 pC. V0 gives the
+         residual offset and common mode; (V4 - V0)/4 pC is the transistor gain.
   noise  the noise estimate at the same settled levels (noise_bench.estimate).
 The parameters go to model_params.txt (the noise included) and model_params_quiet.txt
 (vn_rms = 0: the transistor channel is noiseless in a transient); the model
 (model/pisco_chan.sv) runs in Icarus through model/tb_read.sv on the quiet file.
 
-Prints, each from the model (model/pisco_chan.sv in Icarus):
-  gain_agree_pct  model gain (V4 - V0)/4 pC at code 15 against the transistor gain, in %
-  inl_pct         the model's largest deviation from the line through its ends, 0 to
-                  full scale (the charge that reads 1.0 V at code 15), INL_STEPS steps,
-                  in % of full scale
-  a0_db           the model's A at vout = 0 (the OTA block's DC transfer)
-  a_fs_db         the model's A at vout = 1.0 V
-  gain_err_pct    the model's gain at code 15 against 0.25 V/pC, in % (before trim)
-Every other number goes to lines without '=' (info). Exits non-zero, with no figure,
-when a simulation fails, a result is missing or garbled, or a block does not do what
-is measured.
+The figures (defined where figures() returns them) are the model's, but for the
+channel transient's settle figures; every other number goes to lines without '='
+(info). Exits non-zero, with no figure, when a simulation fails, a result is missing
+or garbled, or a block does not do what is measured.
 """
 
 import math
@@ -234,8 +227,9 @@ def params_text(p, table, corner, quiet=False):
 
 
 # ---------------------------------------------------------------- simulations
-def run_block(bench, name, deck, marks=None):
-    """Run a deck of benches/ with the header and the cells after its title."""
+def run_block(bench, name, deck, marks=None, awake=False):
+    """Run a deck of benches/ with the header and the cells after its title; with awake,
+    its phase generator started awake in integrate (pisco_ac.awake_start)."""
     with open(os.path.join(bench.root, "benches", deck)) as f:
         lines = f.read().splitlines()
     for mark, text in (marks or {}).items():
@@ -244,11 +238,14 @@ def run_block(bench, name, deck, marks=None):
             raise ModelError(f"benches/{deck}: expected one line '{mark}', found {len(hits)}")
         lines[hits[0]:hits[0] + 1] = [text]
     lines[1:1] = [f".include {bench.header}", f".include {bench.netlist}"]
-    bench.run(name, "\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    if awake:
+        text = ac.awake_start(bench, f"{name}_start", text)
+    bench.run(name, text)
 
 
 def net_block(bench):
-    run_block(bench, "net", "model_net.sp")
+    run_block(bench, "net", "model_net.sp", awake=True)
     t = read_table(os.path.join(bench.dir, "net.dat"), 6)
     codes = t[:, 1]
     cf = (t[:, 2] + t[:, 3]) / 2
@@ -346,13 +343,20 @@ def figures():
           f"test gain {net['test_gain']:.6f}, standing {net['i_stand'] * 1e9:.2f} nA, "
           f"vn {noise['vn_uv']:.1f} uV (estimate), table {table[0][0]:.3f} to {table[0][-1]:.3f} V, "
           f"residual currents dm {ota['idm_max']:.2e} A cm {ota['icm_max']:.2e} A")
-    print("# every figure below is from the real-number model (model/pisco_chan.sv in Icarus) "
-          "with this corner's block-simulation parameters")
+    print("# settle_dm_uv and settle_cm_uv are the channel transient's; every other figure "
+          "below is from the real-number model (model/pisco_chan.sv in Icarus) with this "
+          "corner's block-simulation parameters")
     return {
+        **ac.settle_figures(levels),
+        # gain_agree_pct: model gain (V4 - V0)/4 pC at code 15 against the transistors', in %
         "gain_agree_pct": agree_pct(g_model, g_tran),
+        # inl_pct: the model's largest deviation from the line through its ends, 0 to full
+        # scale (the charge that reads 1.0 V at code 15), INL_STEPS steps, in % of full scale
         "inl_pct": inl,
+        # a0_db, a_fs_db: the model's A at vout = 0 and at 1.0 V (the OTA's DC transfer)
         "a0_db": gain_db_at(*table, 0),
         "a_fs_db": gain_db_at(*table, V_FS),
+        # gain_err_pct: the model's gain at code 15 against 0.25 V/pC, in % (before trim)
         "gain_err_pct": (g_model / GAIN_TARGET - 1) * 100,
     }
 

@@ -1,29 +1,9 @@
 PISCO model bench, feedback network: Cint with its flip switches at every code, and the test path
-* Both sides of the channel's feedback network as pisco_chan wires them, each a
-* pisco_flip with its pisco_trimcap, held in the integrate phase by a pisco_phase whose
-* clock is held low through 1 kohm; vbp from the bias block (10 uA into ibias behind
-* 10 Mohm and 1 pF); vref = vdd/2 behind 50 ohm and 100 pF; the code's bits behind
-* 1 kohm, set by the loop. Side N carries the photodiode's 10 pF and 10 Gohm on `in` and
-* the tester's source (10 Mohm, 2 pF) on itest, as the fixture benches/pisco_tb.inc;
-* side P carries the dummy's, its test cell held off as in cells/pisco_chan.spice. Each
-* side's `in` and `out` are bench sources at vref (the summing node and the output at
-* the start of integrate), with 8 and 25 fF of wire as cells/pisco_chan.spice estimates.
-* Run by benches/model_bench.py, which includes the corner's header and the cells.
-*
-* For each code 0 to 31, one AC run at 100 kHz drives both outputs with 1 V, `in` held:
-*   cf   = Im(I into the `in` source) / (2 pi f): the charge that crosses from `out` to
-*          `in`, Cint and the flip network's stray capacitance across it
-* and one drives both `in` nodes with 1 V, `out` held:
-*   cin  = Im(I out of the `in` source) / (2 pi f): the summing node's whole capacitance,
-*          Cint, the off units parked on vref, the switches, the photodiode and the wire
-*          (the OTA's input is not in this deck: benches/model_ota.sp reads it)
-* written to net.dat, one row per code: code, cf_n, cf_p, cin_n, cin_p.
-*
-* Then side N's test path in DC, code 15, test_en high through 1 kohm, `in` at
-* vref - 70 mV (the summing node's level in a 4 pC window), `out` at vref + 0.5 V: the
-* current that the `in` source delivers with the tester's sink at 0 and at 4 uA, written
-* to test.dat: i0 (the cell's standing current) and i4.
+* both sides' pisco_flip and pisco_trimcap as pisco_chan wires them, held in integrate, `in`
+* and `out` on bench sources at vref; run by benches/model_bench.py, which includes the
+* corner's header and the cells
 
+* supplies, reference and the bias block (10 uA into ibias behind 10 Mohm and 1 pF)
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
 Rref vref_src vref 50
@@ -52,7 +32,9 @@ Rb0 b0_src trim0 1k
 Vten ten_src 0 dc 0
 Rten ten_src test_en 1k
 
-* side N (photodiode): held `in` and `out`, AC magnitudes set by the loop
+* side N (photodiode): held `in` and `out`, AC magnitudes set by the loop; the fixture's
+* photodiode and tester source (benches/pisco_tb.inc) and the wire estimates of
+* cells/pisco_chan.spice
 Vin_n in_n_h 0 dc {vdd/2} ac 0
 Rin_n in_n_h in_n 1m
 Vout_n out_n_h 0 dc {vdd/2} ac 0
@@ -84,6 +66,13 @@ set wr_singlescale
 set numdgt=10
 op
 let vsup = v(vdd)
+* the phases must hold integrate with the generator awake (its rest latch holds either
+* state with clk at DC): phi high, phr, phe and slp low
+let phase_off = abs(v(phi) - v(vdd)) + v(phr) + v(phe) + v(slp)
+if phase_off > 0.1
+  echo "ERROR: the phase generator does not hold integrate (phases $&phase_off V off their levels, at rest?)"
+  quit 1
+end
 set vsupv = "$&vsup"
 * loop state in variables: each op and ac run starts a new plot, without the old vectors
 set k = 0
@@ -102,7 +91,8 @@ repeat 32
     let n = n - 1
   end
   * each ac run finds its operating point at the code's levels first
-  * outputs driven, `in` held
+  * cf = Im(I into the `in` source) / (2 pi f) with both outputs driven by 1 V and `in`
+  * held: the charge that crosses from `out` to `in`, Cint and the flip's stray across it
   alter @Vout_n[acmag] = 1
   alter @Vout_p[acmag] = 1
   alter @Vin_n[acmag] = 0
@@ -112,7 +102,9 @@ repeat 32
   let cf_p = imag(i(Vin_p))/(2*pi*real(frequency))
   set cfnv = "$&cf_n"
   set cfpv = "$&cf_p"
-  * `in` driven, outputs held
+  * cin = Im(I out of the `in` source) / (2 pi f) with `in` driven and the outputs held:
+  * the summing node's whole capacitance, Cint, the off units parked on vref, the switches,
+  * the photodiode and the wire (not the OTA's input: benches/model_ota.sp reads it)
   alter @Vout_n[acmag] = 0
   alter @Vout_p[acmag] = 0
   alter @Vin_n[acmag] = 1
@@ -130,7 +122,9 @@ repeat 32
 end
 unset appendwrite
 
-* test path, code 15 = 01111
+* test path, code 15 = 01111, test_en high, `in` at vref - 70 mV (the summing node in a
+* 4 pC window), `out` at vref + 0.5 V: the current the `in` source delivers with the
+* tester's sink at 0 (i0, the cell's standing current) and at 4 uA (i4), to test.dat
 alter vb4 dc = 0
 alter vb3 dc = $vsupv
 alter vb2 dc = $vsupv

@@ -4,26 +4,12 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise of this clocked circuit is estimated from `.noise` in
 its two held configurations (clock at DC, operating point held by the DC paths
 of pisco_ac and matched to the settled transient within 5 mV), in three parts
-(R9):
-
-  vn_int_uv  the integrate-phase differential output noise, from `.noise` with the
-             clock held low; its low-frequency part takes the correlated double
-             sampling weight 2 - 2 cos(2 pi f Tcds) (pisco_meas.cds_weight),
-             Tcds = 5 us between the reset sample and the end of integrate;
-  vn_rst_uv  the reset-phase noise at the summing node (v(pd) - v(dmy)), from
-             `.noise` with the clock held high, above the frequency where the
-             CDS weight reaches 1, times (1/beta)^2: the integrate phase
-             amplifies the sample frozen on the capacitor by its noise gain;
-  vn_ktc_uv  sqrt(2 kT/Cint): the kT/C that plate B's switch freezes on each side;
-  vn_uv      the root sum of squares of the three: an estimate.
+(R9), each defined where estimate() computes it.
 There is no part for the open-loop gap between the phases (R18): plate B leaves
 vref on `phe` while the unity-gain short on `phr` still closes the loop, so Cint
 is sampled in closed loop and the gap reaches it only through plate B's bottom-
 plate parasitic (about 2 % of Cint).
-beta is the integrate phase's feedback factor, read from the two spectra at
-1 kHz, where both are the OTA's input noise times their noise gains (1 and
-1/beta); Cint is read from a 4 pC cycle of the settling transient. The ADC's
-own kT/C on 2 pF (64 uV) is not included (reported apart in the datasheet).
+The ADC's own kT/C on 2 pF (64 uV) is not included (reported apart in the datasheet).
 
 The device split goes to noise_split.txt in the run folder, not to standard
 output: `noise` with one point per summary gives every noise generator's
@@ -239,7 +225,10 @@ def write_split(bench, beta, vn_rst, vn_int):
 
 def figures():
     bench = ac.Bench()
-    return estimate(bench, bench.settled_levels())
+    levels = bench.settled_levels()
+    figs = estimate(bench, levels)
+    figs.update(ac.settle_figures(levels))
+    return figs
 
 
 def estimate(bench, levels):
@@ -253,21 +242,33 @@ def estimate(bench, levels):
         spectra[config] = (f, v["s"])
     f_int, s_int = spectra["integrate"]
     f_rst, s_rst = spectra["reset"]
+    # beta_int: the integrate phase's feedback factor, from the two spectra at 1 kHz, where
+    # both are the OTA's input noise times their noise gains (1 and 1/beta)
     beta = math.sqrt(float(np.interp(F_BETA, f_rst, s_rst)) / float(np.interp(F_BETA, f_int, s_int)))
     if not 0.05 < beta <= 1.0:
         raise pm.MeasureError(f"feedback factor {beta:.3g} read from the spectra is not plausible")
+    # vn_int_uv: the integrate-phase differential output noise, clock held low; its
+    # low-frequency part takes the CDS weight 2 - 2 cos(2 pi f Tcds) (pisco_meas.cds_weight),
+    # Tcds = 5 us between the reset sample and the end of integrate
     vn_int = pm.integrate_psd(f_int, s_int, pm.cds_weight(f_int, T_CDS))
+    # vn_rst_uv: the reset-phase noise at the summing node (v(pd) - v(dmy)), clock held
+    # high, above the frequency where the CDS weight reaches 1, times 1/beta: the integrate
+    # phase amplifies the sample frozen on the capacitor by its noise gain
     above = (f_rst >= 1.0 / (6.0 * T_CDS)).astype(float)
     vn_rst = pm.integrate_psd(f_rst, s_rst, above) / beta
+    # vn_ktc_uv: sqrt(2 kT/Cint), the kT/C that plate B's switch freezes on each side;
+    # cint_pf from the settling transient's 4 pC cycle
     vn_ktc = pm.ktc_noise(levels["cint"], bench.temp)
     write_split(bench, beta, vn_rst, vn_int)
     return {
+        # vn_uv: the root sum of squares of the three parts, an estimate
         "vn_uv": math.sqrt(vn_int ** 2 + vn_rst ** 2 + vn_ktc ** 2) * 1e6,
         "vn_int_uv": vn_int * 1e6,
         "vn_rst_uv": vn_rst * 1e6,
         "vn_ktc_uv": vn_ktc * 1e6,
         "beta_int": beta,
         "cint_pf": levels["cint"] * 1e12,
+        # op_err_mv: the worse operating-point mismatch against the settled transient
         "op_err_mv": op_err * 1e3,
     }
 

@@ -1,44 +1,7 @@
 PISCO OTA block bench: open-loop gain, unity-gain frequency, input and output margins
-* The OTA (pisco_ota) with its bias block (pisco_bias), fed as in the channel fixture:
-* 10 uA into ibias behind 10 Mohm and 1 pF; vref = vdd/2 behind 50 ohm and 100 pF.
-*
-* Instance A is loaded by its next stage as in the channel's integrate phase, all kit
-* devices and MIM: on each output a pisco_flip with its pisco_trimcap at code 15
-* (plate B's switch to the output closed, plate A's switch to `in` closed, so Cint and
-* the switches' junctions load the output), the pisco_cmfb (its Cc from each output to
-* vcmfb, its phases held in integrate) and the ADC's switch with 2 pF of MIM, tracking.
-* The phases come from a pisco_phase with its clock held low through 1 kohm (integrate);
-* trk is then high, so the ADC's switch is closed. Both flips are wired as the channel's
-* side P (test steering held on vref, itest parked on vref, the test cell's load off).
-* Each flip's `in` pin, the summing node in the channel, sits on a bench node held at the
-* inputs' operating level (bench-only source): Cint then loads the output to an AC ground
-* instead of closing the loop, so the analysis stays open loop.
-* Each input is driven through 1 kohm (the source impedance of the AC drive) and carries
-* the photodiode's or the dummy's 10 pF, the fixture's source model (plain capacitors).
-*
-* Bench-only DC loops, stated: the output common mode is held by a DC search (bisection
-* of a bench source on vcmfb, 30 operating points) that puts (outp+outn)/2 at vref + 20 mV,
-* the budgeted common-mode error; no amplifier sits in the OTA's path. The differential
-* operating point of instance xota is held by 1 Tohm from each output to the input that
-* drives it inverting (outp -> inn, outn -> inp), so its inputs sit at the output common
-* mode; the AC drive reaches the inputs through 1 F in series with the 1 kohm, so the AC
-* analysis is open loop above 1 Hz.
-*
-* Figures (schematic):
-*   itail_ua       tail current of xota at the found operating point (about 60 uA intended)
-*   vcmfb_v        the sink gate level that holds the output common mode
-*   a0_db          open-loop differential gain (outp-outn)/(inp-inn) at 10 Hz, outputs at
-*                  the common mode (vref + 20 mV)
-*   ugf_mhz        frequency where that gain crosses 0 dB, with the next stage above as load
-*   pm_ugf_deg     phase margin at ugf for unity feedback (beta = 1): 180 + phase of -A
-*   in_margin_mv   tail device |Vds| - Vdsat (model's Vdsat) with both inputs at vref + 20 mV
-*   out_margin_mv  smallest |Vds| - Vdsat of the eight output-stack devices (sinks, NMOS
-*                  cascodes, PMOS cascodes, PMOS sources) of instance xotb, whose outputs are
-*                  held by bench sources at vref + 0.5 V (outp) and vref - 0.5 V (outn), inputs
-*                  balanced at vref + 20 mV and vcmfb from the search; the two sides are
-*                  identical, so this covers both swing directions
-* The deck prints no figure, and says why, when the search fails, the tail current is
-* outside 20 to 90 uA, or the gain is below 20 dB (a dead OTA).
+* the OTA with its bias block, fed as in the channel fixture; instance A open loop with
+* its next stage of the integrate phase as its load, instance B with its outputs held at
+* full scale; the device figures are written in by benches/ota_bench.py
 
 * supplies and references (bench-only ideal sources with their impedances)
 Vsup vdd 0 {vdd}
@@ -55,7 +18,9 @@ xbias ibias vbp vbpc vbnc vbn_ref slp slpb vdd 0 pisco_bias
 
 * instance A: gain, ugf, input margin
 xota inp inn outp outn vcmfb vbp vbpc vbnc vdd 0 pisco_ota
-* bench-only DC loop: 1 Tohm from each output to the input that drives it inverting
+* bench-only DC loop: 1 Tohm from each output to the input that drives it inverting, so
+* that its inputs sit at the output common mode; the AC drive below passes 1 F in series,
+* so the AC analysis is open loop above 1 Hz
 Rfp outp inn 1e12
 Rfn outn inp 1e12
 * AC drive: 1 F DC block (bench-only) and 1 kohm source impedance per input
@@ -69,12 +34,16 @@ Rsp srcp inp 1k
 Cpd inn 0 10p
 Cdmy inp 0 10p
 
-* next stage of instance A, as in the channel's integrate phase
+* next stage of instance A, as in the channel's integrate phase, all kit devices and MIM:
+* on each output a pisco_flip with its pisco_trimcap at code 15 (plate B's switch to the
+* output and plate A's to `in` closed), both wired as the channel's side P; the CMFB's Cc
+* and the ADC's switch with 2 pF, tracking (trk high in integrate)
 * phases: the phase generator with its clock held low (integrate) through 1 kohm
 Vclk clk_src 0 0
 Rclk clk_src clk 1k
 xphase clk vdd phr phrb phe pheb phi phib trk slp slpb vdd 0 pisco_phase
-* the summing nodes of the flips: bench-only sources at the inputs' operating level
+* the summing nodes of the flips: bench-only sources at the inputs' operating level, so
+* that Cint loads the output to an AC ground instead of closing the loop
 Esum sum 0 icm_b 0 1
 * code 15 = 01111, behind 1 kohm
 Vb4 b4_src 0 0
@@ -125,7 +94,8 @@ set klv = "$&kl"
 alter @Eicm[gain] = $kav
 alter @Ehi[gain] = $khv
 alter @Elo[gain] = $klv
-* bisection on vcmfb: the sinks' gate level that puts the output common mode at vref + 20 mV
+* bisection on vcmfb (30 operating points): the sinks' gate level that puts the output
+* common mode at vref + 20 mV, the budgeted common-mode error; no amplifier in the OTA's path
 set lo = 0.2
 set hi = 1.2
 repeat 30
@@ -142,7 +112,15 @@ repeat 30
   end
 end
 let cmerr = abs((v(outp) + v(outn))/2 - $tgt)
+* the last operating point, the AC run's, must hold integrate with the phase generator
+* awake (its rest latch holds either state with clk at DC): phi high, phr, phe, slp low
+let phase_off = abs(v(phi) - v(vdd)) + v(phr) + v(phe) + v(slp)
+set phoffv = "$&phase_off"
 * device figures, written in here by benches/ota_bench.py: itail (uA), inm and outm (mV)
+* itail_ua: xota's tail current (about 60 uA intended); in_margin_mv: xota's tail |Vds| -
+* Vdsat with both inputs at vref + 20 mV; out_margin_mv: the smallest |Vds| - Vdsat of
+* xotb's eight output-stack devices (sinks, NMOS and PMOS cascodes, PMOS sources), outputs
+* at vref -/+ 0.5 V: the two sides are identical, so this covers both swing directions
 echo "info: outp $&v(outp) outn $&v(outn) inp $&v(inp) inn $&v(inn) vcmfb $midv tail $&v(xota.tail) fold_p $&v(xota.fold_p)"
 let idd = -i(vsup)*1e6
 echo "info: vbp $&v(vbp) vbpc $&v(vbpc) vbnc $&v(vbnc) vbn_ref $&v(vbn_ref) vdd current of both instances and bias $&idd uA"
@@ -150,6 +128,9 @@ set itv = "$&itail"
 set inmv = "$&inm"
 set outmv = "$&outm"
 set cmev = "$&cmerr"
+* a0_db: (outp - outn)/(inp - inn) of xota at 10 Hz; ugf_mhz: where it crosses 0 dB, the
+* next stage as load; pm_ugf_deg: 180 + its phase there, for unity feedback (beta = 1);
+* vcmfb_v: the sink gate level that the search found
 ac dec 40 1 1g
 let ad = (v(outp) - v(outn))/(v(inp) - v(inn))
 let addb = db(ad)
@@ -164,25 +145,31 @@ meas ac meas_phase_deg find adph at=meas_ugf_hz
 let a0 = meas_a0_db
 let pm = 180 + meas_phase_deg
 let ugfm = meas_ugf_hz/1e6
-if $cmev > 1e-3
-  echo "ERROR: the DC search did not hold the output common mode (error $cmev V): OTA dead or railed; no figures"
+* no figure when the search fails, the tail current is outside 20 to 90 uA or the gain is
+* below 20 dB (a dead OTA)
+if $phoffv > 0.1
+  echo "ERROR: the phase generator does not hold integrate (phases $phoffv V off their levels, at rest?); no figures"
 else
-  if $itv < 20
-    echo "ERROR: tail current $itv uA: OTA not biased; no figures"
+  if $cmev > 1e-3
+    echo "ERROR: the DC search did not hold the output common mode (error $cmev V): OTA dead or railed; no figures"
   else
-    if $itv > 90
-      echo "ERROR: tail current $itv uA: bias wrong; no figures"
+    if $itv < 20
+      echo "ERROR: tail current $itv uA: OTA not biased; no figures"
     else
-      if a0 < 20
-        echo "ERROR: open-loop gain below 20 dB: OTA dead; no figures"
+      if $itv > 90
+        echo "ERROR: tail current $itv uA: bias wrong; no figures"
       else
-        echo "itail_ua = $itv"
-        echo "vcmfb_v = $midv"
-        echo "a0_db = $&a0"
-        echo "ugf_mhz = $&ugfm"
-        echo "pm_ugf_deg = $&pm"
-        echo "in_margin_mv = $inmv"
-        echo "out_margin_mv = $outmv"
+        if a0 < 20
+          echo "ERROR: open-loop gain below 20 dB: OTA dead; no figures"
+        else
+          echo "itail_ua = $itv"
+          echo "vcmfb_v = $midv"
+          echo "a0_db = $&a0"
+          echo "ugf_mhz = $&ugfm"
+          echo "pm_ugf_deg = $&pm"
+          echo "in_margin_mv = $inmv"
+          echo "out_margin_mv = $outmv"
+        end
       end
     end
   end

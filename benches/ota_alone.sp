@@ -1,14 +1,9 @@
 PISCO OTA alone: open-loop DC gain, outputs at the common mode
-* The drawn block's own row (signoff/pisco_ota.toml): pisco_ota and nothing else of
-* the IP. Its bias comes from a bench replica of pisco_bias's branches, kit devices
-* at 5 uA each from bench current sources; the output common mode is held at
-* vref + 20 mV by a DC search on vcmfb (bisection of a bench source, 30 operating
-* points), and the differential operating point by 1 Tohm from each output to the
-* input that drives it inverting, as in benches/ota.sp. Each output carries 5.5 pF
-* of kit MIM, the channel's output load.
-*   a0_db   (outp - outn)/(inp - inn) at 10 Hz
-* No figure, and an ERROR line, when the search fails or the gain is below 20 dB.
+* the drawn block's own row (signoff/pisco_ota.toml): pisco_ota alone, biased by a bench
+* replica of pisco_bias's branches and loaded by 5.5 pF of kit MIM an output; the loops
+* that hold its operating point are those of benches/ota.sp
 
+* supplies, reference and the bench-only DC search source on the sinks' gates
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
 Rref vref_src vref 50
@@ -27,6 +22,7 @@ xrnc1 vbnc vbnc ncm 0 sky130_fd_pr__nfet_01v8 w=93 l=3.5 ad=26.97 as=26.97 pd=18
 xrnc2 ncm vbnc 0 0 sky130_fd_pr__nfet_01v8 w=2.3 l=2 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
 xota inp inn outp outn vcmfb vbp vbpc vbnc vdd 0 pisco_ota
+* bench-only DC loop: 1 Tohm from each output to the input that drives it inverting
 Rfp outp inn 1e12
 Rfn outn inp 1e12
 * AC drive through 1 F (bench only) and 1 kohm, the 10 pF of photodiode and dummy
@@ -47,6 +43,7 @@ xln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xln3 outn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .control
+* bisection on vcmfb, 30 operating points: the output common mode at vref + 20 mV
 op
 let t = v(vref) + 0.02
 set tgt = "$&t"
@@ -69,6 +66,8 @@ let cmerr = abs((v(outp) + v(outn))/2 - $tgt)
 set cmev = "$&cmerr"
 let idd = -i(vsup)*1e6
 echo "info: vcmfb $midv outp $&v(outp) outn $&v(outn) vbp $&v(vbp) vbpc $&v(vbpc) vbnc $&v(vbnc) supply $&idd uA"
+* a0_db: (outp - outn)/(inp - inn) at 10 Hz; no figure when the search fails or the
+* gain is below 20 dB
 ac dec 10 1 100
 let addb = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 let meas_a0_db = 0

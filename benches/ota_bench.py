@@ -5,7 +5,9 @@ and of the output stack. Those devices are found in pisco_ota by their nets
 (netlist_devices), in the schematic or the extracted netlist that signoff gives,
 and every parallel piece of a device is read: the tail current is their sum, a
 margin the smallest of them. The deck's own figures (a0_db, ugf_mhz, pm_ugf_deg,
-itail_ua, vcmfb_v, in_margin_mv, out_margin_mv) are printed as it prints them.
+itail_ua, vcmfb_v, in_margin_mv, out_margin_mv) are printed as it prints them. The
+deck's operating points start with its phase generator awake in integrate
+(pisco_ac.awake_start), since its rest latch holds either state with the clock at DC.
 """
 
 import os
@@ -104,6 +106,9 @@ def main():
         with open(os.path.join(bench.root, "benches", "ota.sp")) as f:
             deck_text = f.read()
         text = build_deck(deck_text, cells, bench.header, bench.netlist)
+        # every operating point started with the phase generator awake in integrate: its
+        # rest latch holds either state with the clock at DC (the deck checks the phases)
+        text = ac.awake_start(bench, "ota_start", text)
         figs = read_figures(bench.run("ota", text))
     except (ac.SimError, nd.NetlistError, OSError, ValueError) as exc:
         print(f"ota: {exc}", file=sys.stderr)

@@ -110,6 +110,44 @@ def start_cycles(t, cm, period, ncycles, limit):
     return 0 if last_out is None else last_out + 1
 
 
+# settled start
+# a run from the settled channel (tb_settled, benches/pisco_tb.inc) measures only after
+# its last two warm-up cycles agree within these, at the end of each phase
+SETTLE_DM = 10e-6   # V of vout: 1 % of the settling row's 1 mV band, 0.2 % of the offset row's 6 mV
+SETTLE_CM = 50e-6   # V of common mode: 0.1 % of the common-mode rows' 50 mV
+
+
+def warmup_change(pairs, dm_bound=SETTLE_DM, cm_bound=SETTLE_CM):
+    """(largest |change| of vout, of the common mode) over pairs ((vout, cm) in the
+    second-last warm-up cycle, (vout, cm) at the same point of the last one). Fails on
+    no pairs, a value that is not finite, or a change beyond its bound: the channel
+    has not settled."""
+    if not pairs:
+        raise MeasureError("no warm-up samples to compare")
+    dm = cm = 0.0
+    for (v0, c0), (v1, c1) in pairs:
+        vals = [float(x) for x in (v0, c0, v1, c1)]
+        if not all(math.isfinite(x) for x in vals):
+            raise MeasureError("a warm-up sample is not finite")
+        dm = max(dm, abs(vals[2] - vals[0]))
+        cm = max(cm, abs(vals[3] - vals[1]))
+    if dm > dm_bound or cm > cm_bound:
+        raise MeasureError(
+            f"not settled: over the last warm-up cycle vout moved {dm * 1e6:.2f} uV (bound "
+            f"{dm_bound * 1e6:g}) and the common mode {cm * 1e6:.2f} uV (bound {cm_bound * 1e6:g})")
+    return dm, cm
+
+
+def settle_change(t, vout, cm, period, last, **bounds):
+    """warmup_change between cycles last - 1 and last (the last warm-up cycle), sampled
+    at the end of each phase."""
+    pairs = []
+    for at in (end_of_reset, end_of_integrate):
+        a, b = at(last - 1, period), at(last, period)
+        pairs.append(((sample(t, vout, a), sample(t, cm, a)), (sample(t, vout, b), sample(t, cm, b))))
+    return warmup_change(pairs, **bounds)
+
+
 # ---------------------------------------------------------------- settling
 def settle_time(t, y, t_edge, t_end, tol):
     """Time from t_edge to the last entry of y into -/+tol of y(t_end).

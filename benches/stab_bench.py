@@ -12,14 +12,8 @@ Configurations, with the clock held at DC so the phase generator holds the
 switches: reset (clk high: unity-gain short, beta = 1) and integrate (clk low:
 the capacitor flipped across the OTA, the CMFB in its integrate phase, only Cc
 in the common-mode loop). The operating point is held by the DC paths of
-pisco_ac and must match the settled transient within 5 mV (R2).
-
-Figures:
-  pm_dm_deg       the worse differential phase margin of reset and integrate
-  pm_cm_deg       common-mode phase margin, CMFB in its integrate phase
-  pm_dm_rst_deg, pm_dm_int_deg, fc_dm_rst_mhz, fc_dm_int_mhz, fc_cm_mhz,
-  t0_dm_int_db    loop gain at 10 Hz in integrate (the finite-gain error's loop gain)
-  op_err_mv       the worse operating-point mismatch against the transient
+pisco_ac and must match the settled transient within 5 mV (R2). The figures are
+defined where figures() and itest_figures() compute them.
 
 The test cell's regulation loop (R17): a break inside pisco_flip's test cell on
 side N, between the amplifier's drain (vg: xmamp, its load and the compensation
@@ -31,9 +25,6 @@ deck reads the capacitance back); the deck's operating point must match the
 settled transient within 5 mV, and xmcg must carry the tester's current, the
 10 Mohm's and the cell's own standing current, that last within IST_MIN_A to
 IST_MAX_A (standing_current).
-  pm_test_deg     the worst of the four cases, printed apart as
-  pm_test_2p_0u_deg, pm_test_30p_0u_deg, pm_test_2p_4u_deg, pm_test_30p_4u_deg
-  ist_ua          the cell's standing current in xmcg, tester at 0 uA, 2 pF
 """
 
 import copy
@@ -124,17 +115,24 @@ def figures():
         f, t_dm, t_cm = loop_gains(bench, config)
         pm_dm, fc_dm = pm.phase_margin(f, t_dm)
         tag = "rst" if config == "reset" else "int"
+        # pm_dm_rst_deg, pm_dm_int_deg, fc_dm_rst_mhz, fc_dm_int_mhz: the differential
+        # loop's phase margin and crossover in each configuration
         figs[f"pm_dm_{tag}_deg"] = pm_dm
         figs[f"fc_dm_{tag}_mhz"] = fc_dm / 1e6
         if config == "integrate":
             pm_cm, fc_cm = pm.phase_margin(f, t_cm)
+            # pm_cm_deg, fc_cm_mhz: the common-mode loop's, CMFB held in its integrate phase
             figs["pm_cm_deg"] = pm_cm
             figs["fc_cm_mhz"] = fc_cm / 1e6
+            # t0_dm_int_db: loop gain at 10 Hz in integrate (the finite-gain error's)
             figs["t0_dm_int_db"] = 20 * math.log10(abs(t_dm[0]))
+    # pm_dm_deg: the worse differential phase margin of reset and integrate
     figs["pm_dm_deg"] = min(figs["pm_dm_rst_deg"], figs["pm_dm_int_deg"])
     test_figs, test_op_err = itest_figures(bench, levels["integrate"])
     figs.update(test_figs)
+    # op_err_mv: the worst operating-point mismatch against the settled transient
     figs["op_err_mv"] = max(op_err, test_op_err) * 1e3
+    figs.update(ac.settle_figures(levels))
     return figs
 
 
@@ -303,9 +301,11 @@ def itest_figures(bench, levels):
             raise ac.SimError(f"test {tag}: the tester's capacitance is {c_itest:g} F, not {cap}")
         ist = standing_current(i_cg, amps, v_itest)
         if tag == "2p_0u":
+            # ist_ua: the cell's standing current in xmcg, tester at 0 uA, 2 pF
             figs["ist_ua"] = ist * 1e6
         f, t = itest_loop_gain(bench, tag)
         margins[tag], _ = pm.phase_margin(f, t)
+    # pm_test_2p_0u_deg ... pm_test_30p_4u_deg: each case's margin; pm_test_deg the worst
     for tag, _, _ in TEST_CASES:
         figs[f"pm_test_{tag}_deg"] = margins[tag]
     figs["pm_test_deg"] = worst_margin(margins)[1]

@@ -7,13 +7,12 @@ ngspice decks in $SIGNOFF_DIR; each includes $SIGNOFF_HEADER (the corner's model
 .param vdd, .temp), $SIGNOFF_NETLIST (the listed blocks), cells/pisco_chan.spice
 and the fixture benches/pisco_tb.inc, and adds the fixture's stimuli.
 
-Transients, each from the supply ramp with 30 warm-up cycles (clock 100 kHz: reset
-10n..10n+5 us, integrate 10n+5..10n+10 us) and one settling cycle after each change
-of code or of the tester's source capacitance, in two stages (the second's two runs
-in parallel, one thread each). The tester's source is read at 30 pF and then at
-2 pF in one run (R1): the fixture's 2 pF, and 28 pF more through the tester's relay,
-which opens 1 us into a settling cycle's reset (a bench-only switch; opening leaves
-the node's charge where it is).
+Transients, each from the settled channel (tb_settled) with WARMUP warm-up cycles whose
+last two must agree (pisco_meas.warmup_change), in two stages (the second's two runs in
+parallel, one thread each); a change of code or of the tester's source takes effect 1
+us into a cycle's reset. The tester's source is read at 30 pF and then at 2 pF in one
+run (R1): the fixture's 2 pF, and 28 pF more through the tester's relay (a bench-only
+switch; opening leaves the node's charge where it is).
   t1    corner's process, 1.8 V, 27 C; at 30 pF, code 15: test path 0 and 4 pC,
         photodiode 0 and 4 pC, then code 31: test path 0 and 4 pC; at 2 pF, code 31
         and then code 15: test path 0 and 4 pC.
@@ -34,16 +33,10 @@ settled long before the window, and the cell's current is steered to vref outsid
 it: the window alone times the charge, Q = I x T, as on the tester. A 0 pC test
 reading toggles test_en with the same window at zero current.
 
-Prints, for tb_citest = 2 pF and then again for 30 pF under the same names:
-  code              the code the procedure kept
-  gain_err_pct      photodiode-path gain at that code, corner supply and temperature
-                    (the code found at 1.8 V, 27 C held over supply and temperature),
-                    (V4 - V0)/4 pC against 0.25 V/pC, in %
-  gain_err_pre_pct  the same at code 15 (before trim)
-  path_err_pct      test-path gain against photodiode-path gain, code 15, 1.8 V, 27 C, in %
-Exits non-zero, with no figure, when ngspice fails, a measure is missing or garbled,
-the output common mode is off (a dead channel), or the procedure refuses the die
-(the refusal is printed).
+The figures are printed for tb_citest = 2 pF and then again for 30 pF under the same
+names (defined where main() computes them). Exits non-zero, with no figure, when ngspice
+fails, a measure is missing or garbled, a warm-up has not settled, the output common
+mode is off (a dead channel), or the procedure refuses the die (the refusal is printed).
 """
 
 import math
@@ -56,12 +49,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import pisco_meas as pm                    # noqa: E402
 from trim import pisco_trim as pt          # noqa: E402
 from trim.pisco_trim import TrimError      # noqa: E402
 
 PERIOD_US = 10.0        # clock period
-WARMUP = 30             # warm-up cycles before any measured cycle (R4)
+WARMUP = 7              # warm-up cycles from the settled channel (tb_settled): with six,
+                        # the last moved the common mode by up to 40 uV at tt (bound 50)
 T_READ_NS = 10.0        # reading taken this long before clk rises
 EDGE_NS = 10.0          # test window and photodiode pulse edges
 I_TEST = 4e-6           # A, 4 uA for 1 us: 4 pC
@@ -137,8 +133,9 @@ class Plan:
         self.reads = []                     # (cycle, path, charge, code, capacitance)
 
     def set(self, code=None, cap=None):
-        """Change the code, the tester's capacitance or both in the next cycle's
-        reset; that cycle only settles. The relay only opens: 30 pF to 2 pF."""
+        """Change the code, the tester's capacitance or both 1 us into the next read
+        cycle's reset, which restores every plate before it integrates. The relay only
+        opens: 30 pF to 2 pF."""
         new_code = code is not None and code != self.codes[-1][1]
         new_cap = cap is not None and cap != self.caps[-1][1]
         if new_cap and (self.caps[-1][1], cap) != CITEST_RUN:
@@ -147,8 +144,6 @@ class Plan:
             self.codes.append((self.cycle, code))
         if new_cap:
             self.caps.append((self.cycle, cap))
-        if new_code or new_cap:
-            self.cycle += 1
 
     def code(self, c):
         self.set(code=c)
@@ -164,9 +159,9 @@ class Plan:
 
 
 def _bit_pwl(plan, bit):
-    """PWL of one trim bit: ramps with the supply, changes 1 us into a reset phase."""
+    """PWL of one trim bit: at its level from t = 0, changes 1 us into a reset phase."""
     level = lambda code: "{vdd}" if (code >> bit) & 1 else "0"
-    pts = [f"0 0 {_us(PERIOD_US)} {level(plan.codes[0][1])}"]
+    pts = [f"0 {level(plan.codes[0][1])}"]
     for cyc, code in plan.codes[1:]:
         t0 = cyc * PERIOD_US + 1.0
         prev = [c for k, c in plan.codes if k < cyc][-1]
@@ -204,6 +199,34 @@ def _relay(plan):
     ]
 
 
+def _settle_points():
+    """(name, time in us) of the outputs' samples at the end of each phase of the last
+    two warm-up cycles, T_READ_NS before each clk edge."""
+    pts = []
+    for cyc in (WARMUP - 2, WARMUP - 1):
+        for phase, t_end in (("r", cyc * PERIOD_US + PERIOD_US / 2), ("i", (cyc + 1) * PERIOD_US)):
+            pts.append((f"w{phase}{cyc}", t_end - T_READ_NS * 1e-3))
+    return pts
+
+
+def _settle_meas():
+    """vout (d_), outp and outn (p_, n_) at each settle point: vout measured whole, since a
+    difference of the printed outputs keeps only 0.1 uV."""
+    return [f".meas tran {pn}_{name} find {node} at={_us(at)}" for name, at in _settle_points()
+            for pn, node in (("d", "par('v(outp)-v(outn)')"), ("p", "v(outp)"), ("n", "v(outn)"))]
+
+
+def settle_change(text):
+    """(vout, common mode) change over the last warm-up cycle of a transient's log
+    (pisco_meas.warmup_change: fails beyond its bounds)."""
+    names = [f"{pn}_{name}" for name, _ in _settle_points() for pn in ("d", "p", "n")]
+    vals = parse_measures(text, names)
+    point = {name: (vals[f"d_{name}"], (vals[f"p_{name}"] + vals[f"n_{name}"]) / 2)
+             for name, _ in _settle_points()}
+    last, prev = WARMUP - 1, WARMUP - 2
+    return pm.warmup_change([(point[f"w{ph}{prev}"], point[f"w{ph}{last}"]) for ph in "ri"])
+
+
 def deck_text(plan, title, header, netlist, vdd=None, temp=None):
     """The ngspice deck of one transient."""
     ten, itest, ipd, meas = [], [], [], []
@@ -236,6 +259,7 @@ def deck_text(plan, title, header, netlist, vdd=None, temp=None):
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'pisco_chan.spice'}",
         f".include {ROOT / 'benches' / 'pisco_tb.inc'}",
+        ".param tb_settled=1",
         "",
         "* trim code, 0 or vdd per bit",
     ]
@@ -250,10 +274,12 @@ def deck_text(plan, title, header, netlist, vdd=None, temp=None):
         "",
         ".save v(outp) v(outn)",
         "* reltol 1e-4: the default 1e-3 moves a reading by about 1 mV (0.1 %); with 1e-4",
-        "* and 100 ns steps the readings agree with reltol 1e-5 and 10 ns within 10 uV",
+        "* and 100 ns steps the readings agree with reltol 1e-5 and 10 ns within 10 uV, and",
+        "* 250 ns steps read within 6 uV of 100 ns (notes/ci-settled-start.md)",
         ".options reltol=1e-4",
-        f".tran 100n {_us(plan.n_cycles * PERIOD_US)} uic",
+        f".tran 250n {_us(plan.n_cycles * PERIOD_US)}",
         *meas,
+        *_settle_meas(),
         ".end",
         "",
     ]
@@ -346,6 +372,8 @@ def main():
     dry = "--dry-run" in sys.argv[1:]
     workdir.mkdir(parents=True, exist_ok=True)
 
+    settle = []                             # each transient's (vout, cm) warm-up change
+
     def stage(jobs):
         """Run jobs {name: (plan, text, vdd)} in parallel; their readings by name."""
         if dry:
@@ -355,8 +383,9 @@ def main():
         with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
             futs = {name: pool.submit(run_deck, workdir, name, text)
                     for name, (_, text, _) in jobs.items()}
-            return {name: readings(jobs[name][0], futs[name].result(), jobs[name][2])
-                    for name in jobs}
+            logs = {name: futs[name].result() for name in jobs}
+        settle.extend(settle_change(logs[name]) for name in jobs)
+        return {name: readings(jobs[name][0], logs[name], jobs[name][2]) for name in jobs}
 
     def job(plan, title, at_trim):
         cond = (VDD_TRIM, TEMP_TRIM) if at_trim else (None, None)
@@ -402,21 +431,33 @@ def main():
             g_test = pt.gain(a["test", 0, 15, c], a["test", 4, 15, c], Q, 15)
             g_pd = pt.gain(a["pd", 0, 15, pd_cap], a["pd", 4, 15, pd_cap], Q, 15)
             figures[c] = {
+                # code: the code the procedure kept
                 "code": k,
+                # gain_err_pct: photodiode-path gain (V4 - V0)/4 pC at that code against
+                # 0.25 V/pC, at the corner's supply and temperature (the code found at
+                # 1.8 V, 27 C held over supply and temperature), in %
                 "gain_err_pct": gain_err_pct(t3["pd", 0, k, "2p"], t3["pd", 4, k, "2p"]),
+                # gain_err_pre_pct: the same at code 15 (before trim)
                 "gain_err_pre_pct": gain_err_pct(t3["pd", 0, 15, "2p"], t3["pd", 4, 15, "2p"]),
+                # path_err_pct: test-path gain against photodiode-path gain, code 15,
+                # 1.8 V, 27 C, in %
                 "path_err_pct": (g_test / g_pd - 1) * 100,
             }
     except TrimError as e:
         # no '=' in a failure line: signoff reads `name = value` lines as figures
         print(f"trim_bench: the trim procedure refused the die: {e}".replace("=", ":"))
         return 1
-    except BenchError as e:
+    except (BenchError, pm.MeasureError) as e:
         print(f"trim_bench: {e}".replace("=", ":"))
         return 1
 
     if dry:
         print("trim_bench: dry run (no simulation, no figure); decks in", workdir)
+    else:
+        # settle_dm_uv, settle_cm_uv: the largest change of vout and of the common mode
+        # over the last warm-up cycle of the three transients
+        print(f"settle_dm_uv = {max(d for d, _ in settle) * 1e6:.4g}")
+        print(f"settle_cm_uv = {max(c for _, c in settle) * 1e6:.4g}")
     for c in CITEST:
         f, e = figures[c], est[c]
         again = "; the same names again" if c != CITEST[0] else ""

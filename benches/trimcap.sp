@@ -1,21 +1,7 @@
 PISCO trim array bench: Cint of pisco_trimcap at every code
-* One pisco_trimcap with its plates and switches at the channel's levels: pa and pb at
-* vdd/2, vref = vdd/2 behind 50 ohm and 100 pF, each bit driven to 0 or vdd through
-* 1 kohm, the block's own supply behind 1 ohm. For each code 0 to 31 the bits are set
-* and checked in an operating point, then one AC run at 100 kHz drives pa with 1 V and
-* holds pb: Cint = Im(I(Vpb)) / (2 pi f), the charge that crosses from plate A to plate
-* B. The current into pa would also count the off bits' units, whose plate B is parked
-* on vref, and pa's wiring to vss; neither is part of Cint.
-*
-* Written to trimcap.dat, one row per code: code, cint (F), the levels of the block's
-* switch controls on4..on0 and the supply. benches/trimcap_post.py checks every code
-* and prints (schematic):
-*   c0_pf, c15_pf, c31_pf   Cint at codes 0, 15 and 31
-*   unit_ff                 (C31 - C0) / 31
-*   step_min_ff             the smallest C(k+1) - C(k) over k = 0 to 30
-*   step_max_ff             the largest
-* The post fails (exit 1, no figures) when a code is missing, a switch control is not
-* at the bit's level, or a code gives no capacitance.
+* one pisco_trimcap with its plates and switches at the channel's levels; for each code
+* 0 to 31 an operating point checks the switch controls and one AC run at 100 kHz reads
+* Cint into trimcap.dat; benches/trimcap_post.py checks every code and defines the figures
 
 * supply and reference
 Vsup vdd_src 0 dc {vdd}
@@ -81,7 +67,9 @@ while k < 32
   set l1v = "$&l1"
   set l0v = "$&l0"
 
-  * capacitance
+  * capacitance: pa driven with 1 V, pb held; Cint = Im(I(Vpb)) / (2 pi f), the charge
+  * that crosses from plate A to plate B (the current into pa would also count the off
+  * bits' units, whose plate B is parked on vref, and pa's wiring to vss)
   ac lin 1 100k 100k
   let code = k
   let cint = imag(i(vpb))/(2*pi*real(frequency))

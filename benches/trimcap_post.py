@@ -1,4 +1,6 @@
-"""Figures of the trimcap bench from trimcap.dat (see benches/trimcap.sp for their definitions)."""
+"""Figures of the trimcap bench from trimcap.dat (benches/trimcap.sp): rows of code, cint
+(F), the switch controls on4..on0 and the supply; no figure when a code is missing, a
+control is not at its bit's level, or a code gives no capacitance."""
 
 import math
 import os
@@ -71,10 +73,13 @@ def figures(path):
     print(f"trimcap: smallest step from code {k_min} to {k_min + 1}, "
           f"largest from code {k_max} to {k_max + 1}")
     return {
+        # c0_pf, c15_pf, c31_pf: Cint at codes 0, 15 and 31
         "c0_pf": caps[0] * 1e12,
         "c15_pf": caps[15] * 1e12,
         "c31_pf": caps[31] * 1e12,
+        # unit_ff: (C31 - C0) / 31
         "unit_ff": (caps[31] - caps[0]) / 31 * 1e15,
+        # step_min_ff, step_max_ff: the smallest and largest C(k+1) - C(k), k = 0 to 30
         "step_min_ff": steps[k_min] * 1e15,
         "step_max_ff": steps[k_max] * 1e15,
     }

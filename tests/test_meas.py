@@ -71,6 +71,44 @@ def test_start_cycles_never_settles_fails():
         pm.start_cycles(t, cm, T, 20, 0.050)
 
 
+# settled start
+def test_warmup_change_picks_the_largest_of_each_in_both_orders():
+    a = ((0.001000, 0.0050), (0.001004, 0.00502))    # vout +4 uV, cm +20 uV
+    b = ((0.002000, 0.0010), (0.001998, 0.00096))    # vout -2 uV, cm -40 uV
+    for pairs in ([a, b], [b, a]):
+        dm, cm = pm.warmup_change(pairs)
+        assert dm == pytest.approx(4e-6, rel=1e-6)
+        assert cm == pytest.approx(40e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("last", [(0.001012, 0.005), (0.000988, 0.005),
+                                  (0.001, 0.00506), (0.001, 0.00494)])
+def test_warmup_change_fails_beyond_its_bounds(last):
+    # vout -/+12 uV (bound 10) or the common mode -/+60 uV (bound 50)
+    with pytest.raises(pm.MeasureError, match="not settled"):
+        pm.warmup_change([((0.001, 0.005), last)])
+
+
+@pytest.mark.parametrize("pairs", [[], [((0.001, float("nan")), (0.001, 0.005))],
+                                   [((0.001, 0.005), (float("inf"), 0.005))]])
+def test_warmup_change_refuses_no_or_garbled_samples(pairs):
+    with pytest.raises(pm.MeasureError):
+        pm.warmup_change(pairs)
+
+
+def test_settle_change_reads_the_last_warm_up_cycle():
+    # the common mode falls 30 uV a cycle and vout rises 2 uV a cycle; cycle 5 against 4
+    t = np.linspace(0, 6 * T, 6001)
+    cyc = np.floor(t / T)
+    cm = 0.004 - 30e-6 * cyc
+    vout = 1e-4 + 2e-6 * cyc
+    dm, dcm = pm.settle_change(t, vout, cm, T, 5)
+    assert dm == pytest.approx(2e-6, rel=1e-6)
+    assert dcm == pytest.approx(30e-6, rel=1e-6)
+    with pytest.raises(pm.MeasureError):          # cycle 6 lies outside the run
+        pm.settle_change(t, vout, cm, T, 6)
+
+
 def test_settle_time_exponential():
     tau = 100e-9
     t0 = 1e-6

@@ -106,14 +106,23 @@ T = 10e-6
 VOS = 0.003
 
 
+# the cycle bench's run 2 (benches/cycle_post.py): full scale in cycle FS, the reset
+# after it at T_RST, the flip into the 0 pC cycle ZERO at T_FLIP, the run's end T_END
+FS, ZERO = plots.cycle_post.FS, plots.cycle_post.ZERO
+T_RST = (FS + 1) * T
+T_FLIP = ZERO * T + T / 2
+T_END = (ZERO + 1) * T
+
+
 def _cycle_file(path, t):
-    """Run 2 of benches/cycle.sp: cycle 30 integrates to 1.0 V, the reset from 310 us
-    decays with tau 100 ns to VOS, the flip at 315 us kicks 0.1 V and decays with tau
+    """Run 2 of benches/cycle.sp: cycle FS integrates to 1.0 V, the reset from T_RST
+    decays with tau 100 ns to VOS, the flip at T_FLIP kicks 0.1 V and decays with tau
     200 ns."""
-    vout = np.where((t > 305e-6) & (t <= 310e-6), (t - 305e-6) / 5e-6, 0.0)
-    vout = np.where((t > 310e-6) & (t <= 315e-6),
-                    VOS + (1.0 - VOS) * np.exp(-np.clip(t - 310e-6, 0, None) / 100e-9), vout)
-    vout = np.where(t > 315e-6, VOS + 0.1 * np.exp(-np.clip(t - 315e-6, 0, None) / 200e-9), vout)
+    t_fs = T_RST - T / 2
+    vout = np.where((t > t_fs) & (t <= T_RST), (t - t_fs) / 5e-6, 0.0)
+    vout = np.where((t > T_RST) & (t <= T_FLIP),
+                    VOS + (1.0 - VOS) * np.exp(-np.clip(t - T_RST, 0, None) / 100e-9), vout)
+    vout = np.where(t > T_FLIP, VOS + 0.1 * np.exp(-np.clip(t - T_FLIP, 0, None) / 200e-9), vout)
     vref = np.full_like(t, 0.9)
     with open(path, "w") as f:
         for k in range(len(t)):
@@ -123,11 +132,14 @@ def _cycle_file(path, t):
 
 def test_settling_known_answer(tmp_path):
     path = tmp_path / "cycle.dat"
-    t = np.concatenate([np.linspace(0, 309e-6, 310), np.arange(309.9e-6, 320e-6, 5e-9)])
+    # a sample 1 fs after each edge, which the file's 13 digits keep after it
+    t = np.union1d(np.concatenate([np.arange(0, T_RST - 0.5e-6, 1e-6),
+                                   np.arange(T_RST - 0.1e-6, T_END, 5e-9)]),
+                   [T_RST + 1e-15, T_FLIP + 1e-15])
     _cycle_file(path, t)
     reset, flip = plots.settling_series(str(path))
-    assert reset["edge_us"] == pytest.approx(310.0)
-    assert flip["edge_us"] == pytest.approx(315.0)
+    assert reset["edge_us"] == pytest.approx(T_RST * 1e6)
+    assert flip["edge_us"] == pytest.approx(T_FLIP * 1e6)
     assert reset["ts_us"] == pytest.approx(0.1 * math.log((1.0 - VOS) / 1e-3), rel=0.01)
     assert flip["ts_us"] == pytest.approx(0.2 * math.log(0.1 / 1e-3), rel=0.01)
     for s, kick in ((reset, 1.0 - VOS), (flip, 0.1)):
@@ -142,14 +154,14 @@ def test_settling_known_answer(tmp_path):
 
 def test_settling_refuses_a_coarse_run(tmp_path):
     path = tmp_path / "cycle.dat"
-    _cycle_file(path, np.arange(0, 320.1e-6, 0.25e-6))
+    _cycle_file(path, np.arange(0, T_END + 0.1e-6, 0.25e-6))
     with pytest.raises(plots.PlotError):
         plots.settling_series(str(path))
 
 
 def test_settling_refuses_a_short_run(tmp_path):
     path = tmp_path / "cycle.dat"
-    _cycle_file(path, np.arange(0, 316e-6, 5e-9))
+    _cycle_file(path, np.arange(0, T_FLIP + 1e-6, 5e-9))
     with pytest.raises(plots.ERRORS):
         plots.settling_series(str(path))
 

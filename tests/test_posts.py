@@ -74,28 +74,37 @@ def test_chan_post_missing_file_fails(tmp_path):
         chan_post.figures(str(tmp_path / "chan.dat"))
 
 
-def _cycle_wave():
-    t = np.linspace(0, 320e-6, 320001)
-    vout = np.zeros_like(t)
+def _cycle_wave(cm_drift=0.0, dm_drift=0.0):
+    """cycle.dat's run 2: warm-up cycles with the common mode and vout moving by
+    cm_drift and dm_drift a cycle, cycle FS integrating to 1.0 V, its reset decaying
+    (tau 100 ns) to vos, the flip into cycle ZERO kicking by 0.1 V (tau 200 ns)."""
+    fs, zero = cycle_post.FS, cycle_post.ZERO
+    t = np.linspace(0, (zero + 1) * T, (zero + 1) * 10000 + 1)
     vos = 0.003
-    fs_end = 310e-6
-    # cycle 30 integrates to 1.0 V; reset from 310 us decays (tau 100 ns) to vos
-    vout = np.where((t > 305e-6) & (t <= fs_end), 1.0 * (t - 305e-6) / 5e-6, vout)
+    fs_start, fs_end, flip = (fs + 0.5) * T, (fs + 1) * T, (zero + 0.5) * T
+    cyc = np.minimum(t // T, fs)
+    vout = vos + dm_drift * cyc
+    vout = np.where((t > fs_start) & (t <= fs_end), 1.0 * (t - fs_start) / (T / 2), vout)
     after = t > fs_end
-    vout = np.where(after & (t <= 315e-6), vos + (1.0 - vos) * np.exp(-np.clip(t - fs_end, 0, None) / 100e-9), vout)
-    # the flip at 315 us kicks by 0.1 V and settles with tau 200 ns
-    vout = np.where(t > 315e-6, vos + 0.1 * np.exp(-np.clip(t - 315e-6, 0, None) / 200e-9), vout)
-    cm = np.full_like(t, 0.008)
-    cm = np.where((t > 309e-6) & (t <= 310e-6), -0.012, cm)
+    vout = np.where(after & (t <= flip),
+                    vos + (1.0 - vos) * np.exp(-np.clip(t - fs_end, 0, None) / 100e-9), vout)
+    vout = np.where(t > flip, vos + 0.1 * np.exp(-np.clip(t - flip, 0, None) / 200e-9), vout)
+    cm = 0.008 + cm_drift * cyc
+    cm = np.where((t > fs_end - 1e-6) & (t <= fs_end), -0.012, cm)
     return t, vout, cm
 
 
-def test_cycle_post_known_answer(tmp_path):
-    t, vout, cm = _cycle_wave()
+def _write_cycle(path, t, vout, cm):
     vref = np.full_like(t, 0.9)
-    path = tmp_path / "cycle.dat"
     write(path, t, [vref + cm + vout / 2, vref + cm - vout / 2, vref])
+
+
+def test_cycle_post_known_answer(tmp_path):
+    path = tmp_path / "cycle.dat"
+    _write_cycle(path, *_cycle_wave(cm_drift=20e-6, dm_drift=-4e-6))
     f = cycle_post.figures(str(path))
+    assert f["settle_cm_uv"] == pytest.approx(20.0, abs=0.01)
+    assert f["settle_dm_uv"] == pytest.approx(4.0, abs=0.01)
     assert f["vos_mv"] == pytest.approx(3.0, abs=0.01)
     assert f["ts_reset_us"] == pytest.approx(0.1 * math.log(0.997 / 1e-3), rel=0.01)
     assert f["ts_flip_us"] == pytest.approx(0.2 * math.log(0.1 / 1e-3), rel=0.01)
@@ -105,9 +114,30 @@ def test_cycle_post_known_answer(tmp_path):
     assert f["swing_v"] == pytest.approx(0.996, abs=1e-4)
 
 
+@pytest.mark.parametrize("drift", [{"cm_drift": 60e-6}, {"cm_drift": -60e-6},
+                                   {"dm_drift": 12e-6}, {"dm_drift": -12e-6}])
+def test_cycle_post_unsettled_warmup_fails(tmp_path, drift):
+    # a common mode moving 60 uV or vout 12 uV over the last warm-up cycle, beyond
+    # pisco_meas's 50 and 10 uV: no figures
+    path = tmp_path / "cycle.dat"
+    _write_cycle(path, *_cycle_wave(**drift))
+    with pytest.raises(pm.MeasureError, match="not settled"):
+        cycle_post.figures(str(path))
+
+
 def test_cycle_post_garbled_fails(tmp_path):
     path = tmp_path / "cycle.dat"
     path.write_text("0 0.9 0 0.9 0 nan\n1e-6 0.9 1e-6 0.9 1e-6 0.9\n")
+    with pytest.raises(pm.MeasureError):
+        cycle_post.figures(str(path))
+
+
+def test_cycle_post_short_run_fails(tmp_path):
+    # a run that stops before the 0 pC cycle ends
+    path = tmp_path / "cycle.dat"
+    t, vout, cm = _cycle_wave()
+    keep = t < cycle_post.ZERO * T + 0.7 * T
+    _write_cycle(path, t[keep], vout[keep], cm[keep])
     with pytest.raises(pm.MeasureError):
         cycle_post.figures(str(path))
 
@@ -130,13 +160,128 @@ def test_probe_chan_refuses_other_wiring():
         pisco_ac.probe_chan(".subckt pisco_chan a\n.ends\n")
 
 
+PHASES_INTEGRATE = ("v(xchan.phr) = 1.0e-07\nv(xchan.phe) = 2.0e-07\nv(xchan.phi) = 1.8e+00\n"
+                    "v(xchan.slp) = 1.0e-07\n")
+
+
 def test_read_op_and_error(tmp_path):
     p = tmp_path / "op.txt"
     p.write_text("v(outp) = 9.000000e-01\nv(outn) = 9.010000e-01\nv(pd) = 9.1e-01\n"
-                 "v(dmy) = 9.1e-01\nv(xchan.vcmfb) = 6.0e-01\n")
+                 "v(dmy) = 9.1e-01\nv(xchan.vcmfb) = 6.0e-01\n" + PHASES_INTEGRATE)
     op = pisco_ac.read_op(str(p))
     levels = {"outp": 0.9, "outn": 0.9, "pd": 0.91, "dmy": 0.905, "vcmfb": 0.6}
     assert pisco_ac.op_error(op, levels) == pytest.approx(0.005)
+    assert op["v(xchan.phi)"] == pytest.approx(1.8)
     p.write_text("v(outp) = 9.0e-01\n")
     with pytest.raises(pisco_ac.SimError):
         pisco_ac.read_op(str(p))
+
+
+def test_read_op_refuses_a_missing_phase_line(tmp_path):
+    p = tmp_path / "op.txt"
+    p.write_text("v(outp) = 9.0e-01\nv(outn) = 9.0e-01\nv(pd) = 9.1e-01\nv(dmy) = 9.1e-01\n"
+                 "v(xchan.vcmfb) = 6.0e-01\n" + PHASES_INTEGRATE.replace("v(xchan.slp)", "v(xchan.spl)"))
+    with pytest.raises(pisco_ac.SimError, match="slp"):
+        pisco_ac.read_op(str(p))
+
+
+def _phases(phr, phe, phi, slp):
+    return {"v(xchan.phr)": phr, "v(xchan.phe)": phe, "v(xchan.phi)": phi, "v(xchan.slp)": slp}
+
+
+def test_phase_check_known_configurations():
+    pisco_ac.phase_check(_phases(1.62, 1.60, 0.01, 0.0), "reset", 1.62)
+    pisco_ac.phase_check(_phases(0.0, 0.1, 1.55, 0.1), "integrate", 1.62)
+
+
+@pytest.mark.parametrize("clock,phases", [
+    ("integrate", _phases(1.8, 1.8, 0.0, 1.8)),    # at rest: reset phases and slp high
+    ("integrate", _phases(0.0, 0.0, 0.0, 0.0)),    # phi open
+    ("reset", _phases(0.0, 0.0, 1.8, 0.0)),        # the integrate configuration
+    ("reset", _phases(1.8, 1.8, 0.0, 0.3)),        # slp 0.3 V: more than 10 % of vdd
+])
+def test_phase_check_refuses_another_configuration(clock, phases):
+    with pytest.raises(pisco_ac.SimError):
+        pisco_ac.phase_check(phases, clock, 1.8)
+
+
+def test_phase_nets_of_the_real_cell():
+    with open(os.path.join(ROOT, "cells", "pisco_phase.spice")) as f:
+        nets = pisco_ac.phase_nets(f.read())
+    assert "ck_b" in nets and "rst_raw" in nets and "int_raw" in nets
+    assert len(nets) == len(set(nets))
+    for port in ("clk", "enable", "phr", "phi", "trk", "slp", "vdd", "vss"):
+        assert port not in nets
+
+
+def test_phase_nets_known_answer_and_refusals():
+    text = (".subckt pisco_phase clk phi vdd vss\n"
+            "xa clk mid vdd vss inv wn=1\n"
+            "+ wp=2\n"
+            "xb mid phi vdd vss inv\n"
+            "cw mid vss 2f\n"
+            "xc phi late vdd vss inv\n"
+            ".ends\n")
+    assert pisco_ac.phase_nets(text) == ["mid", "late"]
+    with pytest.raises(pisco_ac.SimError):
+        pisco_ac.phase_nets(".subckt pisco_phase a b\nxa a b inv\n.ends\n")
+    with pytest.raises(pisco_ac.SimError):
+        pisco_ac.phase_nets(".subckt other a b\nxa a c inv\n.ends\n")
+
+
+def test_phase_nodesets_from_the_levels():
+    levels = {"outp": 0.9, "v(xchan.xphase.mid)": 1.8, "v(xchan.xphase.late)": 0.0012345678}
+    lines = pisco_ac.phase_nodesets(levels)
+    assert lines[1:] == [".nodeset v(xchan.xphase.mid)=1.8 v(xchan.xphase.late)=0.00123457"]
+    assert all(ln.startswith("*") or ln.startswith(".nodeset") for ln in lines)
+    with pytest.raises(pisco_ac.SimError):
+        pisco_ac.phase_nodesets({"outp": 0.9})
+
+
+class _StubBench:
+    """pisco_ac.Bench's run() without ngspice: writes the start transient's file, xphase's
+    nets mid and late ending at 1.8 V and 0.02 V."""
+
+    def __init__(self, d, netlist):
+        self.dir, self.netlist, self.header, self.decks = str(d), str(netlist), "/h.spice", {}
+
+    def run(self, name, text):
+        self.decks[name] = text
+        write(os.path.join(self.dir, f"{name}.dat"), np.array([0.0, 12e-6]),
+              [np.array([0.0, 1.8]), np.array([1.8, 0.02])])
+
+
+_BLOCK_DECK = ("PISCO a block deck\nVsup vdd 0 1.8\nVclk clk_src 0 0\nRclk clk_src clk 1k\n"
+               "xphase clk vdd phr phi vdd 0 pisco_phase\n.control\nop\n.endc\n.end\n")
+
+
+def test_awake_start_known_answer(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pisco_phase clk enable phr phi vdd vss\nxa clk mid vdd vss inv\n"
+                     "xb mid late vdd vss inv\nxc late phi vdd vss inv\n.ends\n")
+    bench = _StubBench(tmp_path, cells)
+    out = pisco_ac.awake_start(bench, "net_start", _BLOCK_DECK)
+    start = bench.decks["net_start"]
+    # the start transient of the generator alone: enable high, the clock rising at 1 us
+    # and falling at 6 us, its nets saved
+    assert "Vclk clk_src 0 pwl(0 0 1u 0 1.002u {vdd} 6u {vdd} 6.002u 0)" in start
+    assert "xphase clk vdd phr phi vdd 0 pisco_phase" in start
+    assert "tran 10n 12u" in start and "op" not in start.split(".control")[1]
+    assert ".save v(xphase.mid) v(xphase.late)" in start
+    assert f".include {cells}" in start
+    # the deck itself: unchanged but for the nets' last levels as nodesets before .control
+    assert "Vclk clk_src 0 0" in out
+    assert out.index(".nodeset v(xphase.mid)=1.8 v(xphase.late)=0.02") < out.index(".control")
+    assert out.replace(out[out.index("* the phase generator's"):out.index(".control")], "") == _BLOCK_DECK
+
+
+@pytest.mark.parametrize("deck", [_BLOCK_DECK.replace("Vclk clk_src 0 0", "Vclk clk_src 0 1.8"),
+                                  _BLOCK_DECK.replace(".control\nop\n.endc\n", ""),
+                                  _BLOCK_DECK + ".control\nop\n.endc\n",
+                                  _BLOCK_DECK.replace("xphase", "xgen")])
+def test_awake_start_refuses_another_clock_or_control(tmp_path, deck):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pisco_phase clk phi vdd vss\nxa clk mid vdd vss inv\n"
+                     "xb mid phi vdd vss inv\n.ends\n")
+    with pytest.raises(pisco_ac.SimError):
+        pisco_ac.awake_start(_StubBench(tmp_path, cells), "s", deck)

@@ -328,50 +328,57 @@ def test_bench_deck_timing_and_charge():
     tb = _bench()
     plan = tb.plan_t1()
     deck = tb.deck_text(plan, "test", "/h.spice", "/n.spice", 1.8, 27)
-    # at 30 pF: test 0, test 4, pd 0, pd 4 at code 15 (cycles 30-33), settle 34, code 31
-    # at 35, 36; the relay opens in 37; at 2 pF: code 31 at 38, 39, settle 40, code 15
-    # at 41, 42
+    # seven warm-up cycles, then at 30 pF: test 0, test 4, pd 0, pd 4 at code 15 (cycles
+    # 7-10), code 31 at 11, 12; the relay opens in 13: at 2 pF, code 31 at 13, 14, code 15
+    # at 15, 16; each change 1 us into its cycle's reset
     assert plan.reads == [
-        (30, "test", 0, 15, "30p"), (31, "test", 4, 15, "30p"), (32, "pd", 0, 15, "30p"),
-        (33, "pd", 4, 15, "30p"), (35, "test", 0, 31, "30p"), (36, "test", 4, 31, "30p"),
-        (38, "test", 0, 31, "2p"), (39, "test", 4, 31, "2p"),
-        (41, "test", 0, 15, "2p"), (42, "test", 4, 15, "2p")]
-    assert ".tran 100n 430.000000u uic" in deck
+        (7, "test", 0, 15, "30p"), (8, "test", 4, 15, "30p"), (9, "pd", 0, 15, "30p"),
+        (10, "pd", 4, 15, "30p"), (11, "test", 0, 31, "30p"), (12, "test", 4, 31, "30p"),
+        (13, "test", 0, 31, "2p"), (14, "test", 4, 31, "2p"),
+        (15, "test", 0, 15, "2p"), (16, "test", 4, 15, "2p")]
+    assert ".tran 250n 170.000000u" in deck and "uic" not in deck
+    assert ".param tb_settled=1" in deck
+    assert deck.index("pisco_tb.inc") < deck.index(".param tb_settled=1")
     ipd = _pwl_points(deck, "Ipd")
     assert _area(ipd) == pytest.approx(4e-12, rel=1e-9)             # 4 uA x 1 us
-    assert min(t for t, v in ipd if float(v) > 0) == pytest.approx(338.005e-6)
+    assert min(t for t, v in ipd if float(v) > 0) == pytest.approx(108.005e-6)
     itest = _pwl_points(deck, "Iitest")          # steady 4 uA over the 4 pC cycles only
     on = [t for t, v in itest if float(v) > 0]
-    assert on == pytest.approx([310.505e-6, 320.495e-6, 360.505e-6, 370.495e-6,
-                                390.505e-6, 400.495e-6, 420.505e-6, 430.495e-6])
+    assert on == pytest.approx([80.505e-6, 90.495e-6, 120.505e-6, 130.495e-6,
+                                140.505e-6, 150.495e-6, 160.505e-6, 170.495e-6])
     assert max(float(v) for t, v in itest) == pytest.approx(4e-6)
     ten = _pwl_points(deck, "Vten")              # windows 8-9 us of the test cycles
     rises = [t1 for (t0, v0), (t1, v1) in zip(ten, ten[1:]) if v0 == "0" and v1 == "{vdd}"]
-    assert rises == pytest.approx([308.005e-6, 318.005e-6, 358.005e-6, 368.005e-6,
-                                   388.005e-6, 398.005e-6, 418.005e-6, 428.005e-6])
-    b4 = _pwl_points(deck, "Vb4")                # code 15 -> 31 at 341 us, back at 401 us
-    assert b4[1:] == [(pytest.approx(10e-6), "0"), (pytest.approx(341e-6), "0"),
-                      (pytest.approx(341.01e-6), "{vdd}"), (pytest.approx(401e-6), "{vdd}"),
-                      (pytest.approx(401.01e-6), "0")]
-    relay = _pwl_points(deck, "Vrelay")          # closed (30 pF) until 371 us
-    assert relay == [(0.0, "1"), (pytest.approx(371e-6), "1"), (pytest.approx(371.01e-6), "0")]
+    assert rises == pytest.approx([78.005e-6, 88.005e-6, 118.005e-6, 128.005e-6,
+                                   138.005e-6, 148.005e-6, 158.005e-6, 168.005e-6])
+    b4 = _pwl_points(deck, "Vb4")                # at code 15 from t = 0; 31 at 111 us, back at 151 us
+    assert b4 == [(0.0, "0"), (pytest.approx(111e-6), "0"),
+                  (pytest.approx(111.01e-6), "{vdd}"), (pytest.approx(151e-6), "{vdd}"),
+                  (pytest.approx(151.01e-6), "0")]
+    assert _pwl_points(deck, "Vb3")[0] == (0.0, "{vdd}")
+    relay = _pwl_points(deck, "Vrelay")          # closed (30 pF) until 131 us
+    assert relay == [(0.0, "1"), (pytest.approx(131e-6), "1"), (pytest.approx(131.01e-6), "0")]
     assert "Crelay itest_relay 0 28p" in deck and "Srelay itest itest_relay relay 0 tester_relay" in deck
-    assert ".meas tran p_c33 find v(outp) at=339.990000u" in deck    # 10 ns before clk rises
+    assert ".meas tran p_c10 find v(outp) at=109.990000u" in deck   # 10 ns before clk rises
+    # the warm-up's last two cycles, 10 ns before each clk edge
+    assert ".meas tran d_wr5 find par('v(outp)-v(outn)') at=54.990000u" in deck
+    assert ".meas tran n_wi6 find v(outn) at=69.990000u" in deck
     assert ".param vdd=1.8" in deck and ".temp 27" in deck and ".param tb_citest=2p" in deck
 
 
 def test_bench_close_out_plan_and_relay():
     tb = _bench()
     plan = tb.plan_close({"30p": [14, 15, 16], "2p": [15, 16]})
-    # 30 pF first at codes 14 (from the ramp), 15 and 16; the relay opens with the
-    # change to 2 pF and code 15 in one settling cycle (38); then code 16
+    # 30 pF first at codes 14 (from t = 0), 15 and 16; the relay opens with the change
+    # to 2 pF and code 15 in cycle 13; then code 16
     assert plan.reads == [
-        (30, "test", 0, 14, "30p"), (31, "test", 4, 14, "30p"),
-        (33, "test", 0, 15, "30p"), (34, "test", 4, 15, "30p"),
-        (36, "test", 0, 16, "30p"), (37, "test", 4, 16, "30p"),
-        (39, "test", 0, 15, "2p"), (40, "test", 4, 15, "2p"),
-        (42, "test", 0, 16, "2p"), (43, "test", 4, 16, "2p")]
-    assert plan.caps == [(0, "30p"), (38, "2p")]
+        (7, "test", 0, 14, "30p"), (8, "test", 4, 14, "30p"),
+        (9, "test", 0, 15, "30p"), (10, "test", 4, 15, "30p"),
+        (11, "test", 0, 16, "30p"), (12, "test", 4, 16, "30p"),
+        (13, "test", 0, 15, "2p"), (14, "test", 4, 15, "2p"),
+        (15, "test", 0, 16, "2p"), (16, "test", 4, 16, "2p")]
+    assert plan.codes == [(0, 14), (9, 15), (11, 16), (13, 15), (15, 16)]
+    assert plan.caps == [(0, "30p"), (13, "2p")]
     # the photodiode path alone has no relay
     assert "Srelay" not in tb.deck_text(tb.plan_pd([15]), "t", "/h", "/n")
     with pytest.raises(ValueError):                 # the relay only opens
@@ -382,10 +389,41 @@ def test_bench_close_out_plan_and_relay():
 def test_bench_readings_difference_and_dead_channel():
     tb = _bench()
     plan = tb.plan_pd([15])
-    good = "\n".join(["p_c30 = 0.902", "n_c30 = 0.899", "p_c31 = 1.40", "n_c31 = 0.41"])
+    good = "\n".join(["p_c7 = 0.902", "n_c7 = 0.899", "p_c8 = 1.40", "n_c8 = 0.41"])
     r = tb.readings(plan, good, 1.8)
     assert r[("pd", 0, 15, "2p")] == pytest.approx(0.003)
     assert r[("pd", 4, 15, "2p")] == pytest.approx(0.99)
     dead = good.replace("0.899", "0.01").replace("0.902", "0.02")    # both outputs near vss
     with pytest.raises(tb.BenchError, match="common mode"):
         tb.readings(plan, dead, 1.8)
+
+
+def test_bench_settle_change_known_log():
+    # vout +3 and -1 uV, common mode +20 and -40 uV over the last warm-up cycle: the
+    # larger of each, vout read from its own measure
+    tb = _bench()
+    dm, cm = tb.settle_change((CASES / "ngspice_settle.log").read_text())
+    assert dm == pytest.approx(3e-6, rel=1e-6)
+    assert cm == pytest.approx(40e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("old,new", [("d_wr6               =  1.030000e-04",
+                                      "d_wr6               =  1.130000e-04"),
+                                     ("p_wi6               =  9.037600e-01",
+                                      "p_wi6               =  9.036800e-01")])
+def test_bench_settle_change_refuses_an_unsettled_warm_up(old, new):
+    # vout moving 13 uV (bound 10) or the common mode 80 uV (bound 50)
+    tb = _bench()
+    text = (CASES / "ngspice_settle.log").read_text()
+    assert old in text
+    with pytest.raises(tb.pm.MeasureError, match="not settled"):
+        tb.settle_change(text.replace(old, new))
+
+
+def test_bench_settle_change_refuses_a_missing_or_garbled_measure():
+    tb = _bench()
+    text = (CASES / "ngspice_settle.log").read_text()
+    with pytest.raises(tb.BenchError):
+        tb.settle_change(text.replace("d_wi5", "d_xx5"))
+    with pytest.raises(tb.BenchError):
+        tb.settle_change(text.replace("9.038200e-01", "9.03.8e-01"))
