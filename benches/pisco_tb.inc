@@ -91,3 +91,7 @@ xadc_cn2 adcn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * within 0.2 to 1.2 V, gives Cs the same charge in reset as in integrate, the steady state
 Bsettle 0 xchan.vcmfb i = {tb_settled}*(time > 0 ? 0 : (max(0.2, min(1.2, v(xchan.vbn_ref)
 + + (v(outp)+v(outn))/2 - v(vref))) - v(xchan.vcmfb))/1k)
+* with clk and enable high the phase generator's rest latch holds either state at DC
+* (notes/phase-dc-rest-state.md); this one, at the operating point alone too, starts it
+* awake, as a running channel is in reset
+Bawake 0 xchan.xphase.awake i = {tb_settled}*(time > 0 ? 0 : ({vdd} - v(xchan.xphase.awake))/1k)

@@ -2,14 +2,14 @@ PISCO sleep: supply current asleep and the cycles to a valid reading after each 
 .param tb_citest=2p
 .include cells/pisco_chan.spice
 .include benches/pisco_tb.inc
-.param tb_ibias_kit=1
+.param tb_ibias_kit=1 tb_settled=1
 
 * sleeps
 * each falls 1.5 us into an integrate; rises inside a reset, 0.5 us before clk falls and
 * inside an integrate, 50.5 to 58 us later
-.param tb_en_fall1=326.5u tb_en_rise1=382u
-.param tb_en_fall2=426.5u tb_en_rise2=484.5u
-.param tb_en_fall3=526.5u tb_en_rise3=577u
+.param tb_en_fall1=86.5u tb_en_rise1=142u
+.param tb_en_fall2=186.5u tb_en_rise2=244.5u
+.param tb_en_fall3=286.5u tb_en_rise3=337u
 
 * code 15 = 01111
 Vb4 b4_src 0 0
@@ -21,16 +21,16 @@ Vb0 b0_src 0 {vdd}
 * light
 * the largest ambient, throughout: 0.8 uA is the 4 pC full scale over an integrate, so
 * every reading is a full-scale one and every reset restores it
-Iamb pd 0 dc 0.8u pwl(0 0 10u 0.8u)
+Iamb pd 0 dc 0.8u
 Vten ten_src 0 0
 Iitest itest 0 0
 
 * Gear integration: the trapezoidal rule rings point to point on the switched-capacitor
 * nodes after each edge (notes/bench-trap-ringing.md)
-.option method=gear
+.option method=gear reltol=1e-4
 .save v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias)
 .control
-tran 5n 610u 0 250n uic
+tran 5n 370u 0 250n
 wrdata sleep.dat v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias)
 .endc
 .end

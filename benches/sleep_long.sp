@@ -2,11 +2,11 @@ PISCO sleep_long: a 10 ms sleep, the floating nodes' droop and the wake after it
 .param tb_citest=2p
 .include cells/pisco_chan.spice
 .include benches/pisco_tb.inc
-.param tb_ibias_kit=1
+.param tb_ibias_kit=1 tb_settled=1
 
 * sleep
-* falls 1.5 us into the integrate of cycle 32, rises inside the reset of cycle 1033
-.param tb_en_fall1=326.5u tb_en_rise1=10.332m
+* falls 1.5 us into the integrate of cycle 8, rises inside the reset of cycle 1009
+.param tb_en_fall1=86.5u tb_en_rise1=10.092m
 
 * code 15 = 01111
 Vb4 b4_src 0 0
@@ -17,15 +17,15 @@ Vb0 b0_src 0 {vdd}
 
 * light
 * the largest ambient throughout, as the sleep bench
-Iamb pd 0 dc 0.8u pwl(0 0 10u 0.8u)
+Iamb pd 0 dc 0.8u
 Vten ten_src 0 0
 Iitest itest 0 0
 
-* Gear integration, as the sleep bench
-.option method=gear
+* Gear integration and tolerance as the sleep bench
+.option method=gear reltol=1e-4
 .save v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias) v(xchan.vcmfb) v(xchan.vbn_ref)
 .control
-tran 5n 10.37m 0 1u uic
+tran 5n 10.13m 0 1u
 wrdata sleep_long.dat v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias) v(xchan.vcmfb) v(xchan.vbn_ref)
 .endc
 .end

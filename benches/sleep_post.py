@@ -10,16 +10,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pisco_meas as pm  # noqa: E402
 
 PERIOD = 10e-6
-STEADY = (30, 31)                     # the two readings before the first sleep
+WARMUP = 6                            # cycles 0..5 from the settled start
+STEADY = (6, 7)                       # the two readings before the first sleep
 SLEEPS = (                            # (enable falls, enable rises), as the deck sets them
-    ("reset", 326.5e-6, 382e-6),
-    ("before_fall", 426.5e-6, 484.5e-6),
-    ("integrate", 526.5e-6, 577e-6),
+    ("reset", 86.5e-6, 142e-6),
+    ("before_fall", 186.5e-6, 244.5e-6),
+    ("integrate", 286.5e-6, 337e-6),
 )
 READS = 3                             # integrates read after each wake
 TOL = 1e-3                            # 0.1 % of the 1.0 V full scale
 CM_TOL = 0.050
-SETTLED = 0.2e-3                      # the two steady readings agree within this
 WINDOW = 2 * PERIOD                   # the sleep current's mean: the last two periods
 COLUMNS = ["outp", "outn", "vref", "isup", "iib", "slp", "trk", "ibias"]
 
@@ -64,13 +64,12 @@ def figures(path, sleeps=SLEEPS, columns=COLUMNS):
     ref = steady[-1]
     if ref < 0.2:
         raise pm.MeasureError(f"the steady reading is {ref:.3g} V: the channel is not integrating")
-    if abs(steady[1] - steady[0]) > SETTLED:
-        raise pm.MeasureError(f"the steady readings differ by {abs(steady[1] - steady[0]) * 1e3:.3g} mV: "
-                              "the channel had not settled before the first sleep")
+    settle_dm, settle_cm = pm.settle_change(t, vout, cm, PERIOD, WARMUP - 1)
     if max(v["slp"][(t >= STEADY[0] * PERIOD) & (t <= (STEADY[1] + 1) * PERIOD)]) > half:
         raise pm.MeasureError("slp is high in the steady cycles")
 
-    figs = {"ref_v": ref, "steady_diff_mv": (steady[1] - steady[0]) * 1e3}
+    figs = {"ref_v": ref, "steady_diff_mv": (steady[1] - steady[0]) * 1e3,
+            "settle_dm_uv": settle_dm * 1e6, "settle_cm_uv": settle_cm * 1e6}
     idds, wakes, holds = [], [], []
     for name, t_fall, t_rise in sleeps:
         t0, t1 = t_rise - WINDOW, t_rise

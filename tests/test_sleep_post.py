@@ -21,7 +21,7 @@ def waves(first_off_mv=None, idd_sleep_ua=(0.3, 0.3, 0.3), trk_in_rest=False, re
           cm_after_wake_mv=0.0):
     """A channel as the bench sees it: full-scale readings, three sleeps; the first
     reading after each wake off by first_off_mv[i] mV (None: on target)."""
-    t = np.arange(0, 610e-6 + 1e-12, 25e-9)
+    t = np.arange(0, 370e-6 + 1e-12, 25e-9)
     n = np.floor(t / T + 1e-9)
     phase = t - n * T
     asleep = np.zeros_like(t, dtype=bool)
@@ -154,3 +154,13 @@ def test_missing_and_garbled_files_fail(tmp_path):
     bad.write_text("0 1 0 1\n1e-6 x 1e-6 2\n")
     with pytest.raises(pm.MeasureError):
         sp.figures(str(bad))
+
+
+def test_unsettled_warm_up_fails(tmp_path):
+    t, cols = waves()
+    n = np.floor(t / T + 1e-9)
+    drift = np.where(n <= sp.WARMUP - 1, (sp.WARMUP - 1 - n) * 0.2e-3, 0.0)   # 0.2 mV a cycle
+    cols[0] = cols[0] + drift
+    cols[1] = cols[1] + drift
+    with pytest.raises(pm.MeasureError, match="not settled"):
+        sp.figures(write(tmp_path, t, cols))
