@@ -8,8 +8,9 @@ PISCO cycle: residual offset, settling and output common mode around a full-scal
 .include benches/pisco_tb.inc
 .param tb_settled=1
 * Gear integration: the trapezoidal rule rings point to point (-/+1.6 mV) on the
-* switched-capacitor nodes after each edge (notes/bench-trap-ringing.md)
-.option method=gear
+* switched-capacitor nodes after each edge (notes/bench-trap-ringing.md); reltol 1e-4:
+* at 1e-3 the common mode stepped by 0.13 mV in a warm-up cycle (notes/ci-cm-steps.md)
+.option method=gear reltol=1e-4
 
 * code 15 = 01111
 Vb4 b4_src 0 0

@@ -56,11 +56,12 @@ xmnc2 ncm vbnc vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=2 nf=1 ad=0.667 as=0.667 
 * always-on NMOS (0.5/10, gate on vdd, tens of kohm, no DC current) and 0.2 pF MIM,
 * so that the CMFB's Cs refresh does not kick the mirror
 xmrref ibias_i vdd vbn_hold vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* hold switch: opens in sleep and leaves vbn_ref floating on xcref at its active level,
-* so the CMFB's refresh switch sees almost no voltage and vcmfb keeps its charge; a
-* small device apart from xmrref, whose 0.5/10 channel would dump about 12 fC (60 mV)
-* onto xcref at turn-off; 0.42/0.5: about 1 fC, and xmrref's RC (about 10 ns) holds
-* vbn_ref while ibias_i falls
+* hold switch: opens in sleep and leaves vbn_ref floating on xcref near its active
+* level (it droops 10 to 18 mV a millisecond at 70 C, and xmrref restores it in the first
+* reset after a wake), so the CMFB's refresh switch, off, never sees vbn_ref at vss; a
+* small device apart from xmrref, whose 0.5/10 channel would dump about 12 fC (60 mV) by
+* hand onto xcref at turn-off, against about 1 fC for 0.42/0.5; xmrref's RC holds vbn_ref
+* while ibias_i falls
 xmhold vbn_hold slpb vbn_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcref vbn_ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

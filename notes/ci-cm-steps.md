@@ -20,3 +20,12 @@ bench's time). The settled benches run 6 warm-up cycles and read by 80 us, befor
 first step; the trim bench's transients pass 135 us but read vout, which the steps do
 not move. A common-mode figure read after 135 us carries up to 0.4 mV of this (the
 old cycle bench's cm_mv, read after the cycle-27 step, among them).
+
+In the first clean-clone CI run with the settled start (commit 593bbeb), mismatch sample
+8 of the cycle bench at ss_cold gave no figure: its common mode at the end of the
+integrate fell 506, 447, 406, 375 and 353 uV over warm-up cycles 0 to 4 and stepped to
+480 uV in cycle 5, so the settle check read 127 uV against its 50 uV bound; the rows
+offset, settling_mc and cm_mc failed on that one run. The cycle bench now runs at
+reltol 1e-4, as the sleep bench does: samples 0 to 8 at ss_cold then changed by 1.7 to
+16.7 uV over the last warm-up cycle (`signoff sim signoff/pisco.toml cycle --corner
+ss_cold --samples 9`), at 64 CPU-s a run against about 30.
