@@ -10,7 +10,7 @@ they were built, with hand calculations and no simulation), and the cases found
 while the OTA, the CMFB and the flip network were drawn (L1 to L6), while the
 real-number model and its bench were built (M1 to M4), and the review of the plan for
 the power-down mode, the second range and the drawn macro (P1 to P6, P4 being the
-range's), with the cases found while the power-down mode was built (S1 to S3). Each row gives
+range's), with the cases found while the power-down mode was built (S1 to S4). Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures stand in the README's table of results, which names
 the run that made them; a row of this table names the row or test that holds the
@@ -359,4 +359,41 @@ budget; *minor* a case that leaves every row met but hides a failure.
        channel and show that it settled before they measure; the CPU time of each
        bench stands in a table.
      - ``notes/ci-cpu-time.md``, from the clean-clone CI run that it names.
+   * - S1
+     - At ff, 70 C the channel drew 1.31 uA asleep: the phase generator's
+       minimum-length pfets, off with the supply across them, leak 29 nA/um.
+     - serious
+     - Every short pfet of the phase generator at L = 0.18 um (1.2 nA/um) and 1.2
+       times its width; the trim arrays' inverter pfets at 0.25 um; the bias
+       input's transmission gate at 0.5 um (``notes/phase-sleep-leakage.md``).
+     - Row ``sleep_idd`` at ff_hot; rows ``phase_gap``, ``pulse_min``,
+       ``trk_after_phi`` and ``trk_before_phi`` with the longer pfets.
+   * - S2
+     - With ``clk`` held and ``enable`` high the rest latch holds either state, and
+       operating points found it resting: the settled start at ss_hot began asleep,
+       and held-clock decks linearised a sleeping channel.
+     - moderate
+     - The settled operating point starts the latch awake (a bench-only source gone
+       for t > 0); held-clock decks start from the generator's own nets in a
+       transient and check that the phases sit where the held clock puts them
+       (``notes/phase-dc-rest-state.md``, ``notes/ci-held-phase-rest.md``).
+     - The settle check of every settled bench; ``stab`` and ``noise`` refuse a
+       sleeping operating point.
+   * - S3
+     - At ngspice's default reltol a long transient took isolated numerical steps of
+       up to 1.25 mV in vout and 0.13 mV in the common mode: the sleep bench read
+       them as late wakes, and one cycle-bench sample failed its settle check.
+     - moderate
+     - The sleep and cycle benches run at reltol 1e-4 (``notes/ci-cm-steps.md``).
+     - Rows ``wake``, ``offset``, ``settling_mc`` and ``cm_mc``.
+   * - S4
+     - After a 10 ms sleep at 70 C the output common mode starts 50 to 66 mV off:
+       ``vcmfb`` floats in sleep and leaks about 1.15 mV a millisecond, and the
+       outputs move about seven times that.
+     - minor
+     - Not fixed: the readings are valid in the first integrate and the common mode
+       enters its window one or two integrates later; a fix would restore
+       ``vcmfb`` in the first reset after a wake or enlarge Cc against the sink
+       gates (``notes/sleep-long-cm-droop.md``).
+     - ``make sleep-long`` (recorded in ``docs/datasheet.md``).
 

@@ -682,15 +682,18 @@ def draw_wake(s, corner, png, stamp):
     plt, fig, axes = _figure(1, 2, sharex=False, gridspec_kw={"height_ratios": [3, 2]})
     ax = axes[0]
     ax.axvspan(s["fall_us"], s["rise_us"], color="0.85", lw=0, label="enable low")
-    ax.axvspan(s["rise_us"], s["wake_us"], color="0.93", lw=0, label="resting until clk rises")
+    ax.axvspan(s["rise_us"], s["wake_us"], color="0.93", lw=0, label="resting to the clk rise")
     ax.plot(s["t_us"], s["outp"], color="tab:blue", label="outp")
     ax.plot(s["t_us"], s["outn"], color="tab:orange", label="outn")
     ax.plot(s["t_us"], s["vref"], color="0.4", ls=":", lw=0.8, label="vref")
+    lo = min(np.min(s["outp"]), np.min(s["outn"]))
+    hi = max(np.max(s["outp"]), np.max(s["outn"]))
+    ax.set_ylim(lo - 0.05, hi + 0.45 * (hi - lo))
     ax.set_ylabel("output (V)")
     ax.set_xlabel("time (us)")
-    ax.legend(loc="upper right", framealpha=0.85, edgecolor="none", ncol=2)
-    ax.set_title(f"Sleep and wake with 0.8 uA of ambient light, {corner}: "
-                 f"{s['idd_ua']:.3f} uA asleep, reading valid in integrate {s['wake_cycles']}")
+    ax.legend(loc="upper center", framealpha=0.9, edgecolor="none", ncol=5)
+    ax.set_title(f"Sleep and wake, 0.8 uA of ambient light, {corner}: {s['idd_ua']:.3f} uA asleep, "
+                 f"valid in integrate {s['wake_cycles']}")
     ax = axes[1]
     x = [c - s["counted"] + 1 for c in s["cycles"]]
     ax.axhspan(-s["tol_mv"], s["tol_mv"], color="tab:green", alpha=0.18, lw=0,
@@ -701,7 +704,7 @@ def draw_wake(s, corner, png, stamp):
     ax.set_ylabel("mV")
     ax.legend(loc="lower right", framealpha=0.85, edgecolor="none")
     ax.grid(True, lw=0.3, color="0.8")
-    fig.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.12, hspace=0.45)
+    fig.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.17, hspace=0.5)
     _save(plt, fig, png, stamp)
 
 

@@ -1,5 +1,45 @@
 # CPU time of the benches in a CI run
 
+The clean-clone `.ci/run` of commit 6223533 with an empty HOME (`/usr/bin/time -v bash
+.ci/run`, 8 cores): exit 0, 26 minutes 11 s of wall time, 6963 s of user and 101 s of
+system time, 117.7 CPU-minutes in all, against the budget of 30 minutes and 180
+CPU-minutes. On a 2-core machine the same work comes to about an hour, inside CI's 120
+minutes. Each bench run's time below is read from that run's folders
+(`build/signoff/*/spec/BENCH/CORNER/` and `build/signoff/pisco/faults/*/run/spec/`): the
+time from the first file that signoff wrote in the run's folder to the last. ngspice
+runs on one thread, so that is the run's CPU time where it had a core to itself; with
+more runs than cores at once it is more, which is why the column adds up to 132
+minutes against the 118 of the whole run.
+
+| bench | runs in the CI run | s a run (tt, ss_cold, ss_hot, ff_hot) | minutes in all |
+|---|---|---|---|
+| chan | 4 | 111, 113, 99, 120 | 7.4 |
+| cycle | ss_cold, ss_hot and 40 samples at ss_cold: 42 | ss_cold 57, ss_hot 53, samples up to 120 | 46.3 |
+| trim | 4 | 259, 258, 259, 273 | 17.5 |
+| sleep | 4 | 143, 169, 162, 177 | 10.8 |
+| sleep under the fault sleep_tail | 4 | 357, 357, 170, 321 | 20.1 |
+| phase | 4 | 43, 41, 41, 50 | 2.9 |
+| phase under the fault phase_gap | 4 | 63, 115, 172, 118 | 7.8 |
+| model | 4 | 76, 81, 57, 54 | 4.5 |
+| stab | 4 | 69, 59, 57, 60 | 4.1 |
+| noise | 4 | 32, 35, 33, 36 | 2.3 |
+| ota | 4 | 26, 26, 27, 27 | 1.7 |
+| ota under the fault cascode_tap | 4 | 71, 40, 57, 64 | 3.9 |
+| trimcap, and under the fault trim_bit | 4 and 4 | 1 to 5 | 0.3 |
+| ota_alone, cmfb_alone, flip_alone | 4 each | 5 to 32 | 2.6 |
+| sum of the runs | | | 132 |
+
+Not in the table: the unit tests (pytest, about 20 s), `make model-tb`, the layouts and
+their extraction (`make pex`, about 15 s), DRC and LVS of the drawn blocks (under a
+minute each), signoff's set-up of each configuration and each fault's copy, and the
+faults that rerun tests (trim_sign, trim_factor2, trim_garbled, model_x, a few seconds
+each). The first clean-clone run with the settled start (commit 593bbeb) took 21
+minutes and 95 CPU-minutes; it failed on one mismatch sample's settle check
+(`notes/ci-cm-steps.md`), and the cycle bench's runs at reltol 1e-4 since then cost
+about twice as much (23.9 minutes in all there, 46.3 here).
+
+## Single runs while the settled start was built
+
 Each bench's CPU time per run from single runs on this machine, one simulation at a
 time: `signoff sim signoff/pisco.toml BENCH --corner C --samples 0` (cycle at ss_cold
 also with `--samples 2 -j 1`; the drawn blocks' benches with `signoff/pisco_ota.toml`,
@@ -9,8 +49,8 @@ generator's rest latch, the trim and model benches run one simulation at a time.
 time is the bench's own (from its deck or command starting to its last file,
 single-threaded), without signoff's set-up of each call (the drawn blocks' extraction
 and netlists: about 8 s of CPU a call here, `/usr/bin/time` of the whole call less the
-bench's time). The next clean-clone CI run's own figures, read from its folders, are
-still to be filled in. Before: the benches as they were, from the supply ramp
+bench's time). The CI run's own figures are in the table above.
+Before: the benches as they were, from the supply ramp
 (`notes/ci-settled-start.md`).
 
 | bench | runs in a CI run | s a run, before | s a run, now | min in a CI run, now | s a run, now, committed phase generator | min, the same |
