@@ -21,11 +21,12 @@ Iamb pd 0 dc 0.8u
 Vten ten_src 0 0
 Iitest itest 0 0
 
-* Gear integration and tolerance as the sleep bench
+* Gear integration, tolerance and step bound as the sleep bench: with steps up to 1 us
+* the rest latch read as waking at the clk fall after enable rose (notes/sleep-long-cm-droop.md)
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias) v(xchan.vcmfb) v(xchan.vbn_ref)
 .control
-tran 5n 10.13m 0 1u
+tran 5n 10.13m 0 250n
 wrdata sleep_long.dat v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias) v(xchan.vcmfb) v(xchan.vbn_ref)
 .endc
 .end

@@ -23,3 +23,15 @@ first integrate and the common mode enters its -/+50 mV window in the second (ss
 or third (ff_hot). A fix would restore vcmfb in the first reset after a wake (which
 the plan forbids in sleep, P1) or enlarge Cc against the sink gates (a redraw of the
 CMFB, with the common-mode loop's margin to check); it stays open in the datasheet.
+
+## The record's deck after the settled start
+
+On the clean clone of commit 6223533, with the record moved to the settled start and
+reltol 1e-4 but its steps still bounded at 1 us, `make sleep-long` failed at both
+corners: at ss_hot the settle check (vout moved 12.8 uV over the last warm-up cycle,
+against 10 uV), at ff_hot "trk rose while the channel rested": slp fell and trk rose at
+the clk fall after enable rose, a cycle early. A 1 ms sleep at ff_hot with the latch's
+nets saved (scratch decks) showed the latch's awake half set at that clk fall with
+steps up to 1 us, and at the next clk rise, as designed, with steps up to 250 ns; the
+sleep bench and the phase bench, which bound their steps at 250 ns and 100 ns, never
+showed it. The record's deck now bounds its steps at 250 ns, as the sleep bench does.
