@@ -387,7 +387,7 @@ budget; *minor* a case that leaves every row met but hides a failure.
      - The sleep and cycle benches run at reltol 1e-4 (``notes/ci-cm-steps.md``).
      - Rows ``wake``, ``offset``, ``settling_mc`` and ``cm_mc``.
    * - S4
-     - After a 10 ms sleep at 70 C the output common mode starts 50 to 66 mV off:
+     - After a 10 ms sleep at 70 C the output common mode starts 50 to 69 mV off:
        ``vcmfb`` floats in sleep and leaks about 1.15 mV a millisecond, and the
        outputs move about seven times that.
      - minor

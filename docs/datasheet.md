@@ -322,18 +322,18 @@ sees it.
 
 The 10 ms sleep at 70 C (`make sleep-long`, that is `signoff sim
 signoff/dev_records.toml sleep_long --corner C` at ss_hot and ff_hot, on a clean clone
-of commit 2ae4d58; 9.6 minutes, 18.5 CPU-minutes for both; exit 0). The channel
-settles from a supply ramp, sleeps from 1.5 us into an integrate for 10.0 ms with
+of commit a37c337; 24 minutes, 40.6 CPU-minutes for both; exit 0). The channel starts
+settled as the sleep bench does, sleeps from 1.5 us into an integrate for 10.0 ms with
 `clk` running and 0.8 uA of ambient light, and wakes inside a reset; the figures follow
 the sleep bench's rules (benches/sleep_long_post.py):
 
 | Figure | ss_hot | ff_hot |
 |---|---|---|
-| Supply current asleep, vdd and ibias, last two clock periods (uA) | 0.0104 | 0.0687 |
+| Supply current asleep, vdd and ibias, last two clock periods (uA) | 0.0102 | 0.0682 |
 | vcmfb's droop over the sleep (mV) | -11.5 | -11.7 |
 | vbn_ref's droop over the sleep (mV) | -107.5 | -182.8 |
-| First reading after the wake against the steady one (mV) | -0.139 | -0.007 |
-| Output common mode, end of that cycle's reset and integrate (mV) | 43.4, 50.2 | 57.2, 66.3 |
+| First reading after the wake against the steady one (mV) | -0.117 | 0.011 |
+| Output common mode, end of that cycle's reset and integrate (mV) | 43.6, 50.5 | 58.7, 68.5 |
 | Integrates to a valid reading and common mode (the row's count) | 2 | 3 |
 
 The readings are valid in the first integrate after a long sleep too; the common mode
@@ -341,7 +341,9 @@ enters its -/+50 mV window one or two integrates later, because vcmfb, which flo
 in sleep, loses about 1.15 mV a millisecond at 70 C to leakage and the outputs move
 about seven times that before the sinks are back at their current
 (`notes/sleep-long-cm-droop.md`). The row `wake` is held for the 50 us sleeps of the
-sleep bench.
+sleep bench. An earlier run of the record from a supply ramp (clean clone of commit
+2ae4d58) read the same droops and wake counts; a run with steps bounded at 1 us failed
+on the simulator's account, as the note says.
 
 ## Verification
 
@@ -376,7 +378,7 @@ sleep's last two clock periods.
 ## Open points
 
 - After a 10 ms sleep at 70 C the first reading is valid but the output common mode
-  starts 50 to 66 mV off and needs one or two more integrates to enter its -/+50 mV
+  starts 50 to 69 mV off and needs one or two more integrates to enter its -/+50 mV
   window (the record above): `vcmfb` floats in sleep and leaks about 1.15 mV a
   millisecond at 70 C.
 - The phase generator's rest latch has two stable states with `enable` high and

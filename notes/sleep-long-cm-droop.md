@@ -35,3 +35,8 @@ nets saved (scratch decks) showed the latch's awake half set at that clk fall wi
 steps up to 1 us, and at the next clk rise, as designed, with steps up to 250 ns; the
 sleep bench and the phase bench, which bound their steps at 250 ns and 100 ns, never
 showed it. The record's deck now bounds its steps at 250 ns, as the sleep bench does.
+On a clean clone of commit a37c337 the record, steps bounded at 250 ns, passed its
+checks at both corners and read as the ramp-start run did: vcmfb -11.5 and -11.7 mV,
+first reading -0.117 and 0.011 mV, common mode 43.6, 50.5 mV (ss_hot) and 58.7, 68.5 mV
+(ff_hot) at the end of the first counted cycle's reset and integrate, wake_cycles 2
+and 3, sleep current 0.0102 and 0.0682 uA (docs/datasheet.md, Records outside CI).
