@@ -38,6 +38,13 @@ minutes and 95 CPU-minutes; it failed on one mismatch sample's settle check
 (`notes/ci-cm-steps.md`), and the cycle bench's runs at reltol 1e-4 since then cost
 about twice as much (23.9 minutes in all there, 46.3 here).
 
+The clean-clone run of commit a37c337 (the same benches and cells; docs, notes and the
+10 ms record's deck changed) also exited 0 with SIGNOFF PASS for every configuration
+and a values.csv identical to 6223533's: 7090 s user and 112 s system, 120.0
+CPU-minutes; its 30 minutes of wall time include 19 minutes in which `make sleep-long`
+ran its two simulations beside it on the same 8 cores, so it is not a measure of CI
+alone.
+
 ## Single runs while the settled start was built
 
 Each bench's CPU time per run from single runs on this machine, one simulation at a
