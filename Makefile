@@ -151,6 +151,29 @@ sleep-long:
 	  [ "$$(cat build/records/sleep_long/$$c.rc)" = 0 ] || bad="$$bad $$c"; done; \
 	if [ -n "$$bad" ]; then echo "make sleep-long: failed at:$$bad"; exit 1; fi
 
+# range high, outside CI: the cycle bench's 40 mismatch seeds at ss_cold (settling and
+# common mode in each seed, the rows settling_mc and cm_mc held at range=1); and the
+# largest photodiode current that the output follows, at the four corners in each range
+.PHONY: cycle-range pd-max
+cycle-range:
+	@mkdir -p build/records
+	$(SIGNOFF) sim signoff/pisco.toml cycle --corner ss_cold --samples 40 --at range=1 \
+	  --out build/records/cycle_range > build/records/cycle_range.log 2>&1; rc=$$?; \
+	cat build/records/cycle_range.log; \
+	if [ $$rc != 0 ]; then echo "make cycle-range: a seed missed a row or a run failed"; exit 1; fi
+
+PD_CORNERS := tt ss_cold ss_hot ff_hot
+pd-max:
+	@mkdir -p build/records/pd_max
+	@for c in $(PD_CORNERS); do \
+	  ( $(SIGNOFF) sim signoff/dev_records.toml pd_max --corner $$c --samples 0 --at range=0,1 \
+	      --out build/records/pd_max/$$c > build/records/pd_max/$$c.log 2>&1; \
+	    echo $$? > build/records/pd_max/$$c.rc ) & \
+	done; wait; \
+	bad=""; for c in $(PD_CORNERS); do echo "== $$c"; cat build/records/pd_max/$$c.log; \
+	  [ "$$(cat build/records/pd_max/$$c.rc)" = 0 ] || bad="$$bad $$c"; done; \
+	if [ -n "$$bad" ]; then echo "make pd-max: failed at:$$bad"; exit 1; fi
+
 # the circuit fault that moves a figure of the model, shown outside CI: the model bench
 # at tt in a copy of the project (build/fault_model/: the tracked files and the built
 # layouts' netlists) with tests/faults/cascode_tap.patch applied; the copy's own run

@@ -1,11 +1,12 @@
 PISCO cycle: residual offset, settling and output common mode around a full-scale cycle
 * one mismatch sample, two runs from the settled channel (tb_settled, benches/pisco_tb.inc);
 * run 1 scales the full-scale charge to 1.0 V at this corner (R8), run 2 is measured by
-* benches/cycle_post.py
+* benches/cycle_post.py; range (a row's `at`, 0 unless set) selects 4 or 8 pC full scale
 .param tb_citest=2p
-.param iq1=2u ifs=4u
 .include cells/pisco_chan.spice
 .include benches/pisco_tb.inc
+* half scale and full scale, 2 and 4 pC in range low, 4 and 8 pC in range high
+.param iq1={2u*(1+range)} ifs={4u*(1+range)}
 .param tb_settled=1
 * Gear integration: the trapezoidal rule rings point to point (-/+1.6 mV) on the
 * switched-capacitor nodes after each edge (notes/bench-trap-ringing.md); reltol 1e-4:
@@ -24,6 +25,9 @@ Vb0 b0_src 0 {vdd}
 * in cycle 6, 0 pC in cycle 7
 Ipd1 pd 0 pwl(0 0 18u 0 18.01u {iq1} 19u {iq1} 19.01u 0)
 Ipd2 pd 0 pwl(0 0 68u 0 68.01u {ifs} 69u {ifs} 69.01u 0)
+* run 1's current, read back by the control block as a voltage (bench only, loads nothing)
+Vq1 q1 0 {iq1}
+Rq1 q1 0 1meg
 Vten ten_src 0 0
 
 * time grid (bench only, drives nothing but its resistor): edges every 20 ns over the
@@ -35,7 +39,7 @@ Vgrid2 grid2 0 pulse(0 1 74.9u 1n 1n 19n 40n 53)
 Rgrid2 grid2 0 1meg
 Iitest itest 0 0
 
-.save v(outp) v(outn) v(vref)
+.save v(outp) v(outn) v(vref) v(q1)
 .control
 tran 5n 20u 0 250n
 let vd1 = v(outp) - v(outn)
@@ -46,10 +50,11 @@ meas tran vf1 find vd1 at=19.995u
 * low at 1.62 V gives 1.14 V)
 let gain1 = vf1 - vz1
 if gain1 < 0.1
-  echo "cycle: the channel gives $&gain1 V for 2 pC in run 1; no full-scale scaling from a dead channel"
+  echo "cycle: the channel gives $&gain1 V for half scale in run 1; no full-scale scaling from a dead channel"
   quit 1
 end
-let ifs_new = 2u * 1.0 / gain1
+meas tran iq1_a find v(q1) at=1u
+let ifs_new = iq1_a * 1.0 / gain1
 echo "half_run1_v = $&gain1"
 alterparam iq1 = 0
 alterparam ifs = $&ifs_new

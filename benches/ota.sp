@@ -36,7 +36,8 @@ Cdmy inp 0 10p
 
 * next stage of instance A, as in the channel's integrate phase, all kit devices and MIM:
 * on each output a pisco_flip with its pisco_trimcap at code 15 (plate B's switch to the
-* output and plate A's to `in` closed), both wired as the channel's side P; the CMFB's Cc
+* output and plate A's to `in` closed), both wired as the channel's side P, and bank 2
+* parked behind its range switches (range low); the CMFB's Cc
 * and the ADC's switch with 2 pF, tracking (trk high in integrate)
 * phases: the phase generator with its clock held low (integrate) through 1 kohm
 Vclk clk_src 0 0
@@ -57,6 +58,11 @@ xflipn sum outp pa_n pb_n vref vref 0 vdd phr phrb phe pheb phi phib vdd 0 pisco
 xtrimn pa_n pb_n vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
 xflipp sum outn pa_p pb_p vref vref 0 vdd phr phrb phe pheb phi phib vdd 0 pisco_flip
 xtrimp pa_p pb_p vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+* bank 2 in range low, as in the channel: parked on vref, its switches' junctions on pa, pb
+xrngn pa_n pb_n pa2_n pb2_n vref 0 vdd 0 pisco_range
+xtrim2n pa2_n pb2_n vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xrngp pa_p pb_p pa2_p pb2_p vref 0 vdd 0 pisco_range
+xtrim2p pa2_p pb2_p vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
 xcmfb outp outn vref vbn_ref vcmfb phr phrb phi phib vdd 0 pisco_cmfb
 * the ADC: a CMOS sampling switch of kit devices and 2 pF MIM per output (as the fixture)
 xadc_ip trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

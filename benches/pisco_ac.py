@@ -79,8 +79,12 @@ class Bench:
             self.dir = os.environ["SIGNOFF_DIR"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
+            # range of the run: a row's `at = {range = 1}`, else range low
+            self.range = float(os.environ.get("SIGNOFF_RANGE", "0"))
         except (KeyError, ValueError) as exc:
             raise SimError(f"not run by signoff as a command bench: {exc}") from exc
+        if self.range not in (0.0, 1.0):
+            raise SimError(f"range {self.range:g}: the channel has range 0 (4 pC) and 1 (8 pC)")
         self.root = os.getcwd()
         with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
             f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
@@ -95,6 +99,7 @@ class Bench:
             f".include {os.path.join(self.root, 'benches', 'pisco_tb.inc')}",
             "* after the fixture, so that these win over its defaults",
             f".param tb_clk_dc={clk_dc} tb_rleak={rleak}",
+            f".param range={self.range:g}",
             "* code 15 = 01111",
             "Vb4 b4_src 0 0",
             "Vb3 b3_src 0 {vdd}",

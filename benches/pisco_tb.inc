@@ -44,6 +44,12 @@ Ven en_src 0 dc {vdd} pwl(0 {vdd*tb_settled} 10u {vdd}
 + {tb_en_fall3} {vdd} {tb_en_fall3+2n} 0 {tb_en_rise3} 0 {tb_en_rise3+2n} {vdd})
 Ren en_src enable 1k
 
+* range behind 1 kohm, static: low (4 pC full scale) unless a row's `at` or a deck after
+* this file sets range=1 (8 pC); it moves with the supply
+.param range=0
+Vrange range_src 0 dc {vdd*range} pwl(0 {vdd*range*tb_settled} 10u {vdd*range})
+Rrange range_src range 1k
+
 * test_en behind 1 kohm (the deck drives ten_src)
 Rten ten_src test_en 1k
 
@@ -66,7 +72,7 @@ Rdmy dmy 0 {tb_rleak}
 
 * the channel
 xchan vdd 0 pd dmy outp outn vref ibias clk test_en itest
-+ trim4 trim3 trim2 trim1 trim0 trk enable pisco_chan
++ trim4 trim3 trim2 trim1 trim0 trk enable range pisco_chan
 
 * ADC load: a CMOS sampling switch of kit devices and 2 pF MIM per output, tracking
 * while trk is high. Its inverter runs from its own supply so that the channel's

@@ -128,8 +128,12 @@ def figures():
             figs["t0_dm_int_db"] = 20 * math.log10(abs(t_dm[0]))
     # pm_dm_deg: the worse differential phase margin of reset and integrate
     figs["pm_dm_deg"] = min(figs["pm_dm_rst_deg"], figs["pm_dm_int_deg"])
-    test_figs, test_op_err = itest_figures(bench, levels["integrate"])
-    figs.update(test_figs)
+    # the test cell's loop only in range low: the production trim runs there, and its
+    # loop (itest's node and the cell) does not see the second bank
+    test_op_err = 0.0
+    if bench.range == 0:
+        test_figs, test_op_err = itest_figures(bench, levels["integrate"])
+        figs.update(test_figs)
     # op_err_mv: the worst operating-point mismatch against the settled transient
     figs["op_err_mv"] = max(op_err, test_op_err) * 1e3
     figs.update(ac.settle_figures(levels))

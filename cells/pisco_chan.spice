@@ -1,7 +1,7 @@
 * pisco_chan: one PISCO channel, the top level
 
 .subckt pisco_chan vdd vss pd dmy outp outn vref ibias clk test_en itest
-+ trim4 trim3 trim2 trim1 trim0 trk enable
++ trim4 trim3 trim2 trim1 trim0 trk enable range
 
 * bias from the chip's 10 uA reference
 xbias ibias vbp vbpc vbnc vbn_ref slp slpb vdd vss pisco_bias
@@ -22,11 +22,16 @@ xhold outp outn vref slp slpb vdd vss pisco_hold
 * side N, photodiode
 xflipn pd outp pa_n pb_n vref itest test_en vbp phr phrb phe pheb phi phib vdd vss pisco_flip
 xtrimn pa_n pb_n vref trim4 trim3 trim2 trim1 trim0 vdd vss pisco_trimcap
+* bank 2 on the same code, joined by `range` (8 pC full scale), parked on vref otherwise
+xrngn pa_n pb_n pa2_n pb2_n vref range vdd vss pisco_range
+xtrim2n pa2_n pb2_n vref trim4 trim3 trim2 trim1 trim0 vdd vss pisco_trimcap
 
 * side P, dummy
 * the same devices, its test steering held on vref and itest parked there
 xflipp dmy outn pa_p pb_p vref vref vss vdd phr phrb phe pheb phi phib vdd vss pisco_flip
 xtrimp pa_p pb_p vref trim4 trim3 trim2 trim1 trim0 vdd vss pisco_trimcap
+xrngp pa_p pb_p pa2_p pb2_p vref range vdd vss pisco_range
+xtrim2p pa2_p pb2_p vref trim4 trim3 trim2 trim1 trim0 vdd vss pisco_trimcap
 
 * wire loads between the blocks, estimates until the top level is drawn
 * about 0.1 fF/um of metal2 over field plus via stacks; lengths from the block plan
@@ -43,4 +48,9 @@ cw_pi    phi   vss 30f
 cw_pib   phib  vss 30f
 cw_slp   slp   vss 20f   $ to the bias block and the hold gates, about 200 um
 cw_slpb  slpb  vss 20f
+cw_pa_n  pa_n  vss 10f   $ flip N's pa to the range switches beside bank 2, about 100 um
+cw_pb_n  pb_n  vss 10f
+cw_pa_p  pa_p  vss 10f   $ matched to side N
+cw_pb_p  pb_p  vss 10f
+cw_range range vss 20f   $ the range line to both sides' switches, about 200 um
 .ends pisco_chan
