@@ -8,8 +8,8 @@ ngspice decks in $SIGNOFF_DIR; each includes $SIGNOFF_HEADER (the corner's model
 and the fixture benches/pisco_tb.inc, and adds the fixture's stimuli.
 
 Transients, each from the settled channel (tb_settled) with WARMUP warm-up cycles whose
-last two must agree (pisco_meas.warmup_change), in two stages (the second's two runs in
-parallel, one thread each); a change of code or of the tester's source takes effect 1
+last two must agree (pisco_meas.warmup_change), in three stages (the second's two runs
+in parallel, one thread each); a change of code or of the tester's source takes effect 1
 us into a cycle's reset. The tester's source is read at 30 pF and then at 2 pF in one
 run (R1): the fixture's 2 pF, and 28 pF more through the tester's relay (a bench-only
 switch; opening leaves the node's charge where it is).
@@ -21,6 +21,8 @@ switch; opening leaves the node's charge where it is).
   t3    corner's supply and temperature: photodiode 0 and 4 pC at code 15 (before
         trim) and at every code that either close-out may keep (the tester is not in
         this path).
+  t4    corner's supply and temperature, range high: photodiode 0 and 8 pC at the
+        code that the 2 pF close-out kept, then at the 30 pF one's if it differs.
 A reading is v(outp) - v(outn) 10 ns before the clock rises at the end of the
 cycle's integrate. The trim itself is trim/pisco_trim.py, unchanged.
 
@@ -63,6 +65,8 @@ EDGE_NS = 10.0          # test window and photodiode pulse edges
 I_TEST = 4e-6           # A, 4 uA for 1 us: 4 pC
 T_WIN = 1e-6            # s
 Q = I_TEST * T_WIN      # C
+Q_RANGE = 2 * Q         # C: range high's full scale, 8 uA for 1 us
+GAIN_RANGE = 0.125e12   # V/C: range high's target, 1.0 V for 8 pC
 VDD_TRIM = 1.8          # the tester trims at 1.8 V, 27 C
 TEMP_TRIM = 27
 CITEST = ("2p", "30p")  # tester's source capacitance (R1), in the order printed
@@ -126,9 +130,10 @@ class Plan:
     """A transient's cycles: what each measured cycle does, and the code and the
     tester's source capacitance per cycle."""
 
-    def __init__(self, first_code, first_cap="2p"):
+    def __init__(self, first_code, first_cap="2p", range_high=False):
         self.codes = [(0, first_code)]      # (cycle from which the code holds, code)
         self.caps = [(0, first_cap)]        # (cycle from which it holds, capacitance)
+        self.range_high = range_high        # range pin high (8 pC) from t = 0
         self.cycle = WARMUP                 # next free cycle
         self.reads = []                     # (cycle, path, charge, code, capacitance)
 
@@ -149,7 +154,7 @@ class Plan:
         self.set(code=c)
 
     def read(self, path, charge):
-        """One measured cycle: path 'test' or 'pd', charge 0 or 4 (pC)."""
+        """One measured cycle: path 'test' or 'pd', charge 0, 4 or 8 (pC)."""
         self.reads.append((self.cycle, path, charge, self.codes[-1][1], self.caps[-1][1]))
         self.cycle += 1
 
@@ -260,6 +265,11 @@ def deck_text(plan, title, header, netlist, vdd=None, temp=None):
         f".include {ROOT / 'cells' / 'pisco_chan.spice'}",
         f".include {ROOT / 'benches' / 'pisco_tb.inc'}",
         ".param tb_settled=1",
+    ]
+    if plan.range_high:
+        lines += ["* range high (8 pC full scale) from t = 0, after the fixture so that it wins",
+                  ".param range=1"]
+    lines += [
         "",
         "* trim code, 0 or vdd per bit",
     ]
@@ -326,6 +336,20 @@ def gain_err_pct(v0, v4):
     return (pt.gain(v0, v4, Q, "measured") / pt.GAIN_TARGET - 1) * 100
 
 
+def range_gain_err_pct(v0, v8, code="kept"):
+    """(V8 - V0)/8 pC against 0.125 V/pC, in %; BenchError on a missing, garbled or
+    clipped reading, or a swing that is not positive."""
+    try:
+        v0 = pt.check_reading(v0, f"V0 at code {code}")
+        v8 = pt.check_reading(v8, f"V8 at code {code}")
+    except TrimError as e:
+        raise BenchError(f"range high: {e}") from None
+    if v8 - v0 <= 0:
+        raise BenchError(f"range high: V8 - V0 = {v8 - v0:.4g} V at code {code} is not "
+                         "positive (wrong sign or no charge integrated)")
+    return ((v8 - v0) / Q_RANGE / GAIN_RANGE - 1) * 100
+
+
 def plan_t1():
     """Codes 15 and 31 through the test path at 30 pF and then at 2 pF, and code 15
     through the photodiode (at 30 pF; that path does not involve the tester)."""
@@ -357,6 +381,15 @@ def plan_pd(codes):
     for c in codes:
         p.code(c)
         p.read("pd", 0); p.read("pd", 4)
+    return p
+
+
+def plan_range(codes):
+    """Range high, the photodiode path at each code in turn (0 and 8 pC)."""
+    p = Plan(codes[0], range_high=True)
+    for c in codes:
+        p.code(c)
+        p.read("pd", 0); p.read("pd", 8)
     return p
 
 
@@ -423,6 +456,13 @@ def main():
             except TrimError as e:
                 raise TrimError(f"tb_citest {c}: {e}") from None
 
+        # stage 3: range high at the corner's supply and temperature, at the kept
+        # codes, the 2 pF source's first (one transient; the second code only if the
+        # two close-outs differ)
+        range_codes = list(dict.fromkeys(kept[c] for c in CITEST))
+        r4 = stage({"t4": job(plan_range(range_codes), f"range high at codes {range_codes}, "
+                              "corner supply and temperature", False)})["t4"]
+
         t3 = r2["t3"]
         pd_cap = plan_t1().reads[2][4]        # the capacitance of t1's photodiode reads
         figures = {}
@@ -442,6 +482,12 @@ def main():
                 # path_err_pct: test-path gain against photodiode-path gain, code 15,
                 # 1.8 V, 27 C, in %
                 "path_err_pct": (g_test / g_pd - 1) * 100,
+                # range_gain_err_pct: range-high photodiode-path gain (V8 - V0)/8 pC
+                # against 0.125 V/pC at the corner's supply and temperature, at the code
+                # that this source's close-out kept in range low (as gain_err_pct; both
+                # sources' codes are read in t4), in %
+                "range_gain_err_pct": range_gain_err_pct(r4["pd", 0, k, "2p"],
+                                                         r4["pd", 8, k, "2p"], k),
             }
     except TrimError as e:
         # no '=' in a failure line: signoff reads `name = value` lines as figures
@@ -455,7 +501,7 @@ def main():
         print("trim_bench: dry run (no simulation, no figure); decks in", workdir)
     else:
         # settle_dm_uv, settle_cm_uv: the largest change of vout and of the common mode
-        # over the last warm-up cycle of the three transients
+        # over the last warm-up cycle of the four transients
         print(f"settle_dm_uv = {max(d for d, _ in settle) * 1e6:.4g}")
         print(f"settle_cm_uv = {max(c for _, c in settle) * 1e6:.4g}")
     for c in CITEST:
@@ -470,13 +516,16 @@ def main():
         print(f"gain_err_pct = {f['gain_err_pct']:.4f}")
         print(f"gain_err_pre_pct = {f['gain_err_pre_pct']:.4f}")
         print(f"path_err_pct = {f['path_err_pct']:.4f}")
+        print(f"range_gain_err_pct = {f['range_gain_err_pct']:.4f}")
     return 0
 
 
 def _fake_readings(plan):
-    """Dry run only: readings of an ideal die (Cfix 3.40 pF, Cstep 40 fF), so the
-    deck generation of the later stages can be checked without a channel."""
-    return {(path, charge, code, cap): charge * 1e-12 / (3.40e-12 + code * 40e-15)
+    """Dry run only: readings of an ideal die (Cfix 3.40 pF, Cstep 40 fF, a second
+    bank alike in range high), so the deck generation of the later stages can be
+    checked without a channel."""
+    banks = 2 if plan.range_high else 1
+    return {(path, charge, code, cap): charge * 1e-12 / (banks * (3.40e-12 + code * 40e-15))
             + 0.001 for _, path, charge, code, cap in plan.reads}
 
 
