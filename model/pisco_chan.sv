@@ -1,5 +1,6 @@
 // pisco_chan: real-number model of one channel, per integrate phase
-//   vout = Q/Cf(code) (1 - 1/(A(vout) beta(code))) + vos + vn   (docs/datasheet.md, Model)
+//   vout = Q/Cf(code, range) (1 - 1/(A(vout) beta(code, range))) + vos + vn
+//   (docs/datasheet.md, Model)
 // behavioural, not synthesisable; every figure comes from its parameter file
 `timescale 1ns/1ps
 `default_nettype none
@@ -27,17 +28,22 @@ module pisco_chan #(
   input  real  itest,          // the tester's sink current, A
   input  logic trim4, trim3, trim2, trim1, trim0,
   output logic trk,
-  input  logic enable          // high = active, low = sleep; asynchronous to clk
+  input  logic enable,         // high = active, low = sleep; asynchronous to clk
+  input  logic range           // high = 8 pC full scale (bank 2 joined), low = 4 pC; static,
+                               // set in a reset
 );
   localparam real VDD_MIN   = 1.62;    // the specification's lowest supply
   localparam real IBIAS_MIN = 5e-6;    // half the chip's 10 uA reference
   localparam real VTINY     = 1e-6;    // below it the secant gain is the slope at 0
+  localparam int  NKEYS     = 30;      // KEY VALUE lines of the parameter file
 
   // parameters: block simulations at one corner, written by benches/model_bench.py
   real    cf0, cf_bit[5];     // F: Cint's plates and units, with the flip network's stray
                               //    across them (benches/model_net.sp, cf)
   real    cin0, cin_bit[5];   // F: the summing node's whole capacitance, Cint included
                               //    (model_net.sp's cin plus the OTA input, model_ota.sp)
+  real    cf2_0, cf2_bit[5];    // F: what range high adds to cf and to cin: bank 2 through
+  real    cin2_0, cin2_bit[5];  //    its switches (model_net.sp in range high less range low)
   real    vos;                // V: residual output offset after CDS, the channel's 0 pC
                               //    reading (the chan run's V0)
   real    vcm;                // V: output common mode from vref (the chan run)
@@ -53,6 +59,7 @@ module pisco_chan #(
   wire [4:0] code = {trim4, trim3, trim2, trim1, trim0};
   logic powered = 1'b0, int_ph = 1'b0, trk_ph = 1'b0, active = 1'b0;
   logic rest = 1'b0, reads_off = 1'b0;
+  logic rng = 1'b0;           // the range an integrate reads in
   int   wake_left = 0;
   real  q = 0.0, i_prev = 0.0, t_prev = 0.0, vn = 0.0;
 
@@ -65,14 +72,23 @@ module pisco_chan #(
     return $bitstoreal(64'h7ff8_0000_0000_0000);
   endfunction
 
-  function automatic real cf(input logic [4:0] c);
+  // Cf and Cin at code c: bank 1's, plus bank 2's in range high (r)
+  function automatic real cf(input logic [4:0] c, input logic r);
     cf = cf0;
     for (int i = 0; i < 5; i++) if (c[i]) cf += cf_bit[i];
+    if (r) begin
+      cf += cf2_0;
+      for (int i = 0; i < 5; i++) if (c[i]) cf += cf2_bit[i];
+    end
   endfunction
 
-  function automatic real cin(input logic [4:0] c);
+  function automatic real cin(input logic [4:0] c, input logic r);
     cin = cin0;
     for (int i = 0; i < 5; i++) if (c[i]) cin += cin_bit[i];
+    if (r) begin
+      cin += cin2_0;
+      for (int i = 0; i < 5; i++) if (c[i]) cin += cin2_bit[i];
+    end
   endfunction
 
   // vx(v): the OTA's differential input at output v, linear between the table's points
@@ -94,15 +110,16 @@ module pisco_chan #(
   endfunction
 
   // vout = Q/Cf (1 - 1/(A(vout) beta)) + vos + vn by fixed-point iteration
-  function automatic real vout(input real qq, input logic [4:0] c);
-    real beta = cf(c) / cin(c), v = clip(qq / cf(c) + vos + vn), v_next;
+  function automatic real vout(input real qq, input logic [4:0] c, input logic r);
+    real beta = cf(c, r) / cin(c, r), v = clip(qq / cf(c, r) + vos + vn), v_next;
     if (qq != qq) return nan();   // an unknown current, an unknown output
     for (int k = 0; k < 20; k++) begin
-      v_next = clip(qq / cf(c) * (1.0 - inv_a(v) / beta) + vos + vn);
+      v_next = clip(qq / cf(c, r) * (1.0 - inv_a(v) / beta) + vos + vn);
       if (v_next - v < 1e-9 && v - v_next < 1e-9) return v_next;
       v = v_next;
     end
-    $fatal(1, "pisco_chan %m: vout did not converge in 20 steps (Q = %g C, code %0d)", qq, c);
+    $fatal(1, "pisco_chan %m: vout did not converge in 20 steps (Q = %g C, code %0d, range %b)",
+           qq, c, r);
     return nan();
   endfunction
 
@@ -120,19 +137,19 @@ module pisco_chan #(
   endtask
 
   // outputs: vss unpowered, vref in sleep, the common mode in reset, vout/2 about it in
-  // integrate, not a number after an unknown clk, enable, code or test_en; trk last, so
+  // integrate, not a number after an unknown clk, enable, code, test_en or range; trk last, so
   // that a reading at its fall sees the outputs of that instant
   task automatic update();
     real v;
     if (!powered) begin
       outp = vss; outn = vss;
     end else if ($isunknown(int_ph) || $isunknown(code) || $isunknown(sleep)
-                 || (active && $isunknown(test_en))) begin
+                 || (active && ($isunknown(test_en) || $isunknown(rng)))) begin
       outp = nan(); outn = nan();
     end else if (sleep) begin
       outp = vref; outn = vref;
     end else begin
-      v = active ? vout(q, code) : 0.0;
+      v = active ? vout(q, code, rng) : 0.0;
       outp = vref + vcm + v / 2.0;
       outn = vref + vcm - v / 2.0;
     end
@@ -195,6 +212,12 @@ module pisco_chan #(
     disable fork;
   end
 
+  // range: as it stands when the reset ends (phase_level rises); a change from then until
+  // the integrate ends leaves that integrate unknown. The transistor channel also wants
+  // it set a whole cycle before the integrate that uses it, which the model does not check
+  always @(posedge phase_level) rng = range;
+  always @(range) if (phase_level !== 1'b0 || int_ph !== 1'b0) rng = 1'bx;
+
   // integration: Q from 0 and a fresh noise draw at each start; vn = vn_rms N(0, 1), the
   // integer draw of $dist_normal in steps of 1e-6 sigma, from the file's seed; the first
   // WAKE_CYCLES integrates after a wake read off
@@ -216,7 +239,7 @@ module pisco_chan #(
   always begin
     accumulate();
     update();
-    @(pd or dmy or itest or test_en or vref or code or trk_ph or sleep);
+    @(pd or dmy or itest or test_en or vref or code or rng or trk_ph or sleep);
   end
 
   // parameter file: `KEY VALUE` or `ota VOD VID` lines, '#' comments
@@ -230,9 +253,13 @@ module pisco_chan #(
       15: return "test_gain";
       16: return "i_stand";
       17: return "seed";
+      18: return "cf2_0";
+      24: return "cin2_0";
     endcase
     if (i < 6) return $sformatf("cf_bit%0d", i - 1);
-    return $sformatf("cin_bit%0d", i - 7);
+    if (i < 12) return $sformatf("cin_bit%0d", i - 7);
+    if (i < 24) return $sformatf("cf2_bit%0d", i - 19);
+    return $sformatf("cin2_bit%0d", i - 25);
   endfunction
 
   // a number is the whole token: nothing may follow it
@@ -251,9 +278,9 @@ module pisco_chan #(
 
   task automatic read_params(input string file);
     int fd, n, line_no = 0, k;
-    bit seen[18];
+    bit seen[NKEYS];
     string line, t0, t1, t2, t3, where;
-    real x[18], v;
+    real x[NKEYS], v;
     if (file == "" && !$value$plusargs("pisco_params=%s", file))
       $fatal(1, "pisco_chan %m: no parameter file (PARAMS or +pisco_params=FILE)");
     fd = $fopen(file, "r");
@@ -274,21 +301,25 @@ module pisco_chan #(
       end
       if (n != 2) $fatal(1, "%s: unreadable line, 'KEY VALUE' expected", where);
       k = 0;
-      while (k < 18 && t0 != key_name(k)) k++;
-      if (k == 18) $fatal(1, "%s: unknown key '%s'", where, t0);
+      while (k < NKEYS && t0 != key_name(k)) k++;
+      if (k == NKEYS) $fatal(1, "%s: unknown key '%s'", where, t0);
       if (seen[k]) $fatal(1, "%s: key '%s' repeated", where, t0);
       seen[k] = 1;
       x[k] = number(t1, where, k == 17);
     end
     $fclose(fd);
-    for (k = 0; k < 18; k++) if (!seen[k]) $fatal(1, "%s: key '%s' missing", file, key_name(k));
+    for (k = 0; k < NKEYS; k++) if (!seen[k]) $fatal(1, "%s: key '%s' missing", file, key_name(k));
     cf0 = x[0]; cin0 = x[6]; vos = x[12]; vcm = x[13]; vn_rms = x[14];
-    test_gain = x[15]; i_stand = x[16]; seed = x[17];
-    for (k = 0; k < 5; k++) begin cf_bit[k] = x[1 + k]; cin_bit[k] = x[7 + k]; end
+    test_gain = x[15]; i_stand = x[16]; seed = x[17]; cf2_0 = x[18]; cin2_0 = x[24];
+    for (k = 0; k < 5; k++) begin
+      cf_bit[k] = x[1 + k]; cin_bit[k] = x[7 + k]; cf2_bit[k] = x[19 + k]; cin2_bit[k] = x[25 + k];
+    end
     if (cf0 <= 0.0 || cin0 <= 0.0) $fatal(1, "%s: cf0 and cin0 must be positive", file);
-    for (k = 0; k < 32; k++)
-      if (!(cf(k) > 0.0 && cin(k) > 0.0 && cf(k) <= cin(k)))
-        $fatal(1, "%s: beta = cf/cin not in (0, 1] at code %0d", file, k);
+    if (cf2_0 <= 0.0 || cin2_0 <= 0.0) $fatal(1, "%s: cf2_0 and cin2_0 must be positive", file);
+    for (int r = 0; r < 2; r++)
+      for (k = 0; k < 32; k++)
+        if (!(cf(k, r) > 0.0 && cin(k, r) > 0.0 && cf(k, r) <= cin(k, r)))
+          $fatal(1, "%s: beta = cf/cin not in (0, 1] at code %0d, range %0d", file, k, r);
     if (ota_vod.size() < 3) $fatal(1, "%s: %0d ota lines, at least 3 needed", file, ota_vod.size());
     if (!(ota_vod[0] < 0.0 && ota_vod[$] > 0.0))
       $fatal(1, "%s: the ota table does not span vod = 0", file);

@@ -1,20 +1,25 @@
 #!/usr/bin/env python3
-"""records: the real-number model's long records, too long for CI (make inl, make trimstats).
+"""records: the real-number model's long records, too long for CI (make inl, make
+trimstats, make model-range).
 
   inl        at each corner, the transfer at code 15 from 0 to full scale (the charge
              that reads 1.0 V) in INL_STEPS steps; INL against the endpoint line
   trimstats  the production trim (trim/pisco_trim.py) on model dies whose integration
              capacitors spread as the kit's MIM model allows; the gain error after trim
+  range      the table of the model bench's gain_agree_pct in range high at each corner,
+             from the command logs of its runs (signoff sim ... model --at range=1)
 
-Every figure is from the model (model/pisco_chan.sv in Icarus through model/tb_read.sv)
-with parameter files of benches/model_bench.py. Run from the project's root. Exits
-non-zero, with the failure in the record, when a model run fails or its output is
-missing or garbled.
+inl and trimstats take every figure from the model (model/pisco_chan.sv in Icarus
+through model/tb_read.sv) with parameter files of benches/model_bench.py, in range low.
+Run from the project's root. Exits non-zero, with the failure in the record, when a
+model run fails or its output is missing or garbled.
 """
 
 import argparse
+import glob
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -129,7 +134,8 @@ def draw_die(rng):
 
 def die_params(tt, die):
     """The die's model parameters from the tt file's: the capacitors move by the die's
-    difference from the kit's nominal; strays, OTA, test path and offset stay."""
+    difference from the kit's nominal; strays, OTA, test path and offset stay, and so does
+    bank 2 (cf2, cin2), which only range high reads and the records do not."""
     p = dict(tt)
     d_fix = die.cfix - CFIX_KIT
     d_bit = [die.bits[i] - 2 ** i * UNIT_KIT for i in range(BITS)]
@@ -469,6 +475,63 @@ def cmd_trimstats(a, argv):
     return 1 if fails else 0
 
 
+# range
+RANGE_FIGURE = "gain_agree_pct"
+RANGE_SAYS = "info: range high;"   # model_bench.py's first info line in a range-high run
+
+
+def range_figure(text, where):
+    """gain_agree_pct from one model bench command log; fails unless the log says the
+    run was in range high and gives the figure once, a finite number."""
+    if not any(line.startswith(RANGE_SAYS) for line in text.splitlines()):
+        raise RecordError(f"{where}: the run does not say '{RANGE_SAYS}': not a range-high run")
+    hits = re.findall(rf"^{RANGE_FIGURE}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(hits) != 1:
+        raise RecordError(f"{where}: {len(hits)} lines '{RANGE_FIGURE} = ...', one expected")
+    try:
+        value = float(hits[0])
+    except ValueError:
+        raise RecordError(f"{where}: {RANGE_FIGURE} '{hits[0]}' is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: {RANGE_FIGURE} is {value}")
+    return value
+
+
+def range_log(runs, corner):
+    """The model bench's command log of the corner's run: RUNS/CORNER/spec/model/*/command.log,
+    exactly one."""
+    logs = glob.glob(os.path.join(runs, corner, "spec", "model", "*", "command.log"))
+    if len(logs) != 1:
+        raise RecordError(f"{len(logs)} model command logs in {os.path.join(runs, corner)}, "
+                          "one expected")
+    return logs[0]
+
+
+def cmd_range(a, argv):
+    rows, fails, inputs = [], [], []
+    for c in CORNERS:
+        try:
+            log = range_log(a.runs, c)
+            inputs.append(log)
+            with open(log) as f:
+                rows.append(f"{c:8s} {range_figure(f.read(), log):+.6f}")
+        except (RecordError, OSError) as e:
+            fails.append(f"FAILED {c}: {e}")
+    head = [f"the model's gain against the transistors in range high (8 pC full scale), "
+            f"{RANGE_FIGURE} of benches/model_bench.py at code 15, 4 pC, at each corner of "
+            "signoff/pisco.limits.toml",
+            "command: python3 model/records.py " + " ".join(argv),
+            f"runs: signoff sim signoff/pisco.toml model --corner CORNER --samples 0 --at "
+            f"range=1 --out {a.runs}/CORNER, commit {commit()}",
+            "logs: " + ", ".join(inputs)]
+    text = [f"# {t}" for t in head] + [f"corner   {RANGE_FIGURE}"] + rows + fails
+    os.makedirs(a.out, exist_ok=True)
+    with open(os.path.join(a.out, "range.txt"), "w") as f:
+        f.write("\n".join(text) + "\n")
+    print("\n".join(text))
+    return 1 if fails else 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     ap = argparse.ArgumentParser(prog="records", description=__doc__.splitlines()[0])
@@ -481,8 +544,11 @@ def main(argv=None):
     p.add_argument("--dies", type=int, default=1000)
     p.add_argument("--seed", type=int, default=1)
     p.add_argument("--out", default="build/records")
+    p = sub.add_parser("range", help="gain_agree_pct in range high at each corner of --runs")
+    p.add_argument("--runs", required=True, help="a folder with one model bench run a corner")
+    p.add_argument("--out", default="build/records")
     a = ap.parse_args(argv)
-    return (cmd_inl if a.cmd == "inl" else cmd_trimstats)(a, argv)
+    return {"inl": cmd_inl, "trimstats": cmd_trimstats, "range": cmd_range}[a.cmd](a, argv)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ module tb_pisco_chan;
   localparam real T_CLK = 10_000.0;   // 100 kHz, reset (clk high) for the first half
   // linear.txt, as written there: the expected readings are computed from these
   localparam real CF0 = 3.4e-12, UNIT = 40e-15, CIN = 15e-12, A0 = 1e4, VOS = 1e-3;
+  localparam real CF2_0 = 3.3e-12, UNIT2 = 41e-15, CIN2 = 4.6e-12;   // bank 2, range high
   localparam real VOD_MAX = 1.2;                        // the OTA table's end
   localparam real TEST_GAIN = 0.999, I_STAND = 10e-9;   // test_path.txt
   localparam int  N = 400;                              // noise readings
@@ -19,6 +20,7 @@ module tb_pisco_chan;
   real  pd = 0.0, dmy = 0.0, itest = 0.0, vdd_r = 0.0;
   logic clk = 1'b1, test_en = 1'b0, low = 1'b0, high = 1'b1;
   logic [4:0] code = 5'd15;
+  logic range = 1'b0;
   always #(T_CLK / 2.0) clk = ~clk;
 
   // known answers: linear.txt and test_path.txt on one stimulus
@@ -27,11 +29,11 @@ module tb_pisco_chan;
   pisco_chan #(.PARAMS("tests/cases/model/linear.txt")) u_lin (.vdd, .vss, .pd, .dmy,
     .outp(lin_p), .outn(lin_n), .vref, .ibias, .clk, .test_en, .itest, .trim4(code[4]),
     .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(lin_trk),
-    .enable(high));
+    .enable(high), .range);
   pisco_chan #(.PARAMS("tests/cases/model/test_path.txt")) u_tp (.vdd, .vss, .pd, .dmy,
     .outp(tp_p), .outn(tp_n), .vref, .ibias, .clk, .test_en, .itest, .trim4(code[4]),
     .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(tp_trk),
-    .enable(high));
+    .enable(high), .range);
 
   // noise: zero charge at code 15, two instances on seed 1 and one on seed 2
   real  n1a_p, n1a_n, n1b_p, n1b_n, n2_p, n2_n;
@@ -39,25 +41,27 @@ module tb_pisco_chan;
   pisco_chan #(.PARAMS("tests/cases/model/noise_seed1.txt")) u_n1a (.vdd, .vss, .pd(zero),
     .dmy(zero), .outp(n1a_p), .outn(n1a_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
     .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n1a_trk),
-    .enable(high));
+    .enable(high), .range(low));
   pisco_chan #(.PARAMS("tests/cases/model/noise_seed1.txt")) u_n1b (.vdd, .vss, .pd(zero),
     .dmy(zero), .outp(n1b_p), .outn(n1b_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
     .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n1b_trk),
-    .enable(high));
+    .enable(high), .range(low));
   pisco_chan #(.PARAMS("tests/cases/model/noise_seed2.txt")) u_n2 (.vdd, .vss, .pd(zero),
     .dmy(zero), .outp(n2_p), .outn(n2_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
     .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(n2_trk),
-    .enable(high));
+    .enable(high), .range(low));
 
   // reset test: the known-answer stimulus on a supply that ramps up, then a sleep from
-  // inside an integrate to inside a reset, and the wake at the clk rise that follows
+  // inside an integrate to inside a reset, and the wake at the clk rise that follows; its
+  // range follows the known-answer range 100 ns into each reset, known values only
   localparam real T_RST_SLEEP = 157_500.0, T_RST_RISE = 203_300.0, T_RST_WAKE = 210_000.0;
   real  rst_p, rst_n;
-  logic rst_trk, rst_en = 1'b1;
+  logic rst_trk, rst_en = 1'b1, rst_range = 1'b0;
+  always @(posedge clk) #100 if (!$isunknown(range)) rst_range = range;
   pisco_chan #(.PARAMS("tests/cases/model/linear.txt")) u_rst (.vdd(vdd_r), .vss, .pd, .dmy,
     .outp(rst_p), .outn(rst_n), .vref, .ibias, .clk, .test_en, .itest, .trim4(code[4]),
     .trim3(code[3]), .trim2(code[2]), .trim1(code[1]), .trim0(code[0]), .trk(rst_trk),
-    .enable(rst_en));
+    .enable(rst_en), .range(rst_range));
   initial begin #(T_RST_SLEEP) rst_en = 1'b0; #(T_RST_RISE - T_RST_SLEEP) rst_en = 1'b1; end
 
   // sleep and wake: sleep.txt at code 15 with light through pd throughout, sleep included,
@@ -72,20 +76,25 @@ module tb_pisco_chan;
   pisco_chan #(.PARAMS("tests/cases/model/sleep.txt")) u_sl (.vdd, .vss, .pd(light),
     .dmy(zero), .outp(sl_p), .outn(sl_n), .vref, .ibias, .clk, .test_en(low), .itest(zero),
     .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high), .trk(sl_trk),
-    .enable(sl_en));
+    .enable(sl_en), .range(low));
   pisco_chan #(.PARAMS("tests/cases/model/sleep.txt"), .WAKE_CYCLES(1)) u_off (.vdd, .vss,
     .pd(light), .dmy(zero), .outp(off_p), .outn(off_n), .vref, .ibias, .clk, .test_en(low),
     .itest(zero), .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high),
-    .trk(off_trk), .enable(sl_en));
+    .trk(off_trk), .enable(sl_en), .range(low));
   pisco_chan #(.PARAMS("tests/cases/model/sleep.txt")) u_nb (.vdd, .vss, .pd(light),
     .dmy(zero), .outp(nb_p), .outn(nb_n), .vref, .ibias(zero), .clk, .test_en(low),
     .itest(zero), .trim4(low), .trim3(high), .trim2(high), .trim1(high), .trim0(high),
-    .trk(nb_trk), .enable(sl_en));
+    .trk(nb_trk), .enable(sl_en), .range(low));
 
-  // the expected reading of linear.txt's channel: Q/Cf (1 - 1/(A beta)) + vos
+  // the expected reading of linear.txt's channel: Q/Cf (1 - 1/(A beta)) + vos, with
+  // bank 2 added to Cf and Cin in range high (r = 1)
+  function automatic real expected_in(input real q, input int c, input int r);
+    real cf = CF0 + c * UNIT + r * (CF2_0 + c * UNIT2), cin = CIN + r * CIN2;
+    return q / cf * (1.0 - 1.0 / (A0 * cf / cin)) + VOS;
+  endfunction
+
   function automatic real expected(input real q, input int c);
-    real cf = CF0 + c * UNIT;
-    return q / cf * (1.0 - 1.0 / (A0 * cf / CIN)) + VOS;
+    return expected_in(q, c, 0);
   endfunction
 
   task automatic verdict(input bit ok, input string what);
@@ -115,7 +124,7 @@ module tb_pisco_chan;
     v_tp = tp_p - tp_n;
   endtask
 
-  real v, v_tp, v0, g, g_prev;
+  real v, v_tp, v0, g, g_prev, v_low, v_high;
   bit  falls = 1;
   initial begin
     repeat (2) cycle(15, 0.0, 0.0, 0.0, v, v_tp);   // warm-up
@@ -149,7 +158,55 @@ module tb_pisco_chan;
     end
     verdict(falls, "gain (V4 - V0)/4 pC falls from code 0 to code 31");
 
-    // 3. clipping: 6 pC at code 15 asks for 1.5 V; the OTA table ends at 1.2 V
+    // 3. range high at the same code: bank 2 joins Cf and Cin, so the gain halves up to
+    // bank 2's share; range set 100 ns into the reset before the integrate (cycle() starts
+    // at the reset's start, and the integrate ends 10 ns after clk rises)
+    #100 range = 1'b1;
+    cycle(15, 4e-12, 0.0, 0.0, v_high, v_tp);
+    check("range high: 4 pC at code 15 through pd, range set in the reset before", v_high,
+          expected_in(4e-12, 15, 1), 1e-6);
+    cycle(15, 0.0, 0.0, 4e-12, v, v_tp);
+    check("range high: 4 pC at code 15 through the test path, test_gain 0.999, 10 nA standing",
+          v_tp, expected_in(TEST_GAIN * 4e-12 + I_STAND * 1e-6, 15, 1), 1e-6);
+    cycle(15, 8e-12, 0.0, 0.0, v, v_tp);
+    check("range high: 8 pC at code 15 through pd", v, expected_in(8e-12, 15, 1), 1e-6);
+    cycle(0, 4e-12, 0.0, 0.0, v, v_tp);
+    check("range high: 4 pC at code 0 through pd", v, expected_in(4e-12, 0, 1), 1e-6);
+    cycle(16, 4e-12, 0.0, 0.0, v, v_tp);
+    check("range high: 4 pC at code 16 (trim4 alone) through pd", v, expected_in(4e-12, 16, 1),
+          1e-6);
+    #100 range = 1'b0;
+    cycle(15, 4e-12, 0.0, 0.0, v_low, v_tp);
+    check("range low again: 4 pC at code 15, range cleared in the reset before", v_low,
+          expected(4e-12, 15), 1e-6);
+    // (4.0 pF / 7.915 pF) x (1 - 19.6/(1e4 x 7.915)) / (1 - 15/(1e4 x 4.0)) = 0.505434
+    g = (v_high - VOS) / (v_low - VOS);
+    verdict(g > 0.505434 - 1e-6 && g < 0.505434 + 1e-6,
+            $sformatf("range high against range low at code 15: %.6f of the gain, 0.505434 expected",
+                      g));
+
+    // a range change inside an integrate leaves it unknown; the integrate after the next
+    // reset reads in the new range
+    @(negedge clk);
+    #2000 range = 1'b1;
+    #20 verdict(!finite(lin_p) && !finite(lin_n),
+                "range changed inside an integrate: outputs unknown");
+    @(negedge lin_trk);
+    verdict(!finite(lin_p - lin_n), "range changed inside an integrate: its reading unknown");
+    cycle(15, 4e-12, 0.0, 0.0, v, v_tp);
+    check("range changed inside an integrate: the next integrate reads in range high", v,
+          expected_in(4e-12, 15, 1), 1e-6);
+    // an unknown range: known outputs in the reset, unknown in the integrate after it
+    #100 range = 1'bx;
+    #2000 verdict(finite(lin_p) && finite(lin_n), "unknown range inside a reset: outputs known");
+    cycle(15, 4e-12, 0.0, 0.0, v, v_tp);
+    verdict(!finite(v), "unknown range: the integrate after the reset reads unknown");
+    #100 range = 1'b0;
+    cycle(15, 4e-12, 0.0, 0.0, v, v_tp);
+    check("range known again in the reset: the next integrate reads in range low", v,
+          expected(4e-12, 15), 1e-6);
+
+    // 4. clipping: 6 pC at code 15 asks for 1.5 V; the OTA table ends at 1.2 V
     cycle(15, 6e-12, 0.0, 0.0, v, v_tp);
     check("6 pC clips at the table's end", v, VOD_MAX, 1e-6);
     cycle(15, -6e-12, 0.0, 0.0, v, v_tp);
@@ -172,7 +229,7 @@ module tb_pisco_chan;
     $fatal(1, "FAIL tb_pisco_chan: not done after 450 clock cycles (trk stopped?)");
   end
 
-  // 4. noise: 1 mV rms about vos; the same seed repeats, another does not
+  // 5. noise: 1 mV rms about vos; the same seed repeats, another does not
   initial begin
     real va, sum, sum2, mean, rms;
     int  same_ab, same_a2;
@@ -197,7 +254,7 @@ module tb_pisco_chan;
     noise_done = 1;
   end
 
-  // 5. reset test: vdd from 0 to 1.8 V over 10 us, clk running from time 0; from the
+  // 6. reset test: vdd from 0 to 1.8 V over 10 us, clk running from time 0; from the
   // model's power-up on, through the sleep and after the wake, trk must be 0 or 1 and
   // outp, outn finite
   initial for (int k = 1; k <= 10_000; k++) #1 vdd_r = 1.8 * k / 10_000;
@@ -224,7 +281,7 @@ module tb_pisco_chan;
   always @(rst_trk or rst_p or rst_n) rst_check("a change");
   always #100 rst_check("every 100 ns");
 
-  // 6. sleep and wake on u_sl, u_off and u_nb. While asleep (enable fell, until the clk
+  // 7. sleep and wake on u_sl, u_off and u_nb. While asleep (enable fell, until the clk
   // rise that wakes the channel) trk must not rise; while held (20 ns after enable fell
   // until 1 ns before that rise) trk must be low and both outputs on vref
   bit   asleep = 0, held = 0;

@@ -1,6 +1,7 @@
 // tb_read: readings of the pisco_chan model, one line each, for the model bench,
 // `make inl` and `make trimstats`:  read path=pd code=15 q_pc=4.000000 v=0.9991234567
 // plusargs: +pisco_params=FILE +path=pd|test +code=N|+codes=all +steps=N +qmax_pc=X
+// +range=0|1 (default 0)
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -9,13 +10,13 @@ module tb_read;
 
   real  vdd = 1.8, vss = 0.0, vref = 0.9, ibias = 10e-6;
   real  pd = 0.0, dmy = 0.0, itest = 0.0, outp, outn;
-  logic clk = 1'b1, test_en = 1'b0, trk, enable = 1'b1;
+  logic clk = 1'b1, test_en = 1'b0, trk, enable = 1'b1, range = 1'b0;
   logic [4:0] code = 5'd15;
   real  t_read = 0.0;          // time of the last reading
 
   pisco_chan dut (.vdd, .vss, .pd, .dmy, .outp, .outn, .vref, .ibias, .clk, .test_en, .itest,
                   .trim4(code[4]), .trim3(code[3]), .trim2(code[2]), .trim1(code[1]),
-                  .trim0(code[0]), .trk, .enable);
+                  .trim0(code[0]), .trk, .enable, .range);
 
   always #(T_CLK / 2.0) clk = ~clk;
 
@@ -57,6 +58,7 @@ module tb_read;
     if (path != "pd" && path != "test") $fatal(1, "tb_read: +path=%s: pd or test expected", path);
     test_path = path == "test";
     steps = plusarg_int("steps", 1, 1, 1_000_000);
+    range = plusarg_int("range", 0, 0, 1);   // static: set before the first reset ends
     if ($value$plusargs("qmax_pc=%s", s))
       if ($sscanf(s, "%f%s", qmax_pc, rest) != 1 || !(qmax_pc > 0.0 && qmax_pc - qmax_pc == 0.0))
         $fatal(1, "tb_read: +qmax_pc=%s: a positive number of pC expected", s);

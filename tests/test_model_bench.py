@@ -213,6 +213,15 @@ def test_params_text_has_every_key_once_and_quiet_zeroes_noise():
     assert "seed 7" in full
     assert next(ln for ln in quiet if ln.startswith("vn_rms")).split()[1] == "0.000000000e+00"
     assert next(ln for ln in full if ln.startswith("vn_rms")).split()[1] == "1.500000000e-03"
+    # bank 2's keys, each once, and the range of the run in the head
+    for k in ["cf2_0", "cin2_0"] + [f"{n}_bit{i}" for n in ("cf2", "cin2") for i in range(5)]:
+        assert keys.count(k) == 1
+    assert any(ln.startswith("# run in range low:") for ln in full)
+    high = mb.params_text(p, table, "tt", rng=1).splitlines()
+    assert any(ln.startswith("# run in range high:") for ln in high)
+    def body(lines):
+        return [ln for ln in lines if not ln.startswith("#")]
+    assert body(high) == body(full)
 
 
 def test_step_charges_exact_and_checked():
@@ -251,3 +260,116 @@ def test_network_deck_carries_the_fixtures_loads():
     assert (net["cpd"], net["cdmy"]) == (fix["cpd"], fix["cdmy"])
     assert (net["cw_in_n"], net["cw_in_p"]) == (chan["cw_pd"], chan["cw_dmy"])
     assert (net["cw_out_n"], net["cw_out_p"]) == (chan["cw_outp"], chan["cw_outn"])
+
+
+def _instances(path, names):
+    """{instance name: its nodes and subcircuit, vss read as 0} of a netlist file."""
+    out = {}
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if parts and parts[0].lower() in names:
+                out[parts[0].lower()] = ["0" if p == "vss" else p for p in parts[1:]]
+    return out
+
+
+def test_network_deck_wires_bank_2_as_the_channel():
+    # the range switches and bank 2 of both sides, and the wire estimates on pa, pb and
+    # range, as cells/pisco_chan.spice has them
+    root = os.path.join(os.path.dirname(__file__), "..")
+    names = {"xrngn", "xtrim2n", "xrngp", "xtrim2p"}
+    net = _instances(os.path.join(root, "benches", "model_net.sp"), names)
+    chan = _instances(os.path.join(root, "cells", "pisco_chan.spice"), names)
+    assert len(chan) == 4 and net == chan
+    wires = {"cw_pa_n", "cw_pb_n", "cw_pa_p", "cw_pb_p", "cw_range"}
+    net_w = _values(os.path.join(root, "benches", "model_net.sp"), wires)
+    chan_w = _values(os.path.join(root, "cells", "pisco_chan.spice"), wires)
+    assert len(chan_w) == 5 and net_w == chan_w
+
+
+# ---------------------------------------------------------------- both ranges' network
+def bank2_rows(cf2=lambda c: ideal_cf(c, unit=41e-15, fixed=3.3e-12),
+               cin2=lambda c: 4.6e-12, low=None):
+    """model_net.sp's range-high table: range low's (net_rows) plus bank 2."""
+    low = low or net_rows()
+    return [[f, c, a + cf2(c), b + cf2(c), d + cin2(c), e + cin2(c)]
+            for f, c, a, b, d, e in low]
+
+
+def test_network_known_answer():
+    # bank 2 a little apart from bank 1: 3.30 pF and 41 fF units, 4.6 pF on the summing node
+    net = mb.network(net_rows(), bank2_rows())
+    assert net["cf"][0] == pytest.approx(3.4e-12, rel=1e-9)
+    assert net["cf2"][0] == pytest.approx(3.3e-12, rel=1e-9)
+    assert net["cf2"][1] == pytest.approx([41e-15 * 2 ** i for i in range(5)], rel=1e-6)
+    assert net["cin2"][0] == pytest.approx(4.6e-12, rel=1e-9)
+    assert net["cin2"][1] == pytest.approx([0.0] * 5, abs=1e-20)
+    assert net["cin"][0] == pytest.approx(15e-12, rel=1e-9)
+    assert max(net["miss_pct"].values()) < 1e-6 and net["side_pct"] == 0.0
+    # as the model sums them: code 15 in range high is 4.0 + 3.915 pF on 19.6 pF
+    assert mb.cint(net, 15, 0) == pytest.approx((4.0e-12, 15e-12), rel=1e-9)
+    assert mb.cint(net, 15, 1) == pytest.approx((7.915e-12, 19.6e-12), rel=1e-9)
+    assert mb.cint(net, 16, 1)[0] == pytest.approx(4.04e-12 + 3.956e-12, rel=1e-9)
+
+
+def test_network_takes_the_sides_mean_and_reports_their_difference():
+    high = bank2_rows()
+    for r in high:
+        r[2] *= 1.001          # side N 0.1 % above side P in range high
+    net = mb.network(net_rows(), high)
+    assert net["side_pct"] == pytest.approx(0.1, rel=1e-6)
+    # the mean of the sides: half of side N's 0.1 % of Cf in range high goes to cf2
+    assert mb.cint(net, 15, 1)[0] == pytest.approx(7.915e-12 * 1.0005, rel=1e-6)
+    assert mb.cint(net, 15, 0)[0] == pytest.approx(4.0e-12, rel=1e-9)
+
+
+def test_network_refuses_dead_or_doubled_range_switches():
+    # range high reads as range low (switches that never close): cf2 is 0 at every code
+    with pytest.raises(mb.ModelError, match="not positive"):
+        mb.network(net_rows(), net_rows())
+    # a plate switch open: range high adds only bank 2's plate B stray, 68 fF
+    with pytest.raises(mb.ModelError, match="not bank 2"):
+        mb.network(net_rows(), bank2_rows(cf2=lambda c: 68e-15))
+    # bank 2 twice the size of bank 1: a factor of 2
+    with pytest.raises(mb.ModelError, match="not bank 2"):
+        mb.network(net_rows(), bank2_rows(cf2=lambda c: 2 * ideal_cf(c)))
+
+
+def test_network_refuses_tables_that_do_not_match():
+    high = bank2_rows()
+    with pytest.raises(mb.ModelError, match="same codes"):
+        mb.network(net_rows(), high[:31])
+    high[3][1], high[4][1] = high[4][1], high[3][1]     # two codes swapped in one table
+    with pytest.raises(mb.ModelError, match="same codes"):
+        mb.network(net_rows(), high)
+    # one code of bank 2 0.1 % off: no per-bit form for cf2
+    high = bank2_rows()
+    high[21][2] += 8e-15
+    high[21][3] += 8e-15
+    with pytest.raises(mb.ModelError, match="cf2: a code-0 value plus one value a bit misses"):
+        mb.network(net_rows(), high)
+
+
+def test_network_reads_the_deck_tables(tmp_path):
+    # through read_table, as net_block reads net.dat and net_high.dat
+    low = mb.read_table(write_net(tmp_path / "net.dat", net_rows()), 6)
+    high = mb.read_table(write_net(tmp_path / "net_high.dat", bank2_rows()), 6)
+    assert mb.cint(mb.network(low, high), 31, 1)[0] == pytest.approx(
+        4.64e-12 + 3.3e-12 + 31 * 41e-15, rel=1e-9)
+
+
+def test_params_and_their_sums():
+    net = {**mb.network(net_rows(), bank2_rows()), "test_gain": 0.999, "i_stand": 5e-7}
+    levels = {"v0": 1e-4, "integrate": {"outp": 0.91, "outn": 0.90}}
+    p = mb.params(net, {"cin_ota": 0.5e-12}, levels, {"vn_uv": 250.0}, 1.8)
+    assert set(p) == set(mb.KEYS)
+    # the OTA's input goes to cin0 once: not into bank 2's share
+    assert p["cin0"] == pytest.approx(15.5e-12, rel=1e-9)
+    assert p["cin2_0"] == pytest.approx(4.6e-12, rel=1e-9)
+    assert p["vcm"] == pytest.approx(0.005, abs=1e-12)
+    assert p["vn_rms"] == pytest.approx(250e-6, rel=1e-12)
+    fits = mb.param_fits(p)
+    assert mb.cint(fits, 15, 1) == pytest.approx((7.915e-12, 20.1e-12), rel=1e-9)
+    assert mb.cint(fits, 15, 0) == pytest.approx((4.0e-12, 15.5e-12), rel=1e-9)
+    assert p["cf2_bit4"] == pytest.approx(656e-15, rel=1e-6)
+    assert p["cf_bit4"] == pytest.approx(640e-15, rel=1e-6)

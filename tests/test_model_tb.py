@@ -1,10 +1,10 @@
 """Tests of the pisco_chan real-number model's benches under Icarus Verilog.
 
-model/tb_pisco_chan.sv must pass on the model, its sleep and wake answers included, and
-fail, with its reset test's message, on a copy with tests/faults/model_x.patch applied.
-model/tb_read.sv must give the known readings of tests/cases/model/linear.txt, and refuse
-a missing or garbled parameter file, a bad plusarg or a negative WAKE_CYCLES, with a
-non-zero exit and no reading.
+model/tb_pisco_chan.sv must pass on the model, its sleep, wake and range answers included,
+and fail, with its reset test's message, on a copy with tests/faults/model_x.patch applied.
+model/tb_read.sv must give the known readings of tests/cases/model/linear.txt in both
+ranges, and refuse a missing or garbled parameter file (one without bank 2's keys
+included), a bad plusarg or a negative WAKE_CYCLES, with a non-zero exit and no reading.
 """
 
 import re
@@ -104,6 +104,26 @@ def test_tb_sleep_answers(tb_out):
     assert sleep and int(sleep[1]) >= 400 and wake and int(wake[1]) >= 1000, out
 
 
+def test_tb_range_answers(tb_out):
+    # linear.txt's bank 2: 3.30 pF and 41 fF units, 4.6 pF more on the summing node; at
+    # code 15 in range high Cf = 7.915 pF, Cin = 19.6 pF
+    out = tb_out[1]
+    cf, cin = 7.915e-12, 19.6e-12
+    want = 4e-12 / cf * (1 - cin / (1e4 * cf)) + 1e-3
+    assert (f"PASS range high: 4 pC at code 15 through pd, range set in the reset before: "
+            f"{want:.9f} V") in out, out
+    for says in [
+            "PASS range high: 8 pC at code 15 through pd",
+            "PASS range high: 4 pC at code 16 (trim4 alone) through pd",
+            ("PASS range low again: 4 pC at code 15, range cleared in the reset before: "
+             "1.000625000 V"),
+            "PASS range high against range low at code 15: 0.505434 of the gain",
+            "PASS range changed inside an integrate: its reading unknown",
+            "PASS range changed inside an integrate: the next integrate reads in range high",
+            "PASS unknown range: the integrate after the reset reads unknown"]:
+        assert says in out, out
+
+
 def test_tb_catches_the_x_fault(tmp_path):
     for f in ["model/pisco_chan.sv", "model/tb_pisco_chan.sv",
               *(str(p.relative_to(ROOT)) for p in (ROOT / CASES).glob("*.txt"))]:
@@ -148,6 +168,22 @@ def test_tb_read_steps_codes_and_test_path(tb_read):
             assert by[(c, q_pc)] == pytest.approx(want, abs=1e-9)
 
 
+def test_tb_read_range_high_known_answers(tb_read):
+    # range high adds bank 2: at code 15 Cf = 4.0 + 3.3 + 15 x 0.041 = 7.915 pF, Cin =
+    # 15 + 4.6 = 19.6 pF; 4 pC reads about half of range low's 1.000625 V
+    rc, out = run(tb_read, f"+pisco_params={CASES}/linear.txt", "+range=1")
+    assert rc == 0, out
+    rows, done = readings(out)
+    cf, cin = 7.915e-12, 19.6e-12
+    want = 4e-12 / cf * (1 - cin / (1e4 * cf)) + 1e-3
+    assert done == 2 and rows == [("pd", 15, 0.0, pytest.approx(1e-3, abs=1e-9)),
+                                  ("pd", 15, 4.0, pytest.approx(want, abs=1e-9))]
+    assert 0.50 < rows[1][3] < 0.51
+    # range 0 given is range low
+    rc, out = run(tb_read, f"+pisco_params={CASES}/linear.txt", "+range=0")
+    assert rc == 0 and readings(out)[0][1][3] == pytest.approx(1.000625, abs=1e-9), out
+
+
 def test_tb_read_code_bits_in_order(tb_read):
     # code 1 is trim0 alone (one 40 fF unit), code 16 trim4 alone (16 units)
     out = {c: readings(run(tb_read, f"+pisco_params={CASES}/linear.txt", f"+code={c}")[1])[0]
@@ -170,6 +206,8 @@ def test_tb_read_code_bits_in_order(tb_read):
     ([f"+pisco_params={CASES}/linear.txt", "+qmax_pc=-4"], "+qmax_pc=-4"),
     ([f"+pisco_params={CASES}/linear.txt", "+codes=some"], "+codes=some"),
     ([f"+pisco_params={CASES}/linear.txt", "+codes=all", "+code=3"], "both given"),
+    ([f"+pisco_params={CASES}/linear.txt", "+range=2"], "+range=2"),
+    ([f"+pisco_params={CASES}/linear.txt", "+range=high"], "+range=high"),
 ])
 def test_tb_read_refuses_bad_plusargs(tb_read, args, says):
     rc, out = run(tb_read, *args)
@@ -195,7 +233,10 @@ def test_tb_read_refuses_a_negative_wake_cycles(tmp_path):
     ("garbled_vod_order.txt", ":4: ota vod 0 not above the line before"),
     ("missing_key.txt", ": key 'vos' missing"),
     ("cin0_zero.txt", ": cf0 and cin0 must be positive"),
-    ("beta_above_1.txt", ": beta = cf/cin not in (0, 1] at code 16"),
+    ("beta_above_1.txt", ": beta = cf/cin not in (0, 1] at code 16, range 0"),
+    ("beta_above_1_range.txt", ": beta = cf/cin not in (0, 1] at code 16, range 1"),
+    ("missing_bank2.txt", ": key 'cf2_0' missing"),
+    ("cf2_zero.txt", ": cf2_0 and cin2_0 must be positive"),
     ("ota_two_lines.txt", ": 2 ota lines, at least 3 needed"),
     ("ota_no_span.txt", ": the ota table does not span vod = 0"),
     ("ota_offset.txt", ": ota vid at vod = 0 is 1e-06 V, not removed"),

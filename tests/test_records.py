@@ -1,7 +1,8 @@
 """Short tests of the model's long records (model/records.py): the die generator
-against the kit's MIM formula, the per-die parameter shifts, the summaries, and the
-reading of parameter files and tb_read output. Inputs in tests/cases/records, written
-by hand; two tests run the model itself in Icarus on tests/cases/records/ideal.txt.
+against the kit's MIM formula, the per-die parameter shifts, the summaries, the
+reading of parameter files and tb_read output, and the range-high table from model
+bench logs. Inputs in tests/cases/records, written by hand; a few tests run the model
+itself in Icarus on tests/cases/records/ideal.txt.
 """
 
 import math
@@ -128,6 +129,9 @@ def test_die_params_against_a_hand_worked_answer():
     assert [p[f"cin_bit{i}"] for i in range(5)] == [0.0] * 5
     assert {k: p[k] for k in ("vos", "vcm", "vn_rms", "test_gain", "i_stand", "seed")} == \
         {k: tt[k] for k in ("vos", "vcm", "vn_rms", "test_gain", "i_stand", "seed")}
+    # bank 2 (range high, which the records do not read) stays at the tt file's values
+    bank2 = [k for k in rec.mb.KEYS if k.startswith(("cf2_", "cin2_"))]
+    assert len(bank2) == 12 and {k: p[k] for k in bank2} == {k: tt[k] for k in bank2}
 
 
 def test_array_constants_follow_the_cell():
@@ -202,6 +206,14 @@ def test_read_params_ok():
 def test_read_params_refuses(name):
     with pytest.raises(rec.RecordError):
         rec.read_params(case(name))
+
+
+def test_read_params_refuses_a_file_without_bank_2(tmp_path):
+    with open(case("ideal.txt")) as f:
+        lines = [ln for ln in f if not ln.startswith(("cf2_", "cin2_"))]
+    (tmp_path / "old.txt").write_text("".join(lines))
+    with pytest.raises(rec.RecordError, match="'cf2_0'"):
+        rec.read_params(str(tmp_path / "old.txt"))
 
 
 def test_pairs_ok():
@@ -315,3 +327,59 @@ def test_inl_fails_without_runs(tmp_path):
     (tmp_path / "runs" / "tt").mkdir()        # a corner without its parameter file
     assert rec.main(["inl", "--runs", str(tmp_path / "runs"), "--out", str(tmp_path)]) == 1
     assert "FAILED tt" in (tmp_path / "inl.txt").read_text()
+
+
+# range
+def range_runs(tmp, logs):
+    """A runs folder as make model-range leaves it: RUNS/CORNER/spec/model/CORNER_range_1.0/
+    command.log, from the case files named in logs (corner: name)."""
+    for c, name in logs.items():
+        d = tmp / "runs" / c / "spec" / "model" / f"{c}_range_1.0"
+        d.mkdir(parents=True)
+        with open(case(name)) as f:
+            (d / "command.log").write_text(f.read())
+    return str(tmp / "runs")
+
+
+def test_range_figure_known_answer():
+    with open(case("range_ok.log")) as f:
+        assert rec.range_figure(f.read(), "ok") == -0.02
+
+
+@pytest.mark.parametrize("name, says", [
+    ("range_low.log", "not a range-high run"), ("range_missing.log", "0 lines"),
+    ("range_twice.log", "2 lines"), ("range_nan.log", "is nan"),
+    ("range_garbled.log", "is not a number"), ("range_failed.log", "not a range-high run")])
+def test_range_figure_refuses(name, says):
+    with open(case(name)) as f:
+        with pytest.raises(rec.RecordError, match=says):
+            rec.range_figure(f.read(), name)
+
+
+def test_range_table_of_every_corner(tmp_path):
+    runs = range_runs(tmp_path, {c: "range_ok.log" for c in rec.CORNERS})
+    assert rec.main(["range", "--runs", runs, "--out", str(tmp_path / "out")]) == 0
+    text = (tmp_path / "out" / "range.txt").read_text()
+    rows = [ln.split() for ln in text.splitlines() if not ln.startswith("#")]
+    assert rows[0] == ["corner", "gain_agree_pct"]
+    assert rows[1:] == [[c, "-0.020000"] for c in rec.CORNERS]
+    assert "FAILED" not in text
+
+
+def test_range_table_fails_on_a_missing_or_bad_corner(tmp_path):
+    # ss_hot's run gave no figure, ff_hot has no run: the table keeps the others and fails
+    runs = range_runs(tmp_path, {"tt": "range_ok.log", "ss_cold": "range_ok.log",
+                                 "ss_hot": "range_failed.log"})
+    assert rec.main(["range", "--runs", runs, "--out", str(tmp_path / "out")]) == 1
+    text = (tmp_path / "out" / "range.txt").read_text()
+    assert "tt       -0.020000" in text and "ss_cold  -0.020000" in text
+    assert "FAILED ss_hot" in text and "FAILED ff_hot: 0 model command logs" in text
+
+
+def test_range_log_refuses_two_runs_of_a_corner(tmp_path):
+    runs = range_runs(tmp_path, {"tt": "range_ok.log"})
+    other = tmp_path / "runs" / "tt" / "spec" / "model" / "tt"
+    other.mkdir()
+    (other / "command.log").write_text("gain_agree_pct = 0.1\n")
+    with pytest.raises(rec.RecordError, match="2 model command logs"):
+        rec.range_log(runs, "tt")
