@@ -135,6 +135,22 @@ trimstats:
 	  echo "make trimstats: no $(MODEL_RUNS)/tt/model_params_quiet.txt: run make model-params first"; exit 1; }
 	$(PYTHON) model/records.py trimstats --params $(MODEL_RUNS)/tt/model_params_quiet.txt
 
+# model-range: the model bench in range high (8 pC) at the same four corners, two at a
+# time, each run in build/model/range/CORNER/ and signoff's output beside it in CORNER.log; the
+# table of gain_agree_pct (build/model/range/range.txt); it fails unless every run printed
+# its figure in range high, and when a run's row missed (signoff's exit status)
+.PHONY: model-range
+model-range:
+	@mkdir -p build/model/range
+	@for c in $(MODEL_CORNERS); do rm -rf build/model/range/$$c build/model/range/$$c.log build/model/range/$$c.rc; done
+	@run() { $(SIGNOFF) sim signoff/pisco.toml model --corner $$1 --samples 0 --at range=1 \
+	    --out build/model/range/$$1 > build/model/range/$$1.log 2>&1; echo $$? > build/model/range/$$1.rc; }; \
+	( run tt; run ss_hot ) & ( run ss_cold; run ff_hot ) & wait; \
+	bad=""; for c in $(MODEL_CORNERS); do echo "== $$c (signoff exit $$(cat build/model/range/$$c.rc))"; \
+	  cat build/model/range/$$c.log; [ "$$(cat build/model/range/$$c.rc)" = 0 ] || bad="$$bad $$c"; done; \
+	$(PYTHON) model/records.py range --runs build/model/range --out build/model/range || exit 1; \
+	if [ -n "$$bad" ]; then echo "make model-range: signoff sim exited non-zero at:$$bad"; exit 1; fi
+
 # the 10 ms sleep at 70 C, outside CI (signoff/dev_records.toml): the floating nodes'
 # droop and the wake after it, at ss_hot and ff_hot side by side; each run's figures
 # and log in build/records/sleep_long/CORNER.log
