@@ -6,10 +6,13 @@ PISCO sleep: supply current asleep and the cycles to a valid reading after each 
 
 * sleeps
 * each falls 1.5 us into an integrate; rises inside a reset, 0.5 us before clk falls and
-* inside an integrate, 50.5 to 58 us later
+* inside an integrate, 50.5 to 58 us later. sleeps (a row's `at`, 3 unless set) = 1 runs
+* the first alone and stops after its wake's readings, for the sleep current
+.param sleeps=3
 .param tb_en_fall1=86.5u tb_en_rise1=142u
-.param tb_en_fall2=186.5u tb_en_rise2=244.5u
-.param tb_en_fall3=286.5u tb_en_rise3=337u
+.param tb_en_fall2={sleeps==3 ? 186.5u : 3} tb_en_rise2={sleeps==3 ? 244.5u : 4}
+.param tb_en_fall3={sleeps==3 ? 286.5u : 5} tb_en_rise3={sleeps==3 ? 337u : 6}
+.param tstop={sleeps==3 ? 370u : 180u}
 
 * code 15 = 01111
 Vb4 b4_src 0 0
@@ -29,8 +32,9 @@ Iitest itest 0 0
 * nodes after each edge (notes/bench-trap-ringing.md)
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias)
+.tran 5n {tstop} 0 250n
 .control
-tran 5n 370u 0 250n
+run
 wrdata sleep.dat v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias)
 .endc
 .end

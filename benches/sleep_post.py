@@ -107,9 +107,23 @@ def figures(path, sleeps=SLEEPS, columns=COLUMNS):
     return figs
 
 
+def sleeps_run(env):
+    """The sleeps of this run: all three, or the first alone when the row's `at` set
+    sleeps = 1 (SIGNOFF_SLEEPS); any other count is refused."""
+    text = env.get("SIGNOFF_SLEEPS", "3")
+    try:
+        n = float(text)
+    except ValueError:
+        raise pm.MeasureError(f"sleeps = {text!r} is not a number") from None
+    if n not in (1.0, 3.0):
+        raise pm.MeasureError(f"sleeps = {text}: the deck runs 1 or 3")
+    return SLEEPS[:int(n)]
+
+
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    return pm.report("sleep", lambda: figures(os.path.join(run_dir, "sleep.dat")))
+    return pm.report("sleep", lambda: figures(os.path.join(run_dir, "sleep.dat"),
+                                              sleeps_run(os.environ)))
 
 
 if __name__ == "__main__":

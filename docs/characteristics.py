@@ -50,6 +50,10 @@ ROWS = [
     ("trk_after_phi", "trk rise after phi closes", "each corner", "schematic (phase generator)"),
     ("trk_before_phi", "trk fall before phi opens", "each corner", "schematic (phase generator)"),
     ("pulse_min", "Shortest phase pulse", "each corner, enable moved across both clk edges", "schematic (phase generator)"),
+    ("range_gain", "Range high: gain error", "8 pC, the range-low trim code held over supply and temperature", CHAN),
+    ("range_settling", "Range high: settling to 0.1 % of full scale", "ss, 1.62 V, 0 C and 70 C", CHAN),
+    ("range_pm", "Range high: phase margin, differential loop", "each corner, worse of reset and integrate", CHAN),
+    ("range_noise", "Range high: integrated output noise (estimate)", "each corner", CHAN),
     ("model_gain", "Model gain against the transistors, code 15", "each corner", "model"),
     ("inl_stretch", "INL over full scale, code 15 (32 steps)", "each corner", "model"),
 ]
@@ -114,7 +118,8 @@ def fmt(v):
 def summary(vals):
     """(least, value at tt or None, greatest) of a row's values."""
     xs = [v for _, v, _ in vals]
-    typ = [v for w, v, _ in vals if w == "tt"]
+    # the tt run, with or without a row's parameters ("tt range=1.0")
+    typ = [v for w, v, _ in vals if w.split()[0] == "tt"]
     return min(xs), (typ[0] if len(typ) == 1 else None), max(xs)
 
 

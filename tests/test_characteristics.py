@@ -32,6 +32,14 @@ def test_summary_picks_least_and_greatest_in_both_orders():
     assert ch.summary(a[::-1]) == (-3.4, None, 9.2)
 
 
+def test_summary_typ_of_a_row_with_parameters():
+    # a row's `at` gives places such as "tt range=1.0"; Typ is its tt run, and a place
+    # that merely contains "tt" (ss_hot) is not
+    a = [("ss_hot range=1.0", 80.1, "deg"), ("tt range=1.0", 78.5, "deg"), ("ff_hot range=1.0", 77.0, "deg")]
+    assert ch.summary(a) == (77.0, 78.5, 80.1)
+    assert ch.summary(a[::-1]) == (77.0, 78.5, 80.1)
+
+
 def test_limit_text():
     assert ch.limit_text({"min": -1.0, "max": 1.0}) == "-1 to 1"
     assert ch.limit_text({"max": 300}) == "<= 300"

@@ -69,8 +69,9 @@ def write(tmp_path, t, cols, name="sleep.dat"):
 def test_deck_and_post_agree_on_the_sleeps():
     text = open(os.path.join(HERE, "..", "benches", "sleep.sp")).read()
     for k, (_, fall, rise) in enumerate(sp.SLEEPS, start=1):
-        f = re.search(rf"tb_en_fall{k}=([0-9.]+)u", text)
-        r = re.search(rf"tb_en_rise{k}=([0-9.]+)u", text)
+        # the second and third are set only when the run has three sleeps
+        f = re.search(rf"tb_en_fall{k}=(?:\{{sleeps==3 \? )?([0-9.]+)u", text)
+        r = re.search(rf"tb_en_rise{k}=(?:\{{sleeps==3 \? )?([0-9.]+)u", text)
         assert f and r, f"sleep {k} missing in the deck"
         assert float(f.group(1)) * 1e-6 == pytest.approx(fall, abs=1e-12)
         assert float(r.group(1)) * 1e-6 == pytest.approx(rise, abs=1e-12)
@@ -164,3 +165,22 @@ def test_unsettled_warm_up_fails(tmp_path):
     cols[1] = cols[1] + drift
     with pytest.raises(pm.MeasureError, match="not settled"):
         sp.figures(write(tmp_path, t, cols))
+
+
+def test_sleeps_of_the_run():
+    assert sp.sleeps_run({}) == sp.SLEEPS
+    assert sp.sleeps_run({"SIGNOFF_SLEEPS": "3.0"}) == sp.SLEEPS
+    assert sp.sleeps_run({"SIGNOFF_SLEEPS": "1"}) == sp.SLEEPS[:1]
+    assert sp.sleeps_run({"SIGNOFF_SLEEPS": "1.0"})[0][0] == "reset"
+    for bad in ("2", "0", "three", ""):
+        with pytest.raises(pm.MeasureError):
+            sp.sleeps_run({"SIGNOFF_SLEEPS": bad})
+
+
+def test_deck_runs_one_or_three_sleeps():
+    text = open(os.path.join(HERE, "..", "benches", "sleep.sp")).read()
+    assert re.search(r"^\.param sleeps=3$", text, re.M)
+    assert re.search(r"^\.param tstop=\{sleeps==3 \? 370u : 180u\}$", text, re.M)
+    # one sleep: the first wake's last reading ends before the stop time
+    c0 = sp.first_counted(sp.SLEEPS[0][2])
+    assert (c0 + sp.READS) * T <= 180e-6 + 1e-12
