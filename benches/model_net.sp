@@ -35,6 +35,18 @@ Rten ten_src test_en 1k
 Vrange range_src 0 dc 0
 Rrange range_src range 1k
 cw_range range 0 20f
+* the trim code's bit lines to the four banks, and their wire estimates, as in pisco_chan
+xtrimdec trim4 trim3 trim2 trim1 trim0 on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimdec
+cw_on4 on4 0 20f
+cw_on3 on3 0 20f
+cw_on2 on2 0 20f
+cw_on1 on1 0 20f
+cw_on0 on0 0 20f
+cw_on4_b on4_b 0 20f
+cw_on3_b on3_b 0 20f
+cw_on2_b on2_b 0 20f
+cw_on1_b on1_b 0 20f
+cw_on0_b on0_b 0 20f
 
 * side N (photodiode): held `in` and `out`, AC magnitudes set by the loop; the fixture's
 * photodiode and tester source (benches/pisco_tb.inc) and the wire estimates of
@@ -51,9 +63,9 @@ Iitest itest 0 dc 0
 Ritest itest 0 10meg
 Citest itest 0 2p
 xflipn in_n out_n pa_n pb_n vref itest test_en vbp phr phrb phe pheb phi phib vdd 0 pisco_flip
-xtrimn pa_n pb_n vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xtrimn pa_n pb_n vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 xrngn pa_n pb_n pa2_n pb2_n vref range vdd 0 pisco_range
-xtrim2n pa2_n pb2_n vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xtrim2n pa2_n pb2_n vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 cw_pa_n pa_n 0 10f
 cw_pb_n pb_n 0 10f
 
@@ -67,9 +79,9 @@ Rdmy in_p 0 10g
 cw_in_p in_p 0 8f
 cw_out_p out_p 0 25f
 xflipp in_p out_p pa_p pb_p vref vref 0 vdd phr phrb phe pheb phi phib vdd 0 pisco_flip
-xtrimp pa_p pb_p vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xtrimp pa_p pb_p vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 xrngp pa_p pb_p pa2_p pb2_p vref range vdd 0 pisco_range
-xtrim2p pa2_p pb2_p vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xtrim2p pa2_p pb2_p vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 cw_pa_p pa_p 0 10f
 cw_pb_p pb_p 0 10f
 

@@ -54,15 +54,16 @@ Rb3 b1_src trim3 1k
 Rb2 b1_src trim2 1k
 Rb1 b1_src trim1 1k
 Rb0 b1_src trim0 1k
+xtrimdec trim4 trim3 trim2 trim1 trim0 on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimdec
 xflipn sum outp pa_n pb_n vref vref 0 vdd phr phrb phe pheb phi phib vdd 0 pisco_flip
-xtrimn pa_n pb_n vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xtrimn pa_n pb_n vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 xflipp sum outn pa_p pb_p vref vref 0 vdd phr phrb phe pheb phi phib vdd 0 pisco_flip
-xtrimp pa_p pb_p vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xtrimp pa_p pb_p vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 * bank 2 in range low, as in the channel: parked on vref, its switches' junctions on pa, pb
 xrngn pa_n pb_n pa2_n pb2_n vref 0 vdd 0 pisco_range
-xtrim2n pa2_n pb2_n vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xtrim2n pa2_n pb2_n vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 xrngp pa_p pb_p pa2_p pb2_p vref 0 vdd 0 pisco_range
-xtrim2p pa2_p pb2_p vref trim4 trim3 trim2 trim1 trim0 vdd 0 pisco_trimcap
+xtrim2p pa2_p pb2_p vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 xcmfb outp outn vref vbn_ref vcmfb phr phrb phi phib vdd 0 pisco_cmfb
 * the ADC: a CMOS sampling switch of kit devices and 2 pF MIM per output (as the fixture)
 xadc_ip trk_b trk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -68,9 +68,10 @@ Rb2 b_hi trim2 1k
 Rb1 b_hi trim1 1k
 Rb0 b_hi trim0 1k
 xflipn pd outp pa_n pb_n vref itest test_en vdd_sw phr phrb phe pheb phi phib vdd_sw 0 pisco_flip
-xtrimn pa_n pb_n vref trim4 trim3 trim2 trim1 trim0 vdd_sw 0 pisco_trimcap
+xtrimdec trim4 trim3 trim2 trim1 trim0 on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd_sw 0 pisco_trimdec
+xtrimn pa_n pb_n vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd_sw 0 pisco_trimcap
 xflipp dmy outn pa_p pb_p vref vref 0 vdd_sw phr phrb phe pheb phi phib vdd_sw 0 pisco_flip
-xtrimp pa_p pb_p vref trim4 trim3 trim2 trim1 trim0 vdd_sw 0 pisco_trimcap
+xtrimp pa_p pb_p vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd_sw 0 pisco_trimcap
 
 * the CMFB on phr, phrb, phi, phib as in pisco_chan, on the switches' supply
 Vcmb vcm_src 0 pwl(0 0 10u 0.6)

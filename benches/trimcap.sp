@@ -26,7 +26,9 @@ Rb0 b0_src t0 1k
 Vpa pa 0 dc {vdd/2} ac 1
 Vpb pb 0 dc {vdd/2}
 
-xtrim pa pb vref t4 t3 t2 t1 t0 vdd 0 pisco_trimcap
+* the bank with its bit lines from the channel's decoder
+xtrimdec t4 t3 t2 t1 t0 on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimdec
+xtrim pa pb vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 
 .control
 set appendwrite
@@ -56,11 +58,11 @@ while k < 32
 
   * switch controls
   op
-  let l4 = v(xtrim.on4)
-  let l3 = v(xtrim.on3)
-  let l2 = v(xtrim.on2)
-  let l1 = v(xtrim.on1)
-  let l0 = v(xtrim.on0)
+  let l4 = v(on4)
+  let l3 = v(on3)
+  let l2 = v(on2)
+  let l1 = v(on1)
+  let l0 = v(on0)
   set l4v = "$&l4"
   set l3v = "$&l3"
   set l2v = "$&l2"

@@ -19,19 +19,22 @@ xphase clk enable phr phrb phe pheb phi phib trk slp slpb vdd vss pisco_phase
 * sleep hold of both outputs
 xhold outp outn vref slp slpb vdd vss pisco_hold
 
+* the trim code's bit lines, to all four banks
+xtrimdec trim4 trim3 trim2 trim1 trim0 on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd vss pisco_trimdec
+
 * side N, photodiode
 xflipn pd outp pa_n pb_n vref itest test_en vbp phr phrb phe pheb phi phib vdd vss pisco_flip
-xtrimn pa_n pb_n vref trim4 trim3 trim2 trim1 trim0 vdd vss pisco_trimcap
+xtrimn pa_n pb_n vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd vss pisco_trimcap
 * bank 2 on the same code, joined by `range` (8 pC full scale), parked on vref otherwise
 xrngn pa_n pb_n pa2_n pb2_n vref range vdd vss pisco_range
-xtrim2n pa2_n pb2_n vref trim4 trim3 trim2 trim1 trim0 vdd vss pisco_trimcap
+xtrim2n pa2_n pb2_n vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd vss pisco_trimcap
 
 * side P, dummy
 * the same devices, its test steering held on vref and itest parked there
 xflipp dmy outn pa_p pb_p vref vref vss vdd phr phrb phe pheb phi phib vdd vss pisco_flip
-xtrimp pa_p pb_p vref trim4 trim3 trim2 trim1 trim0 vdd vss pisco_trimcap
+xtrimp pa_p pb_p vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd vss pisco_trimcap
 xrngp pa_p pb_p pa2_p pb2_p vref range vdd vss pisco_range
-xtrim2p pa2_p pb2_p vref trim4 trim3 trim2 trim1 trim0 vdd vss pisco_trimcap
+xtrim2p pa2_p pb2_p vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd vss pisco_trimcap
 
 * wire loads between the blocks, estimates until the top level is drawn
 * about 0.1 fF/um of metal2 over field plus via stacks; lengths from the block plan
@@ -53,4 +56,14 @@ cw_pb_n  pb_n  vss 10f
 cw_pa_p  pa_p  vss 10f   $ matched to side N
 cw_pb_p  pb_p  vss 10f
 cw_range range vss 20f   $ the range line to both sides' switches, about 200 um
+cw_on4   on4   vss 20f   $ each bit line to the four banks, about 200 um
+cw_on3   on3   vss 20f
+cw_on2   on2   vss 20f
+cw_on1   on1   vss 20f
+cw_on0   on0   vss 20f
+cw_on4_b on4_b vss 20f
+cw_on3_b on3_b vss 20f
+cw_on2_b on2_b vss 20f
+cw_on1_b on1_b vss 20f
+cw_on0_b on0_b vss 20f
 .ends pisco_chan

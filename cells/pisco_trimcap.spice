@@ -1,7 +1,9 @@
-* pisco_trimcap: the channel's integration capacitor, 3.40 pF fixed plus a binary
-* 5-bit array of 40 fF units (t4..t0); MIM top plates on pa, the summing-node side
+* pisco_trimcap: one bank of the channel's integration capacitor, 3.40 pF fixed plus a
+* binary 5-bit array of 40 fF units; MIM top plates on pa, the summing-node side. The bit
+* switches take the code's lines on4..on0 and their complements from pisco_trimdec,
+* which drives all four banks of the channel
 
-.subckt pisco_trimcap pa pb vref t4 t3 t2 t1 t0 vdd vss
+.subckt pisco_trimcap pa pb vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd vss
 
 * fixed part
 * two 29 x 29 um plates: 2 fF/um2 x (29 + 0.15)^2 = 1.70 pF each at tt; large plates
@@ -77,20 +79,6 @@ xmon0_p  b0 on0_b pb   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmpk0_n  b0 on0_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpk0_p  b0 on0   vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bit inverters
-* on_b = not t, on = t buffered, on the block's own supply; minimum devices, static
-* gates whose load is at most 36 fF of switch gate
-xinv4_b t4    on4_b vdd vss pisco_trimcap_inv
-xinv4   on4_b on4   vdd vss pisco_trimcap_inv
-xinv3_b t3    on3_b vdd vss pisco_trimcap_inv
-xinv3   on3_b on3   vdd vss pisco_trimcap_inv
-xinv2_b t2    on2_b vdd vss pisco_trimcap_inv
-xinv2   on2_b on2   vdd vss pisco_trimcap_inv
-xinv1_b t1    on1_b vdd vss pisco_trimcap_inv
-xinv1   on1_b on1   vdd vss pisco_trimcap_inv
-xinv0_b t0    on0_b vdd vss pisco_trimcap_inv
-xinv0   on0_b on0   vdd vss pisco_trimcap_inv
-
 * plate and wire loads, estimates until drawn
 * bottom plate (metal3) to substrate about 0.035 fF/um2 plus 0.04 fF/um of edge: 68 fF
 * for the fixed plates on pb, 1.3 fF a unit on its bit node
@@ -108,11 +96,3 @@ cw_pb   pb vss 10f
 cw_vref vref vss 10f
 .ends pisco_trimcap
 
-* bit inverter
-.subckt pisco_trimcap_inv a y vdd vss
-* minimum nfet, pfet twice as wide for about equal edges; the bits are static, so the
-* pfet takes L = 0.25 um: at L = 0.15 um its off leakage (29 nA/um at ff, 70 C) would be
-* a quarter of the channel's current in sleep
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends pisco_trimcap_inv

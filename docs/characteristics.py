@@ -23,7 +23,7 @@ from results import write_table  # noqa: E402
 BEGIN, END = "<!-- characteristics:begin -->", "<!-- characteristics:end -->"
 CHAN = "extracted (1)"
 LEGEND = ("(1) The OTA, the CMFB and the flip network extracted from their layouts; the bias "
-          "block, the trim arrays and the phase generator from their schematics.")
+          "block, the trim arrays and their decoder, the range switches and the phase generator from their schematics.")
 # (row, characteristic, conditions, source), in the datasheet's order
 ROWS = [
     ("function", "Output for 4 pC, code 15, untrimmed", "each corner", CHAN),

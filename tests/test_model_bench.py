@@ -274,17 +274,18 @@ def _instances(path, names):
 
 
 def test_network_deck_wires_bank_2_as_the_channel():
-    # the range switches and bank 2 of both sides, and the wire estimates on pa, pb and
-    # range, as cells/pisco_chan.spice has them
+    # the range switches, both banks of both sides and the trim decoder, and the wire
+    # estimates on pa, pb, range and the bit lines, as cells/pisco_chan.spice has them
     root = os.path.join(os.path.dirname(__file__), "..")
-    names = {"xrngn", "xtrim2n", "xrngp", "xtrim2p"}
+    names = {"xrngn", "xtrim2n", "xrngp", "xtrim2p", "xtrimn", "xtrimp", "xtrimdec"}
     net = _instances(os.path.join(root, "benches", "model_net.sp"), names)
     chan = _instances(os.path.join(root, "cells", "pisco_chan.spice"), names)
-    assert len(chan) == 4 and net == chan
-    wires = {"cw_pa_n", "cw_pb_n", "cw_pa_p", "cw_pb_p", "cw_range"}
+    assert len(chan) == 7 and net == chan
+    bits = [f"cw_on{k}{b}" for k in range(5) for b in ("", "_b")]
+    wires = {"cw_pa_n", "cw_pb_n", "cw_pa_p", "cw_pb_p", "cw_range", *bits}
     net_w = _values(os.path.join(root, "benches", "model_net.sp"), wires)
     chan_w = _values(os.path.join(root, "cells", "pisco_chan.spice"), wires)
-    assert len(chan_w) == 5 and net_w == chan_w
+    assert len(chan_w) == 15 and net_w == chan_w
 
 
 # ---------------------------------------------------------------- both ranges' network

@@ -11,10 +11,13 @@ Circuits for Hybrid Cryogenic Infrared Fast Imaging", Serra-Graells et al., sect
 III-A and III-B). SKY130 1.8 V devices only (nfet_01v8, pfet_01v8, cap_mim_m3_1),
 1.62 to 1.98 V, 0 to 70 C. A power-down input (`enable`) takes the channel to
 under 0.1 uA between light pulses, and its first integrate after a wake reads as in
-steady operation. Every block is a hand-written SPICE subcircuit in `cells/`. The OTA, the CMFB and the flip network are drawn in Magic from the kit's
+steady operation. A range input (`range`) doubles the full scale to 8 pC for bright
+light: a second capacitor bank on each side, on the same trim code, joins the first,
+and the code that the production trim finds in the 4 pC range holds in the 8 pC one. Every block is a hand-written SPICE subcircuit in `cells/`. The OTA, the CMFB and the flip network are drawn in Magic from the kit's
 device generators (`layout/`), pass DRC and LVS, and are simulated from their
-extracted netlists in every bench of the channel; the bias block, the trim arrays,
-the phase generator and the output hold stay schematic.
+extracted netlists in every bench of the channel; the bias block, the trim arrays and
+their decoder, the range switches, the phase generator and the output hold stay
+schematic.
 
 ## Block diagram
 
@@ -33,7 +36,9 @@ the phase generator and the output hold stay schematic.
   dmy ---------->+----------+       +--------------+ |  | PMOS input pair   |--> outn --+-- ADC switch + 2 pF
   (10 pF dummy)  |pisco_flip|<----->|pisco_trimcap | |  +-------------------+
                  | side P   |       +--------------+          ^ inn = pd, inp = dmy
-                 +----------+   trim4..trim0 (pins, to both arrays)
+                 +----------+   trim4..trim0 -> pisco_trimdec -> bit lines to all four arrays
+  range -> pisco_range (each side): pa, pb <-> pa2, pb2 of bank 2, a second
+           pisco_trimcap on the same code; range low parks pa2 and pb2 on vref
   clk, enable -> pisco_phase -> phe pheb phr phrb phi phib (to flips, cmfb)
                              -> trk (pin: the ADC's track signal)
                              -> slp slpb (sleep: to the bias and pisco_hold, which
@@ -52,6 +57,13 @@ pulls the OTA's bias lines off and holds `vbn_ref` on its filter capacitor;
 keeps both outputs, and through the closed reset short both summing nodes, on `vref`,
 so ambient light is drawn from `vref` and not integrated.
 
+With `range` high each side's `pisco_range` closes a transmission gate from plate A
+(`pa`) and one from plate B (`pb`) to the second bank, so Cint doubles and the gain
+halves to 0.125 V/pC, up to the two banks' mismatch. With `range` low both of the
+bank's plates leave the summing node and the output and sit on `vref`, and the
+4 pC range keeps its noise gain. `range` is static: its switches never move inside
+a cycle.
+
 The OTA runs its input pair at 30 uA a device over 10 uA output branches, so the
 NMOS sinks' noise current, which in this kit follows their drain current, falls
 against the pair's gm; 2.5 pF of MIM on each output limits the integrate phase's
@@ -64,7 +76,7 @@ window, cancels that charge.
 
 Figures from the channel with its OTA, CMFB and flip network extracted from their
 layouts (capacitance only, signoff's extraction with parallel fingers merged) and
-the bias block, the trim arrays and the phase generator schematic, at the
+the bias block, the trim arrays, the range switches and the phase generator schematic, at the
 specification's four corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, 0 C, cap high;
 ss_hot: ss, 1.62 V, 70 C, cap high; ff_hot: ff, 1.98 V, 70 C, cap low) and, for the
 mismatch rows, 40 fixed seeds at ss_cold. The Status column is signoff's own, which
@@ -183,7 +195,8 @@ names each run).
 | clk | digital in | high: reset, low: integrate |
 | enable | digital in | high: active; low: sleep, asynchronous to `clk`; the first integrate after a whole `clk`-high phase after it rises reads as in steady operation |
 | test_en, itest | digital in, analog in | the tester's test path: a known charge through the channel |
-| trim4..trim0 | digital in | static code: Cint = 3.40 pF + code x 40 fF |
+| trim4..trim0 | digital in | static code: Cint = 3.40 pF + code x 40 fF, in each bank |
+| range | digital in | static full scale: low 4 pC (one bank), high 8 pC (both banks); changed only while `clk` is high, a whole cycle before the integrate that uses it |
 
 The datasheet, [`docs/datasheet.md`](docs/datasheet.md), gives each pin's full
 function and the light's timing contract, the phases and their timing diagram, the
@@ -206,6 +219,10 @@ curves and the records made outside CI.
 - `make model-tb`: the real-number model's self-checking testbench in Icarus Verilog.
 - `make sleep-long`: a 10 ms sleep at ss_hot and ff_hot (70 C), outside CI: the floating
   nodes' droop and the wake after it (`signoff/dev_records.toml`).
+- `make cycle-range`: the cycle bench's 40 mismatch seeds at ss_cold in range high,
+  outside CI (settling and common mode in each seed); `make pd-max`: the largest
+  photodiode current that the output follows, full scale in pulses of 1 us down to
+  125 ns, at the four corners in both ranges (`signoff/dev_records.toml`).
 - `make model-params`: the model bench at the four corners, its parameter files in
   `build/model/params/`; then, outside CI, `make inl` (the model's transfer over full
   scale in 4000 steps at each corner), `make trimstats` (the production trim on 1000

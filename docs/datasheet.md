@@ -11,8 +11,8 @@ included; for integration it is flipped across the OTA, which cancels them.
 Every figure in this sheet says where it comes from: the **extracted** channel (the
 OTA, the CMFB and the flip network simulated from their drawn layouts, the bias
 block, the trim arrays and the phase generator from their schematics), a
-**schematic** block (the bias block, the trim arrays, the phase generator and the
-output hold), or the real-number **model** (`model/pisco_chan.sv`), and
+**schematic** block (the bias block, the trim arrays and their decoder, the range
+switches, the phase generator and the output hold), or the real-number **model** (`model/pisco_chan.sv`), and
 names the run that made it. `signoff` is the project's sign-off command; only its
 last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that every failing item
 stands in `signoff/pending`). In the run named below it gave SIGNOFF PASS for the
@@ -20,6 +20,8 @@ channel's configuration and for each drawn block.
 
 - Gain 0.25 V/pC (1.0 V for 4 pC) after a one-time 5-bit trim of the integration
   capacitor, 1 % steps, from a test path built into the channel
+- A second range of 8 pC full scale (0.125 V/pC) on the same trim code, for bright
+  light
 - Residual offset after CDS below 0.1 mV (mean and 3 sigma of 40 mismatch runs)
 - Settling to 0.1 % within 0.9 us at 1.62 V, slow, 0 and 70 C
 - About 107 uA from 1.8 V with the 10 uA bias input; under 0.1 uA asleep, with the
@@ -33,10 +35,13 @@ channel's configuration and for each drawn block.
  ibias -> pisco_bias --vbp vbpc vbnc--> pisco_ota (folded cascode, PMOS pair) --> outp, outn
                       --vbn_ref-------> pisco_cmfb (switched capacitor) --vcmfb--^
  pd  (10 pF photodiode) -> pisco_flip N <-> pisco_trimcap N (3.40 pF + 5 bits of 40 fF)
+                                         <-> pisco_range N <-> pisco_trimcap N2 (range high)
  dmy (10 pF dummy)      -> pisco_flip P <-> pisco_trimcap P
+                                         <-> pisco_range P <-> pisco_trimcap P2
  clk, enable -> pisco_phase -> phe phr phi (and complements) to the flips and the CMFB;
                 trk (pin); slp, slpb to the bias block and pisco_hold (outp, outn on vref)
  test_en, itest -> the test cell in pisco_flip N (regulated common gate)
+ trim4..trim0 -> pisco_trimdec -> bit lines to all four banks; range -> pisco_range N, P
 ```
 
 | Block | File | What it is |
@@ -44,10 +49,12 @@ channel's configuration and for each drawn block.
 | pisco_ota | cells/pisco_ota.spice (drawn: layout/pisco_ota.tcl) | fully differential folded cascode: PMOS input pair at 30 uA a device, L = 0.15 um, 60 fingers of 18 um in one common-centroid row; 10 uA output branches; NMOS sinks gated by `vcmfb`; 2.5 pF MIM on each output to narrow the noise band |
 | pisco_cmfb | cells/pisco_cmfb.spice (drawn) | switched-capacitor CMFB: Cc = 0.30 pF from each output to `vcmfb`, Cs = 0.10 pF refreshed between `vref` and `vbn_ref` in integrate, in parallel with Cc in reset |
 | pisco_flip | cells/pisco_flip.spice (drawn) | one side's switches: the unity-gain short, the capacitor's four switches, and on side N the test cell that steers the tester's current onto the summing node |
-| pisco_trimcap | cells/pisco_trimcap.spice (schematic) | the integration capacitor: two 29 um MIM plates (3.40 pF) and 31 units of 4.32 um (40 fF), bit k with 2^k units; an off unit's plate B is parked on `vref` |
+| pisco_trimcap | cells/pisco_trimcap.spice (schematic) | one bank of the integration capacitor: two 29 um MIM plates (3.40 pF) and 31 units of 4.32 um (40 fF), bit k with 2^k units and its switches; an off unit's plate B is parked on `vref`. Four instances: each side's bank and, in range high, its second |
+| pisco_trimdec | cells/pisco_trimdec.spice (schematic) | the trim code's bit lines and their complements, one set of minimum inverters for all four banks |
 | pisco_bias | cells/pisco_bias.spice (schematic) | cascode mirrors from the 10 uA input: replicas of the OTA's devices give `vbp`, `vbpc`, `vbnc`, and `vbn_ref` for the CMFB; in sleep its input opens, its lines are pulled off and `vbn_ref` is held on its filter capacitor |
 | pisco_phase | cells/pisco_phase.spice (schematic) | non-overlapping phases from `clk` (cross-coupled NOR pair with long-L delay pairs), the ADC's track signal `trk`, and the rest latch of sleep with the sleep lines `slp`, `slpb` |
 | pisco_hold | cells/pisco_hold.spice (schematic) | a transmission gate from each output to `vref`, closed in sleep |
+| pisco_range | cells/pisco_range.spice (schematic) | one side's range switches: transmission gates from plate A (`pa`, 40 um n, 20 um p) and plate B (`pb`, 60 um n, 100 um p) to the second bank, a second pisco_trimcap on the same code; in range low both open and the bank's plates are parked on `vref` |
 
 Side N: the flip's `in` is the OTA's `inn` and `pd`, its `out` is `outp`. Side P: `in`
 = `inp` = `dmy`, `out` = `outn`. Charge drawn out of `pd` drives `outp` up and `outn`
@@ -61,7 +68,7 @@ test or run that covers it.
 | Pin | Kind | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| pd | analog in | photodiode cathode (anode at vss); photocurrent flows out of the pin. Signal light flows only during integrate (`clk` low) and ends at least 1 us before `clk` rises; ambient light may flow all the time, and its charge over integrate counts in the 4 pC full scale (0.2 uA over 5 us leaves 3 pC for the signal) |
+| pd | analog in | photodiode cathode (anode at vss); photocurrent flows out of the pin. Signal light flows only during integrate (`clk` low) and ends at least 1 us before `clk` rises; ambient light may flow all the time, and its charge over integrate counts in the full scale (4 pC, or 8 pC in range high; 0.2 uA over 5 us leaves 3 pC of the 4 for the signal). The output follows the light's current: full scale in a pulse as short as 125 ns (32 uA in range low, 64 uA in range high) reads within 0.07 % of the same charge over 1 us, at every corner (record `make pd-max`, below); shorter pulses were not run |
 | dmy | analog in | the matched 10 pF dummy input |
 | outp, outn | analog out | to the ADC's 2 pF sampling capacitors; common mode at `vref` |
 | trk | digital out | the ADC's track signal: high only while `phi` is closed, rising at least 3 ns after `phi` closes and falling at least 3 ns before it opens; the ADC holds when it falls |
@@ -71,7 +78,8 @@ test or run that covers it.
 | enable | digital in | high: active; low: sleep. Asynchronous to `clk`. The first integrate after a whole `clk`-high phase after it rises reads as in steady operation |
 | test_en | digital in | high: the test cell draws the tester's current, and its own standing current of about 0.5 uA, from the summing node; low: from `vref` |
 | itest | analog in | the tester's precision current sink, held at a fixed voltage by the test cell |
-| trim4..trim0 | digital in | static code: Cint = 3.40 pF + code x 40 fF |
+| trim4..trim0 | digital in | static code: Cint = 3.40 pF + code x 40 fF, in each bank |
+| range | digital in | full scale: low 4 pC (0.25 V/pC), high 8 pC (0.125 V/pC, the second bank joined on the same code). Static: changed only while `clk` is high, at least one whole cycle before the integrate that uses it |
 
 ## Operation and timing
 
@@ -126,6 +134,18 @@ phe, phr ‾‾‾‾‾‾|_____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾�
 slp      _____________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______________   rest: bias off, outputs held
                                                                 ^ first valid integrate
 ```
+
+Range. `range` high closes each side's `pisco_range` switches: plate A of the second
+bank joins `pa` and its plate B joins `pb`, so both banks flip together and Cint
+doubles, with the same code in both. The gain halves up to the banks' mismatch and
+the strays that they do not share, so the code that the production trim finds in
+range low holds in range high (no second trim). With `range` low both switches are
+open and both of the second bank's plates sit on `vref`: the bank is neither on the
+summing node nor on the output, so the 4 pC range keeps its noise gain. The switches
+never move inside a cycle: `range` changes only while `clk` is high, at least a whole
+cycle before the integrate that uses it. In range high the photodiode's summing node
+falls by 0.21 to 0.24 V during a 1 us full-scale pulse (0.14 to 0.15 V in range low;
+record `make pd-max`), and the reset after full scale returns twice the charge.
 
 No phase pulse is shorter than a gap, whichever `clk` level or edge `enable` changes
 near: an integrate that has just begun goes on until `phi` and `trk` have been
@@ -386,7 +406,7 @@ sleep's last two clock periods.
   a level sets the latch's nets (`notes/phase-dc-rest-state.md`).
 
 - signoff's Status column says "on the schematic" for every row of the channel's
-  configuration, since the bias block, the trim arrays and the phase generator are
+  configuration, since the bias block, the trim arrays, the range switches and the phase generator are
   still simulated from their schematics; the three drawn blocks are extracted in
   every row of it.
 - Magic's extraction adds each MIM's plate fringe to the model's own perimeter term,
