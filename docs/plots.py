@@ -9,6 +9,8 @@ RUN is a signoff run's spec folder (build/signoff/pisco/spec), RECORDS the folde
                     reset edge that follows full scale and after the flip into the 0 pC
                     cycle, with the 0.1 % band and the settling time as cycle_post
                     measures it, against the specification's settling row
+  settling_range.png  the same in range high (RUN/cycle/ss_cold_range_1/cycle.dat), against
+                    the project's row range_settling
   noise.png         noise bench at one corner (RUN/noise/CORNER): the integrate-phase
                     output spectrum and the reset-phase summing-node spectrum, each total
                     with its four largest devices, named as in the schematic
@@ -46,7 +48,9 @@ import noise_bench as nb  # noqa: E402
 import pisco_meas as pm  # noqa: E402
 
 LIMITS = os.path.join(ROOT, "signoff", "pisco.limits.toml")
+PROJECT = "signoff/pisco.toml"   # the project's own rows (range_settling)
 SETTLE_CORNER = "ss_cold"
+RANGE_RUN = "_range_1"        # signoff's folder suffix for a row's at = {range = 1}
 WINDOW = 2e-6                 # s shown after each edge
 CHAN = "xchan"                # the channel's instance in the benches (benches/pisco_tb.inc)
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
@@ -718,10 +722,11 @@ def main(argv=None):
     ap.add_argument("--run-label", default="",
                     help="what the run was (e.g. a CI run of a commit), printed before its folder")
     ap.add_argument("--limits", default=LIMITS)
-    ap.add_argument("--only", nargs="*", choices=["settling", "noise", "transfer_inl", "trim_hist", "wake"],
+    ap.add_argument("--only", nargs="*", choices=["settling", "settling_range", "noise", "transfer_inl",
+                                                  "trim_hist", "wake"],
                     help="make these plots only")
     args = ap.parse_args(argv)
-    want = args.only or ["settling", "noise", "transfer_inl", "trim_hist", "wake"]
+    want = args.only or ["settling", "settling_range", "noise", "transfer_inl", "trim_hist", "wake"]
     label = args.run_label + ": " if args.run_label else ""
     try:
         jobs = []
@@ -733,6 +738,15 @@ def main(argv=None):
                      f"{source_text(os.path.join(d, 'cells.spice'))}")
             corner = corner_text(args.limits, SETTLE_CORNER)
             jobs.append(("settling.png", draw_settling, (series, lim, corner), stamp))
+        if "settling_range" in want:
+            # the same bench in range high: the run of the row range_settling (at range=1)
+            d = os.path.join(args.run, "cycle", SETTLE_CORNER + RANGE_RUN)
+            series = settling_series(os.path.join(d, "cycle.dat"))
+            lim = limit(PROJECT, "range_settling", "max")
+            stamp = (f"{label}{shown_path(os.path.join(d, 'cycle.dat'))}\n"
+                     f"{source_text(os.path.join(d, 'cells.spice'))}")
+            corner = corner_text(args.limits, SETTLE_CORNER) + ", range high (8 pC)"
+            jobs.append(("settling_range.png", draw_settling, (series, lim, corner), stamp))
         if "noise" in want:
             d = os.path.join(args.run, "noise", args.noise_corner)
             series = noise_series(d)

@@ -70,6 +70,14 @@ def test_limits_of_the_locked_rows():
     assert plots.limit(LOCKED, "inl_stretch", "max") == 0.05
 
 
+def test_limit_of_the_projects_range_row():
+    # the range-high settling plot's limit is the project's own row, not the locked one's
+    project = os.path.join(os.path.dirname(LOCKED), "pisco.toml")
+    assert plots.limit(project, "range_settling", "max") == 1.3
+    with pytest.raises(plots.PlotError):
+        plots.limit(LOCKED, "range_settling", "max")
+
+
 @pytest.mark.parametrize("row", ["reported", "twice", "absent"])
 def test_limit_refuses_no_bound_a_repeated_or_missing_row(row):
     with pytest.raises(plots.PlotError):

@@ -25,15 +25,8 @@ def tb():
     return mod
 
 
-def _pwl_points(deck, source):
-    line = next(l for l in deck.splitlines() if l.startswith(source + " "))
-    vals = line[line.index("pwl(") + 4:line.rindex(")")].split()
-    return [(float(t.rstrip("u")) * 1e-6, v) for t, v in zip(vals[::2], vals[1::2])]
-
-
-def _area(points):
-    pts = [(t, float(v)) for t, v in points]
-    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(pts, pts[1:]))
+sys.path.insert(0, str(ROOT / "tests"))
+from test_trim import _area, _pwl_points  # noqa: E402  the trim bench's deck readers
 
 
 # ---- the figure -------------------------------------------------------------------

@@ -1,49 +1,57 @@
 # CPU time of the benches in a CI run
 
-The clean-clone `.ci/run` of commit 6223533 with an empty HOME (`/usr/bin/time -v bash
-.ci/run`, 8 cores): exit 0, 26 minutes 11 s of wall time, 6963 s of user and 101 s of
-system time, 117.7 CPU-minutes in all, against the budget of 30 minutes and 180
-CPU-minutes. On a 2-core machine the same work comes to about an hour, inside CI's 120
-minutes. Each bench run's time below is read from that run's folders
+The clean-clone `.ci/run` of commit 4afc114 with an empty HOME (`/usr/bin/time -v bash
+.ci/run`, 8 cores, nothing else running): exit 0, 25 minutes 17 s of wall time, 9068 s of
+user and 146 s of system time, 153.6 CPU-minutes in all, against the budget of 30 minutes
+and 180 CPU-minutes. On a 2-core machine the same work comes to about 77 minutes, inside
+CI's 120. Each bench run's time below is read from that run's folders
 (`build/signoff/*/spec/BENCH/CORNER/` and `build/signoff/pisco/faults/*/run/spec/`): the
 time from the first file that signoff wrote in the run's folder to the last. ngspice
 runs on one thread, so that is the run's CPU time where it had a core to itself; with
-more runs than cores at once it is more, which is why the column adds up to 132
-minutes against the 118 of the whole run.
+more runs than cores at once it is more, which is why the column adds up to 162
+minutes against the 154 of the whole run.
 
 | bench | runs in the CI run | s a run (tt, ss_cold, ss_hot, ff_hot) | minutes in all |
 |---|---|---|---|
-| chan | 4 | 111, 113, 99, 120 | 7.4 |
-| cycle | ss_cold, ss_hot and 40 samples at ss_cold: 42 | ss_cold 57, ss_hot 53, samples up to 120 | 46.3 |
-| trim | 4 | 259, 258, 259, 273 | 17.5 |
-| sleep | 4 | 143, 169, 162, 177 | 10.8 |
-| sleep under the fault sleep_tail | 4 | 357, 357, 170, 321 | 20.1 |
-| phase | 4 | 43, 41, 41, 50 | 2.9 |
-| phase under the fault phase_gap | 4 | 63, 115, 172, 118 | 7.8 |
-| model | 4 | 76, 81, 57, 54 | 4.5 |
-| stab | 4 | 69, 59, 57, 60 | 4.1 |
-| noise | 4 | 32, 35, 33, 36 | 2.3 |
-| ota | 4 | 26, 26, 27, 27 | 1.7 |
-| ota under the fault cascode_tap | 4 | 71, 40, 57, 64 | 3.9 |
+| chan | 4 | 180, 147, 167, 171 | 11.1 |
+| cycle | ss_cold and ss_hot in both ranges, and 40 samples at ss_cold: 44 | ss_cold 80, ss_hot 73; range high 71, 64; samples up to 112 | 55.8 |
+| trim (with its range-high transient) | 4 | 375, 366, 353, 356 | 24.2 |
+| sleep, three sleeps (row wake) | 4 | 176, 170, 165, 191 | 11.8 |
+| sleep, first sleep alone (row sleep_idd) | 4 | 99, 117, 109, 98 | 7.0 |
+| sleep under the fault sleep_tail (one sleep) | 4 | 203, 203, 97, 197 | 11.7 |
+| phase | 4 | 48, 51, 42, 42 | 3.0 |
+| phase under the fault phase_gap | 4 | 80, 40, 90, 100 | 5.1 |
+| model | 4 | 128, 133, 126, 126 | 8.6 |
+| stab, range low | 4 | 96, 83, 80, 85 | 5.7 |
+| stab, range high (no test-cell loop) | 4 | 39, 47, 36, 35 | 2.6 |
+| noise, range low | 4 | 38, 33, 38, 36 | 2.4 |
+| noise, range high | 4 | 40, 29, 30, 35 | 2.3 |
+| ota | 4 | 32, 36, 29, 27 | 2.1 |
+| ota under the fault cascode_tap | 4 | 60, 30, 66, 83 | 4.0 |
+| chan under the fault range_inverted | 1 (row function_tt, tt) | 122 | 2.0 |
 | trimcap, and under the fault trim_bit | 4 and 4 | 1 to 5 | 0.3 |
-| ota_alone, cmfb_alone, flip_alone | 4 each | 5 to 32 | 2.6 |
-| sum of the runs | | | 132 |
+| ota_alone, cmfb_alone, flip_alone | 4 each | 1 to 36 | 2.8 |
+| sum of the runs | | | 162 |
 
-Not in the table: the unit tests (pytest, about 20 s), `make model-tb`, the layouts and
-their extraction (`make pex`, about 15 s), DRC and LVS of the drawn blocks (under a
-minute each), signoff's set-up of each configuration and each fault's copy, and the
-faults that rerun tests (trim_sign, trim_factor2, trim_garbled, model_x, a few seconds
-each). The first clean-clone run with the settled start (commit 593bbeb) took 21
-minutes and 95 CPU-minutes; it failed on one mismatch sample's settle check
-(`notes/ci-cm-steps.md`), and the cycle bench's runs at reltol 1e-4 since then cost
-about twice as much (23.9 minutes in all there, 46.3 here).
+The run's phases: the specification's rows from 0 to 17.6 minutes after signoff
+started, then the faults to 24.4 minutes, the longest chain of which was the fault
+sleep_tail's four runs, two at a time. Not in the table: the unit tests (pytest, about
+25 s), `make model-tb`, the layouts and their extraction (`make pex`, about 15 s), DRC
+and LVS of the drawn blocks (under a minute each), signoff's set-up of each
+configuration and each fault's copy, and the faults that rerun tests (trim_sign,
+trim_factor2, trim_garbled, model_x, a few seconds each).
 
-The clean-clone run of commit a37c337 (the same benches and cells; docs, notes and the
-10 ms record's deck changed) also exited 0 with SIGNOFF PASS for every configuration
-and a values.csv identical to 6223533's: 7090 s user and 112 s system, 120.0
-CPU-minutes; its 30 minutes of wall time include 19 minutes in which `make sleep-long`
-ran its two simulations beside it on the same 8 cores, so it is not a measure of CI
-alone.
+What the range added, against the run of 6223533 (26 minutes, 118 CPU-minutes, the
+table that this one replaces): the second bank and its switches in every channel run
+(about 13 % more time a run with one trim decoder for the four banks, 30 % with a
+decoder in each bank; `notes/range-sim-cost.md`); the range-high runs of cycle (2),
+stab (4) and noise (4), about 9 minutes; the trim bench's range-high transient, about
+1 minute a corner; the model bench's network deck in both ranges, about 1 minute a
+corner; the row sleep_idd's own runs with one sleep, 7 minutes, which shortened the
+fault sleep_tail from about 20 to 12 minutes of runs and its chain from 11.4 to 6.8
+minutes of wall time; the fault range_inverted, 2 minutes. Earlier CI runs: 6223533
+and a37c337, 118 and 120 CPU-minutes, values identical (the table of 6223533 is in
+this file's history).
 
 ## Single runs while the settled start was built
 
