@@ -9,7 +9,7 @@
 .subckt pisco_range pa pb pa2 pb2 vref range vdd vss
 
 * plate A switch, pa to pa2
-* pa is the summing node in integrate (vref - 0.14 V to vref) and the output in reset,
+* pa is the summing node in integrate (down to vref - 0.24 V) and the output in reset,
 * from full scale (0.31 to 1.31 V) back to vref: a transmission gate, the size of the
 * flip's pa-out reset pair (40 um n, 20 um p) so that bank 2's path adds no more than
 * the flip's own Ron x Cint, a few ns at ss_cold against a settling of about a us;
@@ -27,8 +27,8 @@ xmsb_p pb on_b pb2 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=16.5 as=19.
 
 * parking switches, range low
 * pa2 and pb2 to vref: they only ever sit at vref and carry no current but leakage, as the
-* trim array's parking switches (nfet 4 um, pfet 2 um); in range high they are off with
-* vref - 0.14 V to 1.31 V across them and the gate at its rail
+* trim array's parking switches (nfet 4 um, pfet 2 um); in range high they are off, gate
+* at its rail, with 0.5 V below vref to 1.31 V on the bank's side
 xmpa_n pa2 on_b vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpa_p pa2 on   vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpb_n pb2 on_b vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
