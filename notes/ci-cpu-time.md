@@ -41,6 +41,11 @@ and LVS of the drawn blocks (under a minute each), signoff's set-up of each
 configuration and each fault's copy, and the faults that rerun tests (trim_sign,
 trim_factor2, trim_garbled, model_x, a few seconds each).
 
+The clean-clone run of commit a3322b7 (docs, tests and a cell comment changed since
+4afc114) also exited 0 with SIGNOFF PASS for every configuration and a values.csv
+identical to 4afc114's: 24 minutes 51 s, 8885 s user and 140 s system, 150.4
+CPU-minutes.
+
 What the range added, against the run of 6223533 (26 minutes, 118 CPU-minutes, the
 table that this one replaces): the second bank and its switches in every channel run
 (about 13 % more time a run with one trim decoder for the four banks, 30 % with a
