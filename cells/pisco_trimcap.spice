@@ -1,11 +1,7 @@
-* pisco_trimcap: one bank of the channel's integration capacitor, 3.40 pF fixed plus a
-* binary 5-bit array of 40 fF units; MIM top plates on pa, the summing-node side. The bit
-* switches take the code's lines on4..on0 and their complements from pisco_trimdec,
-* which drives all four banks of the channel
-
 .subckt pisco_trimcap pa pb vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd vss
 
 * fixed part
+* MIM top plates on pa, the summing-node side
 * two 29 x 29 um plates: 2 fF/um2 x (29 + 0.15)^2 = 1.70 pF each at tt; large plates
 * keep to the area term, about -12 %/+13 % over the kit's cap corners
 xcfix1 pa pb sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -53,6 +49,7 @@ xcu4_14 pa b4 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcu4_15 pa b4 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * bit switches
+* gates on the bit lines from pisco_trimdec, shared by the channel's four banks
 * the on switch ties plate B to pb, which follows the output over 0.31 to 1.31 V:
 * transmission gates of 2^k um n and p, so every bit has the same Ron x C, about
 * 15 kohm x 40 fF a unit in the dead zone near 0.9 V at ss_cold. The parking switch

@@ -1,10 +1,7 @@
-* pisco_trimdec: the trim code's bit lines for the channel's four capacitor banks (each
-* side's first bank and, joined in range high, its second); on_k = t_k buffered, on_k_b
-* its complement, on the channel's supply
-
 .subckt pisco_trimdec t4 t3 t2 t1 t0 on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd vss
 
 * bit buffers
+* on_k = t_k buffered, on_k_b its complement, to all four banks
 * the code is static (set once by the trim, changed only in a reset), so minimum devices:
 * bit 4's lines carry 4 x 18 um of switch gate, about 0.1 pF, turned in a few ns
 xinv4_b t4    on4_b vdd vss pisco_trimdec_inv
