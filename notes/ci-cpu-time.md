@@ -44,7 +44,9 @@ trim_factor2, trim_garbled, model_x, a few seconds each).
 The clean-clone run of commit a3322b7 (docs, tests and a cell comment changed since
 4afc114) also exited 0 with SIGNOFF PASS for every configuration and a values.csv
 identical to 4afc114's: 24 minutes 51 s, 8885 s user and 140 s system, 150.4
-CPU-minutes.
+CPU-minutes. So did the run of a2b8aae (the range cells' comments moved beside their
+devices, the two fault patches regenerated): 24 minutes 6 s, 8644 s user and 137 s
+system, 146.4 CPU-minutes, values.csv identical.
 
 What the range added, against the run of 6223533 (26 minutes, 118 CPU-minutes, the
 table that this one replaces): the second bank and its switches in every channel run
