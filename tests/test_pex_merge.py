@@ -86,3 +86,57 @@ def test_refuses_empty_or_continued():
 def test_main_fails_on_missing_input(tmp_path):
     assert pm.main(["pex_merge.py", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+# a lone 29 x 29 um MIM drawn by the kit's generator and extracted by `signoff extract`
+# (Cw0 typed in from that run): 73.92 fF between the plates, of which 84.03 aF/um2 x
+# 28.61^2 um2 = 68.78 fF is the metal4 overlap through the plate
+LONE = """* mim_29, extracted by Magic
+.subckt mim_29 top bot
+X0 top bot sky130_fd_pr__cap_mim_m3_1 l=29 w=29
+Cw0 bot top 7.39225e-14
+Cw1 bot untied_substrate 1.72799e-14
+.ends mim_29
+"""
+
+
+def _caps(text):
+    return {ln.split()[0]: float(ln.split()[3]) for ln in text.splitlines() if ln.startswith("C")}
+
+
+def test_mim_overlap_known_answer():
+    out, taken = pm.remove_mim_overlap(LONE)
+    assert taken == pytest.approx(68.781e-15, rel=1e-3)
+    caps = _caps(out)
+    assert caps["Cw0"] == pytest.approx(5.141e-15, rel=2e-3)
+    assert caps["Cw1"] == pytest.approx(17.2799e-15)       # the bottom plate to substrate stays
+    assert pm.mim_overlap(4.32, 4.32) == pytest.approx(1.2975e-15, rel=1e-3)
+
+
+def test_mim_overlap_units_add_in_either_order():
+    # two unequal units between one pair, the capacitor's nets either way round
+    units = ("X0 pa b4 sky130_fd_pr__cap_mim_m3_1 l=4.32 w=4.32\n"
+             "X1 b4 pa sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n")
+    for cw in ("Cw3 pa b4 2e-14", "Cw3 b4 pa 2e-14"):
+        for body in (units, "".join(reversed(units.splitlines(True)))):
+            out, taken = pm.remove_mim_overlap(".subckt c pa b4\n" + body + cw + "\n.ends\n")
+            assert taken == pytest.approx(pm.mim_overlap(4.32, 4.32) + pm.mim_overlap(10, 10))
+            assert _caps(out)["Cw3"] == pytest.approx(20e-15 - taken)
+
+
+def test_mim_overlap_shorted_dummy_ignored():
+    text = ".subckt c vref\nX0 vref vref sky130_fd_pr__cap_mim_m3_1 l=4.32 w=4.32\nCw0 vref vss 1e-15\n.ends\n"
+    out, taken = pm.remove_mim_overlap(text)
+    assert taken == 0 and out == text
+
+
+@pytest.mark.parametrize("bad", [
+    LONE.replace("Cw0 bot top 7.39225e-14", "Cw0 bot top 3e-14"),        # less than the overlap
+    LONE.replace("Cw0 bot top 7.39225e-14\n", ""),                       # no capacitor across
+    LONE.replace("l=29 w=29", "l=29 w=29 m=2"),                          # a multiplier
+    LONE.replace("l=29", "l=2x9"),                                       # garbled size
+    LONE.replace("Cw1 bot untied_substrate", "Cw1 top bot"),             # two across one pair
+])
+def test_mim_overlap_refuses(bad):
+    with pytest.raises(pm.MergeError):
+        pm.remove_mim_overlap(bad)
