@@ -51,11 +51,15 @@ clean:
 
 # drawn blocks: each script places the kit's device generators and wires them, from
 # the project's root, and writes build/gds/CELL.gds; a Tcl error exits non-zero
-LAYOUTS := pisco_ota pisco_cmfb pisco_flip
+LAYOUTS := pisco_ota pisco_cmfb pisco_flip pisco_bias pisco_trimcap pisco_trimdec pisco_phase pisco_hold pisco_range
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# kept when made on the way to build/pex/ (signoff's layout keys and the faults'
+# rebuilds read them)
+.PRECIOUS: build/gds/%.gds
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds build/layout
@@ -68,7 +72,7 @@ build/gds/%.gds: layout/%.tcl
 # block (its LVS match first), with the parallel fingers merged by layout/pex_merge.py
 pex: $(LAYOUTS:%=build/pex/%.spice)
 
-build/pex/%.spice: build/gds/%.gds layout/pex_merge.py
+build/pex/%.spice: build/gds/%.gds layout/pex_merge.py cells/%.spice
 	@mkdir -p build/pex
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) layout/pex_merge.py build/extracted/$*.spice $@
@@ -192,7 +196,8 @@ pd-max:
 
 # the circuit fault that moves a figure of the model, shown outside CI: the model bench
 # at tt in a copy of the project (build/fault_model/: the tracked files and the built
-# layouts' netlists) with tests/faults/cascode_tap.patch applied; the copy's own run
+# layouts' netlists) with tests/faults/cascode_tap.patch applied and the bias block
+# extracted again; the copy's own run
 # folder is build/fault_model/build/signoff/pisco.sim.model/
 .PHONY: fault-model
 fault-model: pex
@@ -200,4 +205,5 @@ fault-model: pex
 	git ls-files -z | tar --null -T - -cf - | tar -xf - -C build/fault_model
 	cp -r build/pex build/gds build/fault_model/build/
 	cd build/fault_model && patch -p1 < tests/faults/cascode_tap.patch && \
+	  $(MAKE) -B build/gds/pisco_bias.gds build/pex/pisco_bias.spice && \
 	  $(SIGNOFF) sim signoff/pisco.toml model --corner tt --samples 0

@@ -68,6 +68,8 @@ xrngn pa_n pb_n pa2_n pb2_n vref range vdd 0 pisco_range
 xtrim2n pa2_n pb2_n vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 cw_pa_n pa_n 0 10f
 cw_pb_n pb_n 0 10f
+cw_pa2_n pa2_n 0 5f
+cw_pb2_n pb2_n 0 5f
 
 * side P (dummy)
 Vin_p in_p_h 0 dc {vdd/2} ac 0
@@ -84,6 +86,8 @@ xrngp pa_p pb_p pa2_p pb2_p vref range vdd 0 pisco_range
 xtrim2p pa2_p pb2_p vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 cw_pa_p pa_p 0 10f
 cw_pb_p pb_p 0 10f
+cw_pa2_p pa2_p 0 5f
+cw_pb2_p pb2_p 0 5f
 
 * the ac runs' operating points fall back on gmin stepping (118 of 131 at tt): noopiter
 * starts there, without the Newton attempt that fails first (tt: net.dat and net_high.dat

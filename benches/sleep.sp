@@ -9,10 +9,10 @@ PISCO sleep: supply current asleep and the cycles to a valid reading after each 
 * inside an integrate, 50.5 to 58 us later. sleeps (a row's `at`, 3 unless set) = 1 runs
 * the first alone and stops after its wake's readings, for the sleep current
 .param sleeps=3
-.param tb_en_fall1=86.5u tb_en_rise1=142u
-.param tb_en_fall2={sleeps==3 ? 186.5u : 3} tb_en_rise2={sleeps==3 ? 244.5u : 4}
-.param tb_en_fall3={sleeps==3 ? 286.5u : 5} tb_en_rise3={sleeps==3 ? 337u : 6}
-.param tstop={sleeps==3 ? 370u : 180u}
+.param tb_en_fall1=106.5u tb_en_rise1=162u
+.param tb_en_fall2={sleeps==3 ? 206.5u : 3} tb_en_rise2={sleeps==3 ? 264.5u : 4}
+.param tb_en_fall3={sleeps==3 ? 306.5u : 5} tb_en_rise3={sleeps==3 ? 357u : 6}
+.param tstop={sleeps==3 ? 390u : 200u}
 
 * code 15 = 01111
 Vb4 b4_src 0 0

@@ -5,8 +5,8 @@ PISCO sleep_long: a 10 ms sleep, the floating nodes' droop and the wake after it
 .param tb_ibias_kit=1 tb_settled=1
 
 * sleep
-* falls 1.5 us into the integrate of cycle 8, rises inside the reset of cycle 1009
-.param tb_en_fall1=86.5u tb_en_rise1=10.092m
+* falls 1.5 us into the integrate of cycle 10, rises inside the reset of cycle 1011
+.param tb_en_fall1=106.5u tb_en_rise1=10.112m
 
 * code 15 = 01111
 Vb4 b4_src 0 0
@@ -26,7 +26,7 @@ Iitest itest 0 0
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias) v(xchan.vcmfb) v(xchan.vbn_ref)
 .control
-tran 5n 10.13m 0 250n
+tran 5n 10.15m 0 250n
 wrdata sleep_long.dat v(outp) v(outn) v(vref) i(vsup) i(vibias) v(xchan.slp) v(trk) v(ibias) v(xchan.vcmfb) v(xchan.vbn_ref)
 .endc
 .end

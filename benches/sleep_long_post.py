@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pisco_meas as pm  # noqa: E402
 import sleep_post as sp  # noqa: E402
 
-SLEEPS = (("long", 86.5e-6, 10.092e-3),)
+SLEEPS = (("long", 106.5e-6, 10.112e-3),)
 COLUMNS = sp.COLUMNS + ["vcmfb", "vbn_ref"]
 
 

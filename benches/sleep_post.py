@@ -10,12 +10,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pisco_meas as pm  # noqa: E402
 
 PERIOD = 10e-6
-WARMUP = 6                            # cycles 0..5 from the settled start
-STEADY = (6, 7)                       # the two readings before the first sleep
+WARMUP = 8                            # cycles 0..7 from the settled start (notes/sleep-warm-up.md)
+STEADY = (8, 9)                       # the two readings before the first sleep
 SLEEPS = (                            # (enable falls, enable rises), as the deck sets them
-    ("reset", 86.5e-6, 142e-6),
-    ("before_fall", 186.5e-6, 244.5e-6),
-    ("integrate", 286.5e-6, 337e-6),
+    ("reset", 106.5e-6, 162e-6),
+    ("before_fall", 206.5e-6, 264.5e-6),
+    ("integrate", 306.5e-6, 357e-6),
 )
 READS = 3                             # integrates read after each wake
 TOL = 1e-3                            # 0.1 % of the 1.0 V full scale

@@ -1,6 +1,3 @@
-* pisco_bias: the PISCO OTA's bias voltages from the chip's 10 uA reference
-* replicas of the OTA's devices at fixed fractions of their current; no self-biased loop
-
 .subckt pisco_bias ibias vbp vbpc vbnc vbn_ref slp slpb vdd vss
 
 * input switch
@@ -14,8 +11,9 @@ xmsw_n ibias slpb ibias_i vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=
 xmsw_p ibias slp  ibias_i vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input branch
-* 10 uA from the pin: a quarter-scale OTA sink (72/3 at 40 uA); its gate is vbn_ref, the
-* level at which a sink carries its 40 uA
+* the OTA's bias voltages from replicas of its devices at fixed fractions of their
+* current, no self-biased loop; 10 uA from the pin: a quarter-scale OTA sink (72/3 at
+* 40 uA); its gate is vbn_ref, the level at which a sink carries its 40 uA
 * n_in floats in sleep between xmin and xmcin, both off
 xmin n_in ibias_i vss vss sky130_fd_pr__nfet_01v8 w=18 l=3 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * the OTA's NMOS cascode at its own 10 uA (186/3.5), so that xmin sits at the sinks' Vds;
@@ -74,11 +72,4 @@ xmoff_in  ibias_i slp  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 xmoff_bnc vbnc    slp  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmoff_bp  vbp     slpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmoff_bpc vbpc    slpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* estimated wire loads
-cw_vbp   vbp   vss 40f   $ estimate: to the OTA's tail and sources and the side-N test cell, about 400 um
-cw_vbpc  vbpc  vss 15f   $ estimate
-cw_vbnc  vbnc  vss 15f   $ estimate
-cw_vbnr  vbn_ref vss 10f $ estimate: to the CMFB
-cw_ib    ibias vss 10f   $ estimate
 .ends pisco_bias

@@ -40,7 +40,7 @@ xtrim2p pa2_p pb2_p vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd v
 * about 0.1 fF/um of metal2 over field plus via stacks; lengths from the block plan
 cw_pd    pd    vss 8f    $ OTA inn to flip N, about 60 um
 cw_dmy   dmy   vss 8f    $ OTA inp to flip P, matched route
-cw_outp  outp  vss 25f   $ OTA to flip N, CMFB and the output pin, about 200 um
+cw_outp  outp  vss 25f   $ OTA to flip N, CMFB, the hold and the output pin, about 200 um
 cw_outn  outn  vss 25f   $ matched to outp
 cw_vcmfb vcmfb vss 5f    $ CMFB to OTA sink gates
 cw_ph    phr   vss 30f   $ each phase line runs to both flips and the CMFB, about 300 um
@@ -51,10 +51,19 @@ cw_pi    phi   vss 30f
 cw_pib   phib  vss 30f
 cw_slp   slp   vss 20f   $ to the bias block and the hold gates, about 200 um
 cw_slpb  slpb  vss 20f
+cw_vbp   vbp   vss 40f   $ bias block to the OTA's tail and sources and flip N's test cell, about 400 um
+cw_vbpc  vbpc  vss 15f   $ bias block to the OTA's PMOS cascodes, about 150 um
+cw_vbnc  vbnc  vss 15f   $ bias block to the OTA's NMOS cascodes
+cw_vbnr  vbn_ref vss 10f $ bias block to the CMFB, about 100 um
+cw_ib    ibias vss 10f   $ the pin to the bias block
 cw_pa_n  pa_n  vss 10f   $ flip N's pa to the range switches beside bank 2, about 100 um
 cw_pb_n  pb_n  vss 10f
 cw_pa_p  pa_p  vss 10f   $ matched to side N
 cw_pb_p  pb_p  vss 10f
+cw_pa2_n pa2_n vss 5f    $ range switches to bank 2's plates, about 50 um a side
+cw_pb2_n pb2_n vss 5f
+cw_pa2_p pa2_p vss 5f
+cw_pb2_p pb2_p vss 5f
 cw_range range vss 20f   $ the range line to both sides' switches, about 200 um
 cw_on4   on4   vss 20f   $ each bit line to the four banks, about 200 um
 cw_on3   on3   vss 20f

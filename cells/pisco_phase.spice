@@ -1,7 +1,6 @@
-* pisco_phase: non-overlapping phases from clk (high = reset), the ADC's track signal and sleep's rest
-* the gaps come from long-channel delay pairs, and each feedback is taken from a driven line
-
 .subckt pisco_phase clk enable phr phrb phe pheb phi phib trk slp slpb vdd vss
+* non-overlapping phases from clk (high = reset), the ADC's track signal and sleep's rest;
+* the gaps come from long-channel delay pairs, and each feedback is taken from a driven line
 * every short pfet here is L = 0.18 um and 1.2 times the width it would have at 0.15 um:
 * in sleep the off ones leak 1.2 nA/um at ff, 70 C against 29 nA/um at 0.15 um, where the
 * block alone drew 1.25 uA against the channel's 1 uA limit (notes/phase-sleep-leakage.md)
@@ -9,20 +8,20 @@
 * clock input
 * local buffer on the block's own supply; clk arrives through 1 kohm with 2 ns edges, so
 * short devices keep the pin near 3 fF, p about twice n for equal edges
-xin_b  clk   ck_b  vdd vss pisco_phase_inv wn=0.84 wp=2.02
-xin    ck_b  ck    vdd vss pisco_phase_inv wn=0.84 wp=2.02
-* ck_late is ck an L = 1 pair later and ck_low = not (ck or ck_late): at clk rising the
+xin_b  clk   ck_b  vdd vss pisco_phase_inv
+xin    ck_b  ck    vdd vss pisco_phase_inv
+* ck_late is ck a short pair later and ck_low = not (ck or ck_late): at clk rising the
 * rest latch's armed half closes with ck and its awake half opens only with ck_late,
 * once ck_b is low; at clk falling the awake half closes with ck and the armed half
 * opens only after ck_late: the two halves are never open together
-xdly_ck ck ck_late vdd vss pisco_phase_dly2 ll=1
+xdly_ck ck ck_late vdd vss pisco_phase_dly_short
 * the pfets' middle node floats while clk is high, asleep or not
 xnor_ck ck ck_late ck_low vdd vss pisco_phase_nor2
 
 * enable input
 * enable arrives through 1 kohm with 2 ns edges, asynchronous to clk; minimum gates
-xen_b  enable en_b vdd vss pisco_phase_inv wn=0.42 wp=1.01
-xen    en_b   en   vdd vss pisco_phase_inv wn=0.42 wp=1.01
+xen_b  enable en_b vdd vss pisco_phase_inv_small
+xen    en_b   en   vdd vss pisco_phase_inv_small
 
 * rest latch
 * armed is set while clk is low (ck_low high) with enable high and held through clk
@@ -34,17 +33,18 @@ xawake en ck ck_late armed awake rest vdd vss pisco_phase_awake
 
 * rest forcing
 * force holds the nor pair's clock at its reset level. In reset (rst_raw high) it
-* follows rest at once; once an integrate has begun it waits for phi_later, L = 1, 2 and
-* 1 pairs after trk's own delayed phi, so that trk and phi stay closed at least a gap and
-* the rest is entered with the gaps of a clk rise; rst_raw rises before phi_later falls
+* follows rest at once; once an integrate has begun it waits for phi_later, a short, a
+* long and a short pair after trk's own delayed phi, so that trk and phi stay closed at
+* least a gap and the rest is entered with the gaps of a clk rise; rst_raw rises before
+* phi_later falls
 xforce  rest rst_raw phi_later force_b vdd vss pisco_phase_oai21
-xdly_l1 phi_late phi_l3 vdd vss pisco_phase_dly2 ll=1
-xdly_l2 phi_l3 phi_l4 vdd vss pisco_phase_dly2 ll=2
-xdly_l3 phi_l4 phi_later vdd vss pisco_phase_dly2 ll=1
+xdly_l1 phi_late phi_l3 vdd vss pisco_phase_dly_short
+xdly_l2 phi_l3 phi_l4 vdd vss pisco_phase_dly_long
+xdly_l3 phi_l4 phi_later vdd vss pisco_phase_dly_short
 * ckg = ck or force, a nand of ck_b and force_b; the nfets' middle node floats while clk
 * is high in sleep
 xckg   ck_b force_b ckg vdd vss pisco_phase_nand2
-xckg_b ckg ckg_b vdd vss pisco_phase_inv wn=0.84 wp=2.02
+xckg_b ckg ckg_b vdd vss pisco_phase_inv
 
 * cross-coupled nor pair
 * rst_raw falls as soon as ckg falls and rises only after phi has opened (fbi low);
@@ -59,66 +59,66 @@ xnor_i ckg   fbr   int_raw vdd vss pisco_phase_nor2
 xspl_e rst_raw phe pheb vdd vss pisco_phase_drv
 
 * reset phr
-* the unity-gain short and plate A's switch to the output; one L = 2 pair after rst_raw,
+* the unity-gain short and plate A's switch to the output; one long pair after rst_raw,
 * so phr opens at least 3 ns after phe
-xdly_r1 rst_raw rst_d1 vdd vss pisco_phase_dly2 ll=2
+xdly_r1 rst_raw rst_d1 vdd vss pisco_phase_dly_long
 xspl_r  rst_d1  phr phrb vdd vss pisco_phase_drv
-* phr itself, one L = 1 pair later, releases the integrate NOR
-xdly_fr phr fbr vdd vss pisco_phase_dly2 ll=1
+* phr itself, one short pair later, releases the integrate NOR
+xdly_fr phr fbr vdd vss pisco_phase_dly_short
 
 * integrate phi
-* an L = 2 and an L = 1 pair after int_raw: trk falls at least 3 ns before phi opens,
+* a long and a short pair after int_raw: trk falls at least 3 ns before phi opens,
 * and the phr-to-phi gap gains the same delay
-xdly_i1 int_raw int_d1 vdd vss pisco_phase_dly2 ll=2
-xdly_i2 int_d1  int_d2 vdd vss pisco_phase_dly2 ll=1
+xdly_i1 int_raw int_d1 vdd vss pisco_phase_dly_long
+xdly_i2 int_d1  int_d2 vdd vss pisco_phase_dly_short
 xspl_i  int_d2  phi phib vdd vss pisco_phase_drv
-* phi itself through an L = 2 and an L = 1 pair releases the reset NOR: this delay is the
+* phi itself through a long and a short pair releases the reset NOR: this delay is the
 * gap from phi opening to phe and phr closing at clk rising
-xdly_fi1 phi fbi1 vdd vss pisco_phase_dly2 ll=2
-xdly_fi2 fbi1 fbi vdd vss pisco_phase_dly2 ll=1
+xdly_fi1 phi fbi1 vdd vss pisco_phase_dly_long
+xdly_fi2 fbi1 fbi vdd vss pisco_phase_dly_short
 
 * track signal
-* trk = int_raw and phi delayed: rises an L = 2 and two L = 1 pairs after phi closes,
+* trk = int_raw and phi delayed: rises a long and two short pairs after phi closes,
 * falls with int_raw, before phi's own delayed path opens it
-xdly_t1 phi phi_l1 vdd vss pisco_phase_dly2 ll=2
-xdly_t2 phi_l1 phi_l2 vdd vss pisco_phase_dly2 ll=1
-xdly_t3 phi_l2 phi_late vdd vss pisco_phase_dly2 ll=1
+xdly_t1 phi phi_l1 vdd vss pisco_phase_dly_long
+xdly_t2 phi_l1 phi_l2 vdd vss pisco_phase_dly_short
+xdly_t3 phi_l2 phi_late vdd vss pisco_phase_dly_short
 * in sleep int_raw and phi_late are low and the nfets' middle node floats between them
 xnand_t int_raw phi_late trk_b vdd vss pisco_phase_nand2
-* about 10 fF of ADC switch gates plus the pin wire: 1 um n, 2.4 um p
-xtrk   trk_b trk vdd vss pisco_phase_inv wn=1 wp=2.4
+xtrk   trk_b trk vdd vss pisco_phase_inv_trk
 
 * sleep lines
-* slp = force with phe and phr closed (pheb, phrb low), an L = 1 pair later: it rises
+* slp = force with phe and phr closed (pheb, phrb low), a short pair later: it rises
 * only once both switches are fully closed (their loaded lines cross a fraction of a ns
 * after the complements) and falls soon after rest ends at the clk rise. About 10 um of
 * bias gates, 24 um of hold gates and 20 fF of wire a line: a phase driver, slp and slpb
 * together
 xslp   force_b pheb phrb sleep_in vdd vss pisco_phase_nor3
-xdly_s sleep_in sleep_late vdd vss pisco_phase_dly2 ll=1
+xdly_s sleep_in sleep_late vdd vss pisco_phase_dly_short
 xspl_s sleep_late slp slpb vdd vss pisco_phase_drv
 
-* wire loads, estimates until drawn
-* about 0.1 fF/um of metal1/metal2; the block is about 60 x 40 um
-cw_ck     ck      vss 2f    $ to the rest latch, about 20 um
-cw_ckb    ck_b    vss 3f    $ to ck's buffer and the clock gate
-cw_ckg    ckg     vss 2f
-cw_ckgb   ckg_b   vss 2f
-cw_force  force_b vss 3f    $ to the clock gate and the sleep lines
-cw_rest   rest    vss 2f
-cw_rst    rst_raw vss 2f
-cw_int    int_raw vss 3f    $ also runs to the trk NAND
-cw_fbr    fbr     vss 2f
-cw_fbi    fbi     vss 3f    $ across the block, about 30 um
-cw_trk    trk     vss 5f    $ to the block's edge, about 50 um (the pin wire is the top's)
 .ends pisco_phase
 
-* inverter
-.subckt pisco_phase_inv a y vdd vss wn=0.42 wp=1.01
-* short; wn and wp from the instance, p about 2.4 times n for about equal edges
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.18 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* inverters, one subcircuit a size: netgen, which signoff's LVS runs, takes a
+* subcircuit's default parameters and not an instance's, so the sizes are written out
+.subckt pisco_phase_inv a y vdd vss
+* clock input and the clock gate: short devices keep the pin near 3 fF; p about 2.4
+* times n (2.02 um at L = 0.18 um) for about equal edges
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.02 l=0.18 ad=0.586 as=0.586 pd=4.62 ps=4.62
 .ends pisco_phase_inv
+
+.subckt pisco_phase_inv_small a y vdd vss
+* enable input, asynchronous to clk: minimum gates
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6
+.ends pisco_phase_inv_small
+
+.subckt pisco_phase_inv_trk a y vdd vss
+* trk's output: about 10 fF of ADC switch gates plus the pin wire, 1 um n, 2.4 um p
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38
+.ends pisco_phase_inv_trk
 
 * two-input nor
 .subckt pisco_phase_nor2 a b y vdd vss
@@ -206,16 +206,29 @@ xmnb y  b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xmnc y  c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends pisco_phase_nor3
 
-* delay pair
-.subckt pisco_phase_dly2 a y vdd vss ll=1
-* two inverters of channel length ll, 0.42 um n and 0.84 um p: the drive falls as 1/ll
-* and the next gate's load rises as ll, so the delay goes as ll^2 and follows channel
-* length more than the process corner, unlike minimum-length gates
-xmn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ll} ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l={ll} ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmn2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ll} ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l={ll} ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends pisco_phase_dly2
+* delay pairs, one subcircuit a channel length (as the inverters, for netgen)
+.subckt pisco_phase_dly_short a y vdd vss
+* two inverters of channel length 0.8 um, 0.42 um n and 0.84 um p: the drive falls as 1/L
+* and the next gate's load rises as L, so the delay goes as L^2 and follows channel
+* length more than the process corner, unlike minimum-length gates. L = 0.8 um, not the
+* 1 um of the schematic before the layout: drawn, each pair carries about 4 fF of
+* wiring on its middle node and 5 to 15 fF on its output, which made the extracted
+* generator's gaps about 40 % longer (6.9 against 4.9 ns at tt); at 0.8 and 1.6 um the
+* extracted gaps read as the 1 and 2 um schematic's (notes/layout-phase-delay-wiring.md)
+xmn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends pisco_phase_dly_short
+
+.subckt pisco_phase_dly_long a y vdd vss
+* the same pair at L = 1.6 um (2 um before the layout, as the short pair), about four
+* times the delay
+xmn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends pisco_phase_dly_long
 
 * phase and complement drivers
 .subckt pisco_phase_drv a ph ph_b vdd vss

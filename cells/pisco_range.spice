@@ -33,12 +33,6 @@ xmpb_p pb2 on   vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * on_b = not range, on = range buffered, each on about 0.3 pF of switch gate
 xinv_b range on_b vdd vss pisco_range_inv
 xinv   on_b  on   vdd vss pisco_range_inv
-
-* estimated wire loads
-cw_on   on   vss 5f  $ estimate: the gate line along the switches, about 50 um
-cw_onb  on_b vss 5f  $ estimate
-cw_pa2  pa2  vss 5f  $ estimate: to bank 2's top plates, about 50 um of metal2
-cw_pb2  pb2  vss 5f  $ estimate: to bank 2's bottom plates
 .ends pisco_range
 
 * range buffer inverter

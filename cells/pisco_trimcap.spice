@@ -75,21 +75,5 @@ xmon0_n  b0 on0   pb   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmon0_p  b0 on0_b pb   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpk0_n  b0 on0_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpk0_p  b0 on0   vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* plate and wire loads, estimates until drawn
-* bottom plate (metal3) to substrate about 0.035 fF/um2 plus 0.04 fF/um of edge: 68 fF
-* for the fixed plates on pb, 1.3 fF a unit on its bit node
-cbp_fix pb vss 68f
-cbp_b4  b4 vss 22f
-cbp_b3  b3 vss 11f
-cbp_b2  b2 vss 5.4f
-cbp_b1  b1 vss 2.7f
-cbp_b0  b0 vss 1.3f
-* top plate (metal4) and its straps, a few fF a pF
-ctp_pa  pa vss 10f
-* about 100 um of metal2/metal3 across the array at 0.1 fF/um
-cw_pa   pa vss 10f
-cw_pb   pb vss 10f
-cw_vref vref vss 10f
 .ends pisco_trimcap
 

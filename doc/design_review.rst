@@ -265,10 +265,16 @@ budget; *minor* a case that leaves every row met but hides a failure.
        extraction of the drawn CMFB puts about 14 fF from vcmfb to each output
        beside the 0.3 pF Cc).
      - minor
-     - No change: Cc and Cs of the CMFB grow alike, so their ratio holds; the
-       integration capacitors are in the trim arrays, which stay schematic, so
-       no gain row depends on it until they are drawn.
-     - Row ``cm_err`` of ``pisco_cmfb``; rows ``pm_cm`` and ``cm_mc``.
+     - Counted twice: lone plates drawn by the kit's generator and extracted
+       carry 84 aF/um2 across them (the tech file's metal4-over-metal3
+       overlap, since it puts capm on the metal3 plane), although the capm,
+       on the top plate's net, stands between the two metals and the model
+       holds the whole plate capacitance. ``make pex`` takes that overlap out
+       of each MIM's plate-to-plate capacitance (``layout/pex_merge.py``), and
+       fails where less is there; the edge terms stay
+       (``notes/layout-mim-overlap.md``).
+     - ``tests/test_pex_merge.py``; rows ``gain_trim``, ``trim_path``,
+       ``range_gain`` and ``model_gain`` with the banks extracted.
    * - M1
      - The model's gain must follow the transistors within 0.5 %, but the trim
        array alone misses the flip network's stray capacitance across Cint

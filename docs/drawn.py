@@ -15,7 +15,8 @@ from pathlib import Path
 from results import write_table
 
 BEGIN, END = "<!-- drawn:begin -->", "<!-- drawn:end -->"
-BLOCKS = ["pisco_ota", "pisco_cmfb", "pisco_flip"]
+BLOCKS = ["pisco_ota", "pisco_cmfb", "pisco_flip", "pisco_bias", "pisco_trimcap", "pisco_trimdec",
+          "pisco_phase", "pisco_hold", "pisco_range"]
 CHECKS = ["drc", "lvs", "pex", "spec", "faults"]
 
 
@@ -43,21 +44,28 @@ def block_row(run_dir, name):
     except (KeyError, TypeError, ValueError) as exc:
         raise DrawnError(f"{name}: area or wiring figure missing or garbled: {exc}") from exc
     rows = [ln for ln in table[2:] if ln.startswith("|")]
-    if len(table) < 3 or not table[0].startswith("| Row") or len(rows) != 1:
-        raise DrawnError(f"{name}: expected one row in its spec table")
-    cells = [c.strip() for c in rows[0].strip("|").split("|")]
-    if len(cells) != 8:
-        raise DrawnError(f"{name}: unreadable spec row: {rows[0]}")
-    row, limit, worst, unit, where = cells[:5]
+    if len(table) < 3 or not table[0].startswith("| Row") or not rows:
+        raise DrawnError(f"{name}: no row in its spec table")
     verdict = report.get("verdict")
     if not verdict:
         raise DrawnError(f"{name}: the report has no verdict")
-    return (f"| {name} | {area:.0f} | {wiring:.0f} | {status['drc']} | {status['lvs']} | "
-            f"{row} | {limit} | {worst} {unit} ({where}) | {status['faults']} | {verdict} |")
+    lines = []
+    for k, line in enumerate(rows):
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if len(cells) != 8:
+            raise DrawnError(f"{name}: unreadable spec row: {line}")
+        row, limit, worst, unit, where = cells[:5]
+        if k == 0:
+            lines.append(f"| {name} | {area:.0f} | {wiring:.0f} | {status['drc']} | {status['lvs']} | "
+                         f"{row} | {limit} | {worst} {unit} ({where}) | {status['faults']} | {verdict} |")
+        else:
+            # a block's further rows: its own line, the block's columns left empty
+            lines.append(f"| | | | | | {row} | {limit} | {worst} {unit} ({where}) | | |")
+    return "\n".join(lines)
 
 
 def table(run_dir):
-    head = ["| Block | Area (um2) | Wiring (fF) | DRC | LVS | Row of the block alone (extracted) "
+    head = ["| Block | Area (um2) | Wiring (fF) | DRC | LVS | Rows of the block alone (extracted) "
             "| Limit | Worst | Faults | Verdict |",
             "|---|---|---|---|---|---|---|---|---|---|"]
     return "\n".join(head + [block_row(run_dir, b) for b in BLOCKS])

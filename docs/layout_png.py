@@ -12,7 +12,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["pisco_ota", "pisco_cmfb", "pisco_flip"]
+CELLS = ["pisco_ota", "pisco_cmfb", "pisco_flip", "pisco_bias", "pisco_trimcap", "pisco_trimdec",
+         "pisco_phase", "pisco_hold", "pisco_range"]
 SIDE = 800
 
 

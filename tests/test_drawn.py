@@ -55,7 +55,15 @@ def test_refuses_missing_or_odd_table(tmp_path):
     with pytest.raises(drawn.DrawnError):
         drawn.block_row(tmp_path, "pisco_ota")
     with pytest.raises(drawn.DrawnError):
-        drawn.block_row(_run(tmp_path, table=TABLE + TABLE.splitlines()[2] + "\n"), "pisco_ota")
+        drawn.block_row(_run(tmp_path, table="\n".join(TABLE.splitlines()[:2]) + "\n"), "pisco_ota")
     with pytest.raises(drawn.DrawnError):
         (tmp_path / "pisco_ota" / "spec" / "table.md").write_text("garbage\n")
         drawn.block_row(tmp_path, "pisco_ota")
+
+
+def test_two_rows_in_their_order(tmp_path):
+    second = "| Step max | at most 60 | 49.5 | fF | ss_cold | 37.1 | 49.5 | met |\n"
+    lines = drawn.block_row(_run(tmp_path, table=TABLE + second), "pisco_ota").splitlines()
+    assert lines[0].startswith("| pisco_ota | 13057 | 1610 | pass | pass | Gain alone | at least 73 | ")
+    assert lines[1] == "| | | | | | Step max | at most 60 | 49.5 fF (ss_cold) | | |"
+    assert len(lines) == 2

@@ -414,14 +414,14 @@ def test_wake_series_known_answer(tmp_path):
     path = tsp.write(tmp_path, *tsp.waves(first_off_mv=(5.0, None, None)))
     s = plots.wake_series(path)
     assert s["wake_cycles"] == 2
-    assert s["counted"] == 15
-    k = s["cycles"].index(15)
+    assert s["counted"] == 17
+    k = s["cycles"].index(17)
     assert s["reads_mv"][k] == pytest.approx(5.0, abs=0.01)
     assert s["reads_mv"][k + 1] == pytest.approx(0.0, abs=0.01)
     # the integrates read while asleep read nothing, about a full scale below the steady one
-    assert s["reads_mv"][s["cycles"].index(10)] == pytest.approx(-1000.0, abs=2.0)
-    assert s["fall_us"] == pytest.approx(86.5) and s["rise_us"] == pytest.approx(142.0)
-    assert s["t_us"][0] >= 60.0 and s["t_us"][-1] <= 180.0 + 1e-6
+    assert s["reads_mv"][s["cycles"].index(12)] == pytest.approx(-1000.0, abs=2.0)
+    assert s["fall_us"] == pytest.approx(106.5) and s["rise_us"] == pytest.approx(162.0)
+    assert s["t_us"][0] >= 80.0 and s["t_us"][-1] <= 200.0 + 1e-6
 
 
 def test_wake_series_refuses_a_dead_run(tmp_path):

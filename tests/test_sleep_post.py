@@ -21,7 +21,7 @@ def waves(first_off_mv=None, idd_sleep_ua=(0.3, 0.3, 0.3), trk_in_rest=False, re
           cm_after_wake_mv=0.0):
     """A channel as the bench sees it: full-scale readings, three sleeps; the first
     reading after each wake off by first_off_mv[i] mV (None: on target)."""
-    t = np.arange(0, 370e-6 + 1e-12, 25e-9)
+    t = np.arange(0, 390e-6 + 1e-12, 25e-9)
     n = np.floor(t / T + 1e-9)
     phase = t - n * T
     asleep = np.zeros_like(t, dtype=bool)
@@ -180,7 +180,7 @@ def test_sleeps_of_the_run():
 def test_deck_runs_one_or_three_sleeps():
     text = open(os.path.join(HERE, "..", "benches", "sleep.sp")).read()
     assert re.search(r"^\.param sleeps=3$", text, re.M)
-    assert re.search(r"^\.param tstop=\{sleeps==3 \? 370u : 180u\}$", text, re.M)
+    assert re.search(r"^\.param tstop=\{sleeps==3 \? 390u : 200u\}$", text, re.M)
     # one sleep: the first wake's last reading ends before the stop time
     c0 = sp.first_counted(sp.SLEEPS[0][2])
-    assert (c0 + sp.READS) * T <= 180e-6 + 1e-12
+    assert (c0 + sp.READS) * T <= 200e-6 + 1e-12
