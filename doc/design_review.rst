@@ -10,8 +10,9 @@ they were built, with hand calculations and no simulation), and the cases found
 while the OTA, the CMFB and the flip network were drawn (L1 to L6), while the
 real-number model and its bench were built (M1 to M4), and the review of the plan for
 the power-down mode, the second range and the drawn macro (P1 to P6, P4 being the
-range's), with the cases found while the power-down mode was built (S1 to S4) and
-while the range was built (S5, S6). Each row gives
+range's), with the cases found while the power-down mode was built (S1 to S4),
+while the range was built (S5, S6) and while the rest of the leaves were drawn
+(L7 to L10). Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Figures stand in the README's table of results, which names
 the run that made them; a row of this table names the row or test that holds the
@@ -427,4 +428,39 @@ budget; *minor* a case that leaves every row met but hides a failure.
      - The planted range fault is the range line inverted, which the 4 pC reading
        catches with a measured figure (``notes/range-fault-plate-a.md``).
      - Fault ``range_inverted``, caught by row ``function_tt``.
-
+   * - L7
+     - Drawn at L = 1 and 2 um as the schematic, the phase generator's delay pairs
+       ran about 40 % slow: each pair's middle node and output carry 4 to 15 fF of
+       their own pads, drops and tracks against about 7 fF of gate. The gaps grew
+       from 4.9 to 6.9 ns at tt, out of what the schematic showed.
+     - minor
+     - The pairs are drawn at L = 0.8 and 1.6 um in schematic and layout alike, so
+       that the extracted gaps read as designed; the schematic alone now
+       under-reads them (2.66 ns at ff_hot), so the channel is judged on the
+       extraction only (``notes/layout-phase-delay-wiring.md``).
+     - Rows ``phase_gap``, ``pulse_min``, ``trk_after_phi``, ``trk_before_phi`` and
+       ``gap`` of ``pisco_phase``.
+   * - L8
+     - ``netgen`` takes a subcircuit's default parameters, not an instance's: the
+       phase generator's inverters and delay pairs, written with ``wn``, ``wp`` and
+       ``ll``, could not match their layout.
+     - minor
+     - One subcircuit a size, the same devices (``notes/layout-phase-subckt-params.md``).
+     - LVS of ``pisco_phase``.
+   * - L9
+     - With the phase generator drawn, the sleep bench's settled start still moved the
+       common mode 51 uV over its sixth warm-up cycle at ff_hot (bound 50 uV), and
+       rows ``sleep_idd`` and ``wake`` gave no figure there.
+     - moderate
+     - Eight warm-up cycles in the sleep bench; the bound stays
+       (``notes/sleep-warm-up.md``).
+     - Rows ``sleep_idd`` and ``wake`` at ff_hot.
+   * - L10
+     - Once every leaf is extracted, a circuit fault that patches a cell alone makes
+       that block's extraction disagree with its schematic, and signoff refuses the
+       netlist: the row is not measured, which is no catch.
+     - moderate
+     - Each circuit fault patches the cell and its layout script alike, and its
+       ``build`` rebuilds and extracts that block again (``make -B``).
+     - Faults ``trim_bit``, ``cascode_tap``, ``phase_gap``, ``sleep_tail`` and
+       ``range_inverted``.

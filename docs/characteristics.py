@@ -22,8 +22,8 @@ from results import write_table  # noqa: E402
 
 BEGIN, END = "<!-- characteristics:begin -->", "<!-- characteristics:end -->"
 CHAN = "extracted (1)"
-LEGEND = ("(1) The OTA, the CMFB and the flip network extracted from their layouts; the bias "
-          "block, the trim arrays and their decoder, the range switches and the phase generator from their schematics.")
+LEGEND = ("(1) Every block extracted from its layout (make pex); the wiring between the blocks "
+          "from the estimates in cells/pisco_chan.spice.")
 # (row, characteristic, conditions, source), in the datasheet's order
 ROWS = [
     ("function", "Output for 4 pC, code 15, untrimmed", "each corner", CHAN),
@@ -43,13 +43,13 @@ ROWS = [
     ("wake", "Integrates after a wake to a valid reading", "each corner, worst of three wake times, 0.8 uA of ambient light", CHAN),
     ("amb_err", "2 pC reading on 0.2 uA of ambient light", "each corner, against no ambient", CHAN),
     ("trim_path", "Test path against photodiode path, code 15", "1.8 V, 27 C", CHAN),
-    ("ota_gain", "OTA open-loop gain", "outputs at vref + 20 mV, with its bias", "extracted OTA, schematic bias"),
-    ("trim_step_min", "Trim step, smallest", "codes 0 to 31", "schematic (trim array)"),
-    ("trim_step_max", "Trim step, largest", "codes 0 to 31", "schematic (trim array)"),
-    ("phase_gap", "Non-overlap gap of the phases", "each corner", "schematic (phase generator)"),
-    ("trk_after_phi", "trk rise after phi closes", "each corner", "schematic (phase generator)"),
-    ("trk_before_phi", "trk fall before phi opens", "each corner", "schematic (phase generator)"),
-    ("pulse_min", "Shortest phase pulse", "each corner, enable moved across both clk edges", "schematic (phase generator)"),
+    ("ota_gain", "OTA open-loop gain", "outputs at vref + 20 mV, with its bias", "extracted OTA and bias"),
+    ("trim_step_min", "Trim step, smallest", "codes 0 to 31", "extracted (trim array)"),
+    ("trim_step_max", "Trim step, largest", "codes 0 to 31", "extracted (trim array)"),
+    ("phase_gap", "Non-overlap gap of the phases", "each corner", "extracted (phase generator)"),
+    ("trk_after_phi", "trk rise after phi closes", "each corner", "extracted (phase generator)"),
+    ("trk_before_phi", "trk fall before phi opens", "each corner", "extracted (phase generator)"),
+    ("pulse_min", "Shortest phase pulse", "each corner, enable moved across both clk edges", "extracted (phase generator)"),
     ("range_gain", "Range high: gain error", "8 pC, the range-low trim code held over supply and temperature", CHAN),
     ("range_settling", "Range high: settling to 0.1 % of full scale", "ss, 1.62 V, 0 C and 70 C", CHAN),
     ("range_pm", "Range high: phase margin, differential loop", "each corner, worse of reset and integrate", CHAN),

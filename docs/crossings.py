@@ -18,7 +18,9 @@ BENCHES = {
 }
 CORNERS = ["ff_lowv_hot", "ss_cold_caplow", "ff_hot_caphigh", "sf_cold", "sf_hot",
            "fs_cold", "fs_hot"]
-ROW = re.compile(r"^row (\S+), (met|missed) on the (\w+)")
+# "row NAME, met: ..." with every block extracted, "row NAME, met on the schematic: ..."
+# while one is not
+ROW = re.compile(r"^row (\S+), (met|missed)(?: on the (\w+))?:")
 
 
 def read_log(path, bench, corner):

@@ -36,3 +36,10 @@ def test_table_marks_failures(tmp_path):
     assert "failed: no log" in text
     assert "failed: no figures" in text
     assert "ota_gain" in text
+
+
+def test_missed_row_with_every_block_extracted():
+    figs, missed, fail = crossings.read_log(os.path.join(CASES, "cycle.fs_hot.log"), "cycle", "fs_hot")
+    assert figs["ts_us"] == 1.62
+    assert missed == ["settling"]
+    assert fail is None

@@ -8,11 +8,10 @@ double sampling done by the integration capacitor itself: in reset the OTA is in
 unity-gain feedback and the capacitor stores the output level, offset and slow noise
 included; for integration it is flipped across the OTA, which cancels them.
 
-Every figure in this sheet says where it comes from: the **extracted** channel (the
-OTA, the CMFB and the flip network simulated from their drawn layouts, the bias
-block, the trim arrays and the phase generator from their schematics), a
-**schematic** block (the bias block, the trim arrays and their decoder, the range
-switches, the phase generator and the output hold), or the real-number **model** (`model/pisco_chan.sv`), and
+Every figure in this sheet says where it comes from: the **extracted** channel (every
+block simulated from its drawn layout, the wiring between the blocks from the
+estimates in `cells/pisco_chan.spice`), or the real-number **model**
+(`model/pisco_chan.sv`), and
 names the run that made it. `signoff` is the project's sign-off command; only its
 last line SIGNOFF PASS is signed off (SIGNOFF OPEN means that every failing item
 stands in `signoff/pending`). In the run named below it gave SIGNOFF PASS for the
@@ -50,12 +49,12 @@ channel's configuration and for each drawn block.
 | pisco_ota | cells/pisco_ota.spice (drawn: layout/pisco_ota.tcl) | fully differential folded cascode: PMOS input pair at 30 uA a device, L = 0.15 um, 60 fingers of 18 um in one common-centroid row; 10 uA output branches; NMOS sinks gated by `vcmfb`; 2.5 pF MIM on each output to narrow the noise band |
 | pisco_cmfb | cells/pisco_cmfb.spice (drawn) | switched-capacitor CMFB: Cc = 0.30 pF from each output to `vcmfb`, Cs = 0.10 pF refreshed between `vref` and `vbn_ref` in integrate, in parallel with Cc in reset |
 | pisco_flip | cells/pisco_flip.spice (drawn) | one side's switches: the unity-gain short, the capacitor's four switches, and on side N the test cell that steers the tester's current onto the summing node |
-| pisco_trimcap | cells/pisco_trimcap.spice (schematic) | one bank of the integration capacitor: two 29 um MIM plates (3.40 pF) and 31 units of 4.32 um (40 fF), bit k with 2^k units and its switches; an off unit's plate B is parked on `vref`. Four instances: each side's bank and, in range high, its second |
-| pisco_trimdec | cells/pisco_trimdec.spice (schematic) | the trim code's bit lines and their complements, one set of minimum inverters for all four banks |
-| pisco_bias | cells/pisco_bias.spice (schematic) | cascode mirrors from the 10 uA input: replicas of the OTA's devices give `vbp`, `vbpc`, `vbnc`, and `vbn_ref` for the CMFB; in sleep its input opens, its lines are pulled off and `vbn_ref` is held on its filter capacitor |
-| pisco_phase | cells/pisco_phase.spice (schematic) | non-overlapping phases from `clk` (cross-coupled NOR pair with long-L delay pairs), the ADC's track signal `trk`, and the rest latch of sleep with the sleep lines `slp`, `slpb` |
-| pisco_hold | cells/pisco_hold.spice (schematic) | a transmission gate from each output to `vref`, closed in sleep |
-| pisco_range | cells/pisco_range.spice (schematic) | one side's range switches: transmission gates from plate A (`pa`, 40 um n, 20 um p) and plate B (`pb`, 60 um n, 100 um p) to the second bank, a second pisco_trimcap on the same code; in range low both open and the bank's plates are parked on `vref` |
+| pisco_trimcap | cells/pisco_trimcap.spice (drawn) | one bank of the integration capacitor: two 29 um MIM plates (3.40 pF) and 31 units of 4.32 um (40 fF), bit k with 2^k units and its switches; an off unit's plate B is parked on `vref`. Four instances: each side's bank and, in range high, its second |
+| pisco_trimdec | cells/pisco_trimdec.spice (drawn) | the trim code's bit lines and their complements, one set of minimum inverters for all four banks |
+| pisco_bias | cells/pisco_bias.spice (drawn) | cascode mirrors from the 10 uA input: replicas of the OTA's devices give `vbp`, `vbpc`, `vbnc`, and `vbn_ref` for the CMFB; in sleep its input opens, its lines are pulled off and `vbn_ref` is held on its filter capacitor |
+| pisco_phase | cells/pisco_phase.spice (drawn) | non-overlapping phases from `clk` (cross-coupled NOR pair with long-L delay pairs), the ADC's track signal `trk`, and the rest latch of sleep with the sleep lines `slp`, `slpb` |
+| pisco_hold | cells/pisco_hold.spice (drawn) | a transmission gate from each output to `vref`, closed in sleep |
+| pisco_range | cells/pisco_range.spice (drawn) | one side's range switches: transmission gates from plate A (`pa`, 40 um n, 20 um p) and plate B (`pb`, 60 um n, 100 um p) to the second bank, a second pisco_trimcap on the same code; in range low both open and the bank's plates are parked on `vref` |
 
 Side N: the flip's `in` is the OTA's `inn` and `pd`, its `out` is `outp`. Side P: `in`
 = `inp` = `dmy`, `out` = `outn`. Charge drawn out of `pd` drives `outp` up and `outn`
@@ -308,11 +307,19 @@ before trim at code 15:
 
 <img src="../doc/plots/trim_hist.png" width="640">
 
-The three drawn blocks (`make pictures`, from the GDS that `make layout` builds): the
-OTA, the CMFB and the flip network.
+The nine drawn blocks (`make pictures`, from the GDS that `make layout` builds): the
+OTA, the CMFB and the flip network; the Cint bank (53 x 136 um, one cell for all four
+banks: 31 units of 4.32 um in a common-centroid array of four columns by eight rows
+with a ring of 28 dummy units, the two 29 um fixed plates above and below it, the bit
+switches on the west side), the bias block (78 x 56 um), the phase generator
+(63 x 59 um), the trim decoder (34 x 10 um), the output hold (5 x 21 um) and the range
+switches (28 x 19 um).
 
 <img src="../doc/layout/pisco_ota.png" height="420"> <img src="../doc/layout/pisco_cmfb.png" width="360"><br>
-<img src="../doc/layout/pisco_flip.png" width="720">
+<img src="../doc/layout/pisco_flip.png" width="720"><br>
+<img src="../doc/layout/pisco_trimcap.png" height="420"> <img src="../doc/layout/pisco_bias.png" width="360"><br>
+<img src="../doc/layout/pisco_phase.png" width="340"> <img src="../doc/layout/pisco_trimdec.png" width="180">
+<img src="../doc/layout/pisco_hold.png" height="140"> <img src="../doc/layout/pisco_range.png" width="180">
 
 ## Records outside CI
 
@@ -441,12 +448,15 @@ not run; the record's shortest pulse, not the channel, sets the 32 and 64 uA.
 calls): `pisco.toml`, the channel at the specification's four corners (tt: 1.8 V,
 27 C; ss_cold: ss, 1.62 V, 0 C, cap high; ss_hot: ss, 1.62 V, 70 C, cap high;
 ff_hot: ff, 1.98 V, 70 C, cap low) with 40 fixed mismatch seeds at ss_cold, and
-`pisco_ota.toml`, `pisco_cmfb.toml`, `pisco_flip.toml`, each drawn block alone with
-DRC, LVS and one row on its extracted netlist. The chan bench starts from a supply ramp
+`pisco_ota.toml`, `pisco_cmfb.toml`, `pisco_flip.toml`, `pisco_bias.toml`,
+`pisco_trimcap.toml`, `pisco_trimdec.toml`, `pisco_phase.toml`, `pisco_hold.toml` and
+`pisco_range.toml`, each drawn block alone with DRC, LVS, one or two rows on its
+extracted netlist and a planted layout fault that LVS catches. The chan bench starts from a supply ramp
 with every node at zero, since it measures start-up; every other channel bench starts
 from the settled channel (`tb_settled` in benches/pisco_tb.inc: flat supplies, `clk`
 high, an operating point in which a bench-only source, gone for t > 0, gives the CMFB
-its steady charge and starts the phase generator awake), runs six warm-up cycles and
+its steady charge and starts the phase generator awake), runs six warm-up cycles
+(seven in the trim bench, eight in the sleep bench) and
 gives no figure unless the output and its common mode moved by at most 10 and 50 uV
 over the last of them. Planted faults, each a patch in
 `tests/faults/` that signoff applies to a copy of the project and that must be
@@ -490,13 +500,17 @@ range-low close-out kept, at each corner's supply and temperature (no second tri
   `clk` held, so a DC operating point may find it resting: a bench that holds `clk` at
   a level sets the latch's nets (`notes/phase-dc-rest-state.md`).
 
-- signoff's Status column says "on the schematic" for every row of the channel's
-  configuration, since the bias block, the trim arrays, the range switches and the phase generator are
-  still simulated from their schematics; the three drawn blocks are extracted in
-  every row of it.
-- Magic's extraction adds each MIM's plate fringe to the model's own perimeter term,
-  so a drawn MIM reads a few per cent high (`doc/design_review.rst`, L6); no gain
-  row depends on it while the trim arrays stay schematic.
+- Every block is extracted in every row, but the wiring between the blocks is an
+  estimate in `cells/pisco_chan.spice` until the top level is drawn.
+- Magic counts metal4-over-metal3 overlap across every MIM, which the capm screens
+  and the kit's model already holds; `make pex` takes it out (84 aF/um2 of the top
+  plate's metal4) and keeps the plates' edge terms, which may be partly counted twice
+  too (at most about 0.3 % of a plate; `notes/layout-mim-overlap.md`, review L6). The
+  drawn blocks' own configurations simulate signoff's extraction with it left in.
+- The phase generator's delay pairs are drawn at L = 0.8 and 1.6 um so that the
+  extracted gaps read as designed; its schematic alone now reads the gaps short
+  (2.66 ns at ff_hot against 3.83 ns extracted), so it is judged on its extraction
+  only (review L7).
 - The model's INL comes from the OTA's DC transfer alone: its capacitances are
   linear (the kit's MIM model has no voltage coefficient), and the flip switches'
   junctions, which are not linear, enter at the start-of-integrate levels of the

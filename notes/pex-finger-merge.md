@@ -12,7 +12,9 @@ ngspice then evaluates the model once per finger.
 Fix: `make pex` runs `signoff extract` and then layout/pex_merge.py, which writes
 each group of fingers with one model, length, gate, body and drain-source pair as one
 device (widths and junction areas added, nf the finger count, so the model's width bin
-is the drawn finger's) and copies every parasitic capacitor unchanged.
+is the drawn finger's) and copies every parasitic capacitor unchanged (since the Cint
+banks were drawn, but for the MIM overlap that Magic counts twice:
+notes/layout-mim-overlap.md).
 signoff/pisco.toml names the merged netlists in its `extracted` keys, so signoff
 checks them against the schematic and against Magic's capacitance. The same chan run
 on the merged netlist took 2 min 59 s, and its figures agreed with the unmerged run to

@@ -6,3 +6,5 @@ output of one `signoff sim` and a line `exit N`), written for the tests.
 - ota.sf_hot.log: a garbled figure.
 - ota.fs_cold.log: no figure line, exit 1.
 - no log for the other corners.
+- cycle.fs_hot.log: every block extracted (signoff's row lines without "on the
+  schematic"), one missed row (settling), exit 1.
