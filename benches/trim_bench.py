@@ -509,7 +509,7 @@ def main():
         again = "; the same names again" if c != CITEST[0] else ""
         print(f"# tb_citest {c} (R1){again}: Cfix {e.cfix * 1e12:.4f} pF, "
               f"Cstep {e.cstep * 1e15:.3f} fF, unclamped code {e.unclamped:.3f} "
-              "(schematic, 1.8 V, 27 C)")
+              "(the netlists that signoff gives, 1.8 V, 27 C)")
         if dry:
             continue
         print(f"code = {f['code']}")

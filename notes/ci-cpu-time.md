@@ -1,64 +1,63 @@
 # CPU time of the benches in a CI run
 
-The clean-clone `.ci/run` of commit 4afc114 with an empty HOME (`/usr/bin/time -v bash
-.ci/run`, 8 cores, nothing else running): exit 0, 25 minutes 17 s of wall time, 9068 s of
-user and 146 s of system time, 153.6 CPU-minutes in all, against the budget of 30 minutes
-and 180 CPU-minutes. On a 2-core machine the same work comes to about 77 minutes, inside
-CI's 120. Each bench run's time below is read from that run's folders
+The clean-clone `.ci/run` of commit ce3827a with an empty HOME (`/usr/bin/time -v bash
+.ci/run`, 8 cores, nothing else running that this session started), every leaf block
+drawn and extracted: exit 0, 16 minutes 57 s of wall time, 5867 s of user and 108 s of
+system time, 99.6 CPU-minutes in all, against the budget of 30 minutes and 180
+CPU-minutes. On a 2-core machine the same work comes to about 50 minutes, inside CI's
+120. Each bench run's time below is read from that run's folders
 (`build/signoff/*/spec/BENCH/CORNER/` and `build/signoff/pisco/faults/*/run/spec/`): the
 time from the first file that signoff wrote in the run's folder to the last. ngspice
 runs on one thread, so that is the run's CPU time where it had a core to itself; with
-more runs than cores at once it is more, which is why the column adds up to 162
-minutes against the 154 of the whole run.
+more runs than cores at once it is more.
 
 | bench | runs in the CI run | s a run (tt, ss_cold, ss_hot, ff_hot) | minutes in all |
 |---|---|---|---|
-| chan | 4 | 180, 147, 167, 171 | 11.1 |
-| cycle | ss_cold and ss_hot in both ranges, and 40 samples at ss_cold: 44 | ss_cold 80, ss_hot 73; range high 71, 64; samples up to 112 | 55.8 |
-| trim (with its range-high transient) | 4 | 375, 366, 353, 356 | 24.2 |
-| sleep, three sleeps (row wake) | 4 | 176, 170, 165, 191 | 11.8 |
-| sleep, first sleep alone (row sleep_idd) | 4 | 99, 117, 109, 98 | 7.0 |
-| sleep under the fault sleep_tail (one sleep) | 4 | 203, 203, 97, 197 | 11.7 |
-| phase | 4 | 48, 51, 42, 42 | 3.0 |
-| phase under the fault phase_gap | 4 | 80, 40, 90, 100 | 5.1 |
-| model | 4 | 128, 133, 126, 126 | 8.6 |
-| stab, range low | 4 | 96, 83, 80, 85 | 5.7 |
-| stab, range high (no test-cell loop) | 4 | 39, 47, 36, 35 | 2.6 |
-| noise, range low | 4 | 38, 33, 38, 36 | 2.4 |
-| noise, range high | 4 | 40, 29, 30, 35 | 2.3 |
-| ota | 4 | 32, 36, 29, 27 | 2.1 |
-| ota under the fault cascode_tap | 4 | 60, 30, 66, 83 | 4.0 |
-| chan under the fault range_inverted | 1 (row function_tt, tt) | 122 | 2.0 |
-| trimcap, and under the fault trim_bit | 4 and 4 | 1 to 5 | 0.3 |
-| ota_alone, cmfb_alone, flip_alone | 4 each | 1 to 36 | 2.8 |
-| sum of the runs | | | 162 |
+| chan | 4 | 90, 86, 84, 97 | 6.0 |
+| cycle | ss_cold and ss_hot in both ranges, and 40 samples at ss_cold: 44 | ss_cold 45, ss_hot 42; range high 41, 39; samples up to 71 | 33.3 |
+| trim (with its range-high transient) | 4 | 204, 202, 199, 207 | 13.5 |
+| sleep, three sleeps (row wake) | 4 | 113, 122, 113, 117 | 7.8 |
+| sleep, first sleep alone (row sleep_idd) | 4 | 70, 74, 65, 67 | 4.6 |
+| sleep under the fault sleep_tail (one sleep) | 4 | 147, 147, 69, 136 | 8.3 |
+| phase | 4 | 29, 30, 29, 30 | 2.0 |
+| phase under the fault phase_gap | 4 | 58, 58, 61, 61 | 4.0 |
+| model | 4 | 80, 81, 61, 73 | 4.9 |
+| stab, range low | 4 | 57, 62, 63, 63 | 4.1 |
+| stab, range high (no test-cell loop) | 4 | 29, 30, 31, 31 | 2.0 |
+| noise, range low | 4 | 24, 23, 22, 24 | 1.5 |
+| noise, range high | 4 | 23, 24, 21, 24 | 1.5 |
+| ota | 4 | 43, 40, 42, 45 | 2.8 |
+| ota under the fault cascode_tap | 4 | 42, 92, 95, 93 | 5.4 |
+| chan under the fault range_inverted | 1 (row function_tt, tt) | 72 | 1.2 |
+| trimcap, and under the fault trim_bit | 4 and 4 | 1 to 3 | 0.2 |
+| ota_alone, cmfb_alone, flip_alone | 4 each | 2 to 29 | 2.5 |
+| bias_alone, trimcap_alone, trimdec_alone, phase_alone, hold_alone, range_alone | 4 each | 1 to 33 | 3.3 |
+| sum of the runs | | | 109 |
 
-The run's phases: the specification's rows from 0 to 17.6 minutes after signoff
-started, then the faults to 24.4 minutes, the longest chain of which was the fault
-sleep_tail's four runs, two at a time. Not in the table: the unit tests (pytest, about
-25 s), `make model-tb`, the layouts and their extraction (`make pex`, about 15 s), DRC
-and LVS of the drawn blocks (under a minute each), signoff's set-up of each
-configuration and each fault's copy, and the faults that rerun tests (trim_sign,
-trim_factor2, trim_garbled, model_x, a few seconds each).
+The run's phases: the specification's rows from 0 to about 11.3 minutes after signoff
+started, then the faults to about 16.2 minutes, the longest chain of which was the
+fault sleep_tail's four runs, two at a time (the circuit faults now also rebuild and
+extract their block in the copy, `make -B`, a few seconds each). Not in the table: the
+unit tests (pytest, about 25 s), `make model-tb`, the nine layouts and their extraction
+(`make pex`, about 40 s), DRC and LVS of the drawn blocks (DRC 5 to 20 s each), the six
+new layout faults (LVS reruns, under 10 s each), signoff's set-up of each configuration
+and each fault's copy, and the faults that rerun tests (trim_sign, trim_factor2,
+trim_garbled, model_x, a few seconds each).
 
-The clean-clone run of commit a3322b7 (docs, tests and a cell comment changed since
-4afc114) also exited 0 with SIGNOFF PASS for every configuration and a values.csv
-identical to 4afc114's: 24 minutes 51 s, 8885 s user and 140 s system, 150.4
-CPU-minutes. So did the run of a2b8aae (the range cells' comments moved beside their
-devices, the two fault patches regenerated): 24 minutes 6 s, 8644 s user and 137 s
-system, 146.4 CPU-minutes, values.csv identical.
-
-What the range added, against the run of 6223533 (26 minutes, 118 CPU-minutes, the
-table that this one replaces): the second bank and its switches in every channel run
-(about 13 % more time a run with one trim decoder for the four banks, 30 % with a
-decoder in each bank; `notes/range-sim-cost.md`); the range-high runs of cycle (2),
-stab (4) and noise (4), about 9 minutes; the trim bench's range-high transient, about
-1 minute a corner; the model bench's network deck in both ranges, about 1 minute a
-corner; the row sleep_idd's own runs with one sleep, 7 minutes, which shortened the
-fault sleep_tail from about 20 to 12 minutes of runs and its chain from 11.4 to 6.8
-minutes of wall time; the fault range_inverted, 2 minutes. Earlier CI runs: 6223533
-and a37c337, 118 and 120 CPU-minutes, values identical (the table of 6223533 is in
-this file's history).
+Against the run of 4afc114 (25 minutes, 153.6 CPU-minutes, with only the OTA, the CMFB
+and the flip network drawn; the table that this one replaces, in this file's history),
+the same benches ran 20 to 45 % faster a run here although every leaf is now
+extracted: chan 84 to 97 s against 147 to 180 s, the trim bench 199 to 207 s against
+353 to 375 s, the cycle bench's samples up to 71 s against 112 s. The sleep bench's two
+more warm-up cycles (notes/sleep-warm-up.md) add 20 us to each of its runs. Single runs
+of chan at tt, schematic against each new block extracted, in the blocks' own
+sessions, took 5 to 15 % longer extracted (65.4 against 72.0 to 75.7 s). The drop
+between the two CI runs was not analysed: the machine may have been loaded by other
+work during the earlier ones (their own notes say nothing else that the session
+started was running), and the runs of the same benches have spread this much before
+(182 to 265 CPU-minutes, this file's history). A full `make signoff` on the working
+tree just before (d29f528's circuits, without the sleep bench's change) gave the same
+per-run times within about 10 %.
 
 ## Single runs while the settled start was built
 

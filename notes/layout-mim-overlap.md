@@ -61,3 +61,13 @@ Also seen: signoff refuses a project netlist that holds under half of Magic's
 capacitance. A lone 29 um MIM with all 73.9 fF across its plates taken out held
 20.3 fF of 94.22 fF and was refused ("is not an extraction of this cell"); the
 blocks, whose wiring is most of their capacitance, keep well over half.
+
+With the banks drawn and the overlap taken out (the clean-clone CI run of ce3827a), the
+trim bench's unclamped codes were 13.76 at tt, 3.21 at ss_cold and ss_hot (cap high)
+and 27.12 at ff_hot (cap low): 3.2 codes from the bottom of the range and 3.9 from the
+top; the schematic banks of the run of 4afc114 had read 14.58, 3.59 and 28.66. If the
+edge terms that stay (about 11 fF on the fixed plates and 0.7 fF a unit, 33 fF in a
+bank) were counted twice as well, Cint would read about 0.8 % high and the codes would
+move by under one code, still inside the range at every corner. The signoff check was
+met: the bank's netlist keeps 392 of Magic's 570 fF once 178 fF are taken out.
+
