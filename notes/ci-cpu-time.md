@@ -59,6 +59,11 @@ started was running), and the runs of the same benches have spread this much bef
 tree just before (d29f528's circuits, without the sleep bench's change) gave the same
 per-run times within about 10 %.
 
+The clean-clone run of commit 828bcfa (the docs, the plots, this table and a printed comment
+of the trim bench changed since ce3827a) also exited 0 with SIGNOFF PASS for all ten
+configurations and a values.csv identical to ce3827a's: 16 minutes 50 s, 5834 s user and
+105 s system, 99.0 CPU-minutes.
+
 ## Single runs while the settled start was built
 
 Each bench's CPU time per run from single runs on this machine, one simulation at a
