@@ -1,10 +1,4 @@
 PISCO bias block alone: the drain-source margin that vbnc leaves an OTA sink
-* the drawn block's own row (signoff/pisco_bias.toml): pisco_bias alone, awake, fed 10 uA;
-* vbnc on a bench copy of one OTA output branch's NMOS cascode over a copy of its sink, the
-* sink's gate on vbn_ref (the level at which the CMFB holds vcmfb), the cascode's drain at
-* the output common mode and the input pair's 30 uA into the fold node, so that the sink
-* carries its 40 uA and the cascode its 10 uA as in the OTA (notes/ota-output-margin.md)
-
 * supplies, awake
 Vsup vdd 0 {vdd}
 Vslp slp 0 0
@@ -14,10 +8,13 @@ Iibias vdd ibias dc 10u
 
 xbias ibias vbp vbpc vbnc vbn_ref slp slpb vdd 0 pisco_bias
 
-* bench copy of one output branch's sink and NMOS cascode (cells/pisco_ota.spice)
+* bench copy of one OTA output branch (cells/pisco_ota.spice, notes/ota-output-margin.md):
+* the sink with its gate on vbn_ref, the level at which the CMFB holds vcmfb, under the
+* NMOS cascode on vbnc
 xsink fold vbn_ref 0 0 sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
 xncas out vbnc fold 0 sky130_fd_pr__nfet_01v8 w=186 l=3.5 nf=8 ad=33.7125 as=26.97 pd=49.4 ps=2.32
-* bench-only ideal sources: the input pair's 30 uA into the fold node, the output at vref
+* bench-only ideal sources: the input pair's 30 uA into the fold node, so that the sink
+* carries its 40 uA and the cascode its 10 uA as in the OTA; the output at vref
 Ipair vdd fold dc 30u
 Vcm out 0 {vdd/2}
 

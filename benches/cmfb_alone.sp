@@ -1,8 +1,4 @@
 PISCO CMFB alone: common-mode error of the switched-capacitor CMFB at full-scale output
-* the drawn block's own row (signoff/pisco_cmfb.toml): pisco_cmfb alone, its outputs held
-* at full scale and vcmfb on the gates of two kit nfets sized as the OTA's sinks; vcmfb
-* starts 150 mV below vbn_ref, so a CMFB that does not correct gives no figure
-
 * supplies, vbn_ref behind 20 kohm (the bias filter's order), outputs at vref -/+ 0.5 V
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
@@ -29,11 +25,12 @@ Rphi phi_src phi 500
 Rphib phib_src phib 500
 
 xcmfb outp outn vref vbn_ref vcmfb phr phrb phi phib vdd 0 pisco_cmfb
-* next stage: the OTA's two sinks' gates
+* next stage: the OTA's two sinks' gates, kit nfets sized as the OTA's
 Vfold fold 0 0.19
 xsk_p fold vcmfb 0 0 sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
 xsk_n fold vcmfb 0 0 sky130_fd_pr__nfet_01v8 w=72 l=3 nf=4 ad=10.44 as=15.66 pd=1.16 ps=37.74
 
+* vcmfb starts 150 mV below vbn_ref, so a CMFB that does not correct gives no figure
 .ic v(vcmfb)=0.45
 .option method=gear
 .tran 10n 1.5m

@@ -1,12 +1,13 @@
 PISCO cycle: residual offset, settling and output common mode around a full-scale cycle
-* one mismatch sample, two runs from the settled channel (tb_settled, benches/pisco_tb.inc);
-* run 1 scales the full-scale charge to 1.0 V at this corner (R8), run 2 is measured by
-* benches/cycle_post.py; range (a row's `at`, 0 unless set) selects 4 or 8 pC full scale
 .param tb_citest=2p
 .include cells/pisco_chan.spice
 .include benches/pisco_tb.inc
-* half scale and full scale, 2 and 4 pC in range low, 4 and 8 pC in range high
+* half scale and full scale, 2 and 4 pC in range low, 4 and 8 pC in range high (range, a
+* row's `at`, 0 unless set)
 .param iq1={2u*(1+range)} ifs={4u*(1+range)}
+* one mismatch sample, two runs from the settled channel (benches/pisco_tb.inc): run 1
+* scales the full-scale charge to 1.0 V at this corner (R8), benches/cycle_post.py reads
+* run 2
 .param tb_settled=1
 * Gear integration: the trapezoidal rule rings point to point (-/+1.6 mV) on the
 * switched-capacitor nodes after each edge (notes/bench-trap-ringing.md); reltol 1e-4:

@@ -1,8 +1,4 @@
 PISCO flip network alone: the test path's current gain
-* the drawn block's own row (signoff/pisco_flip.toml): pisco_flip alone, held in integrate
-* with test_en high, so that the test cell steers the tester's current onto `in`; `in` and
-* `out` on bench sources, vbp from a bench replica of the bias block's source device
-
 * supplies; `in` held at vref - 70 mV (a 4 pC window's summing node), `out` at vref + 0.5 V
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
@@ -15,11 +11,12 @@ Eout out_src 0 vref 0 1
 Vout out_src out_hold 0.5
 Rout out_hold out 1
 
-* bench bias replica
+* bench bias replica: vbp from a copy of the bias block's source device
 Ipb vbp 0 5u
 xrps vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* integrate phase held at DC, test_en high
+* integrate phase held at DC, test_en high, so that the test cell steers the tester's
+* current onto `in`
 Vphr phr_src 0 0
 Vphrb phrb_src 0 {vdd}
 Vphe phe_src 0 0

@@ -1,22 +1,20 @@
 PISCO output hold alone: the held outputs' distance from vref under ambient current
-* the drawn block's own row (signoff/pisco_hold.toml): pisco_hold alone, asleep (slp high),
-* 0.8 uA drawn out of outp as the photodiode's ambient current draws it through the closed
-* reset short, and 0.8 uA pushed into outn, so that each gate is tried in one direction
-
 * supplies, vref behind 50 ohm as from the chip's buffer
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
 Rref vref_src vref 50
 Cref vref 0 100p
 
-* sleep held at DC behind 500 ohm
+* asleep: slp high, held at DC behind 500 ohm
 Vslp slp_src 0 {vdd}
 Vslpb slpb_src 0 0
 Rslp slp_src slp 500
 Rslpb slpb_src slpb 500
 
 xhold outp outn vref slp slpb vdd 0 pisco_hold
-* bench ambient currents: the largest, 0.8 uA (a 4 pC full scale over an integrate)
+* bench ambient currents: the largest, 0.8 uA (a 4 pC full scale over an integrate), drawn
+* out of outp as the photodiode draws it through the closed reset short, and pushed into
+* outn, so that each gate is tried in one direction
 Iambp outp 0 dc 0.8u
 Iambn 0 outn dc 0.8u
 

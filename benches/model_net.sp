@@ -1,8 +1,4 @@
 PISCO model bench, feedback network: Cint and its switches at every code, both ranges, the test path
-* both sides' pisco_flip, pisco_trimcap, pisco_range and bank 2 as pisco_chan wires them, held
-* in integrate, `in` and `out` on bench sources at vref; run by benches/model_bench.py, which
-* includes the corner's header and the cells
-
 * supplies, reference and the bias block (10 uA into ibias behind 10 Mohm and 1 pF)
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
@@ -13,7 +9,8 @@ Rib ibias 0 10meg
 Cib ibias 0 1p
 xbias ibias vbp vbpc vbnc vbn_ref slp slpb vdd 0 pisco_bias
 
-* phases: integrate (clock low)
+* phases: integrate (clock low); both sides' pisco_flip, pisco_trimcap, pisco_range and
+* bank 2 below as pisco_chan wires them
 Vclk clk_src 0 0
 Rclk clk_src clk 1k
 xphase clk vdd phr phrb phe pheb phi phib trk slp slpb vdd 0 pisco_phase
@@ -94,6 +91,7 @@ cw_pb2_p pb2_p 0 5f
 * identical, test.dat within 1e-7, in 109 s of CPU instead of 187 s)
 .option noopiter
 
+* run by benches/model_bench.py, which includes the corner's header and the cells
 .control
 set wr_singlescale
 set numdgt=10

@@ -1,8 +1,4 @@
 PISCO model bench, OTA block: the open-loop DC transfer and the input capacitance
-* the OTA with its bias block, fed as in the channel fixture, its outputs held and swept;
-* run by benches/model_bench.py, which includes the corner's header and the cells and
-* writes the input common-mode slope in place of its mark line
-
 * supplies and references (bench-only ideal sources with their impedances)
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
@@ -12,9 +8,12 @@ Iib 0 ibias 10u
 Rib ibias 0 10meg
 Cib ibias 0 1p
 
+* the OTA with its bias block, fed as in the channel fixture
 xbias ibias vbp vbpc vbnc vbn_ref 0 vdd vdd 0 pisco_bias
 xota inp inn outp outn vcmfb vbp vbpc vbnc vdd 0 pisco_ota
 
+* benches/model_bench.py includes the corner's header and the cells, and writes the input
+* common-mode slope in place of the next line
 * input common-mode slope, written in here by benches/model_bench.py
 
 * held outputs (bench-only): vref -/+ vod/2 through ammeters, vod swept

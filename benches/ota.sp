@@ -1,8 +1,4 @@
 PISCO OTA block bench: open-loop gain, unity-gain frequency, input and output margins
-* the OTA with its bias block, fed as in the channel fixture; instance A open loop with
-* its next stage of the integrate phase as its load, instance B with its outputs held at
-* full scale; the device figures are written in by benches/ota_bench.py
-
 * supplies and references (bench-only ideal sources with their impedances)
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
@@ -16,7 +12,8 @@ Vcm vcmfb 0 0.6
 
 xbias ibias vbp vbpc vbnc vbn_ref slp slpb vdd 0 pisco_bias
 
-* instance A: gain, ugf, input margin
+* instance A: gain, ugf, input margin; open loop, with its next stage of the integrate
+* phase as its load
 xota inp inn outp outn vcmfb vbp vbpc vbnc vdd 0 pisco_ota
 * bench-only DC loop: 1 Tohm from each output to the input that drives it inverting, so
 * that its inputs sit at the output common mode; the AC drive below passes 1 F in series,
@@ -77,7 +74,7 @@ xadc_cp2 adcp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xadc_cn1 adcn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xadc_cn2 adcn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* instance B: output margin at vref -/+ 0.5 V (bench sources hold the outputs)
+* instance B: output margin, its outputs held at full scale, vref -/+ 0.5 V, by bench sources
 xotb icm_b icm_b outp_b outn_b vcmfb vbp vbpc vbnc vdd 0 pisco_ota
 Eicm icm_b 0 vref 0 1
 Vop_b outp_b vhi 0

@@ -1,8 +1,4 @@
 PISCO OTA alone: open-loop DC gain, outputs at the common mode
-* the drawn block's own row (signoff/pisco_ota.toml): pisco_ota alone, biased by a bench
-* replica of pisco_bias's branches and loaded by 5.5 pF of kit MIM an output; the loops
-* that hold its operating point are those of benches/ota.sp
-
 * supplies, reference and the bench-only DC search source on the sinks' gates
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
@@ -22,7 +18,8 @@ xrnc1 vbnc vbnc ncm 0 sky130_fd_pr__nfet_01v8 w=93 l=3.5 ad=26.97 as=26.97 pd=18
 xrnc2 ncm vbnc 0 0 sky130_fd_pr__nfet_01v8 w=2.3 l=2 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
 xota inp inn outp outn vcmfb vbp vbpc vbnc vdd 0 pisco_ota
-* bench-only DC loop: 1 Tohm from each output to the input that drives it inverting
+* bench-only DC loop, as benches/ota.sp holds its operating point: 1 Tohm from each
+* output to the input that drives it inverting
 Rfp outp inn 1e12
 Rfn outn inp 1e12
 * AC drive through 1 F (bench only) and 1 kohm, the 10 pF of photodiode and dummy

@@ -1,17 +1,16 @@
 PISCO range switches alone: plate B gate's resistance over the output's swing, range high
-* the drawn block's own row (signoff/pisco_range.toml): pisco_range alone with range high,
-* pb swept over the output's swing in integrate (vref -/+ 0.5 V at 1.62 V: 0.31 to 1.31 V)
-* with pb2 held 10 mV below it, so that the gate carries 10 mV over its resistance
-
 * supplies, vref behind 50 ohm as from the chip's buffer
 Vsup vdd 0 {vdd}
 Vref vref_src 0 {vdd/2}
 Rref vref_src vref 50
 Cref vref 0 100p
+* range high behind 500 ohm
 Vrange range_src 0 {vdd}
 Rrange range_src range 500
 
-* bench plates: pb swept, pb2 10 mV under it; pa and pa2 at vref
+* bench plates: pb swept over the output's swing in integrate (vref -/+ 0.5 V at 1.62 V:
+* 0.31 to 1.31 V), pb2 10 mV under it, so that the gate carries 10 mV over its
+* resistance; pa and pa2 at vref
 Vpb pb 0 0.81
 Epb2 pb2_src 0 pb 0 1
 Vpb2 pb2_src pb2 0.01

@@ -1,8 +1,4 @@
 PISCO trim array bench: Cint of pisco_trimcap at every code
-* one pisco_trimcap with its plates and switches at the channel's levels; for each code
-* 0 to 31 an operating point checks the switch controls and one AC run at 100 kHz reads
-* Cint into trimcap.dat; benches/trimcap_post.py checks every code and defines the figures
-
 * supply and reference
 Vsup vdd_src 0 dc {vdd}
 Rsup vdd_src vdd 1
@@ -30,6 +26,9 @@ Vpb pb 0 dc {vdd/2}
 xtrimdec t4 t3 t2 t1 t0 on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimdec
 xtrim pa pb vref on4 on3 on2 on1 on0 on4_b on3_b on2_b on1_b on0_b vdd 0 pisco_trimcap
 
+* for each code 0 to 31 an operating point reads the switch controls and one AC run at
+* 100 kHz reads Cint into trimcap.dat; benches/trimcap_post.py checks every code and
+* defines the figures
 .control
 set appendwrite
 set wr_singlescale

@@ -1,9 +1,4 @@
 PISCO trim array alone: Cint of pisco_trimcap at every code, switch lines from the bench
-* one pisco_trimcap with its plates and switches at the channel's levels and its ten
-* switch lines driven by bench sources through 1 kohm (no decoder); for each code 0 to 31
-* an operating point checks the switch lines and one AC run at 100 kHz reads Cint into
-* trimcap.dat, which benches/trimcap_post.py reads as it reads the trimcap bench's
-
 * supply and reference
 Vsup vdd_src 0 dc {vdd}
 Rsup vdd_src vdd 1
@@ -11,7 +6,8 @@ Vref vref_src 0 dc {vdd/2}
 Rref vref_src vref 50
 Cref vref 0 100p
 
-* switch lines through 1 kohm, set by the loop (bench-only ideal sources)
+* the ten switch lines through 1 kohm (no decoder), set by the loop (bench-only ideal
+* sources)
 Von4 on4_src 0 dc 0
 Von3 on3_src 0 dc 0
 Von2 on2_src 0 dc 0
@@ -44,6 +40,8 @@ set appendwrite
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
+* for each code 0 to 31 an operating point reads the switch lines and one AC run reads
+* Cint into trimcap.dat, which benches/trimcap_post.py checks as the trimcap bench's
 let k = 0
 op
 let vsup = v(vdd_src)

@@ -1,7 +1,6 @@
-* pisco_chan: one PISCO channel, the top level
-
 .subckt pisco_chan vdd vss pd dmy outp outn vref ibias clk test_en itest
 + trim4 trim3 trim2 trim1 trim0 trk enable range
+* one PISCO channel, the top level
 
 * bias from the chip's 10 uA reference
 xbias ibias vbp vbpc vbnc vbn_ref slp slpb vdd vss pisco_bias

@@ -1,7 +1,6 @@
-* pisco_cmfb: switched-capacitor common-mode feedback of the PISCO OTA
-* Cs is refreshed between vref and vbn_ref in integrate and joins Cc in reset
-
 .subckt pisco_cmfb outp outn vref vbn_ref vcmfb phr phrb phi phib vdd vss
+* switched-capacitor common-mode feedback of the OTA: Cs is refreshed between vref and
+* vbn_ref in integrate and joins Cc in reset
 
 * side p
 * a MIM's first terminal is its top plate: vcmfb and csb there, away from the

@@ -1,7 +1,7 @@
-* pisco_flip: one side of the PISCO channel's flip network (reset short, Cint's four
-* switches) and the test cell that steers the tester's current onto `in`; the dummy
-* side is the same block held off (ten = vss, itest = vref, vbp = vdd).
 .subckt pisco_flip in out pa pb vref itest ten vbp phr phrb phe pheb phi phib vdd vss
+* one side's flip network (reset short, Cint's four switches) and the test cell that
+* steers the tester's current onto `in`; the dummy side is the same block held off
+* (ten = vss, itest = vref, vbp = vdd)
 * drawn in layout/pisco_flip.tcl: every switch finger is 10 um, the row's height; the
 * switches' junction areas and perimeters are those of the drawn stripes
 

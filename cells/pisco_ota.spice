@@ -1,7 +1,6 @@
-* pisco_ota: fully differential folded-cascode OTA, PMOS input pair, one stage
-* inn drives outp inverting and inp drives outn; vcmfb from pisco_cmfb gates the sinks
-
 .subckt pisco_ota inp inn outp outn vcmfb vbp vbpc vbnc vdd vss
+* fully differential folded cascode, PMOS input pair, one stage; inn drives outp
+* inverting and inp drives outn; vcmfb from pisco_cmfb gates the sinks
 
 * tail current source
 * 60 uA, twelve units of the bias block's 40/1 source replica at 5 uA; L = 1 um for output
