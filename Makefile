@@ -61,7 +61,7 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 # rebuilds read them)
 .PRECIOUS: build/gds/%.gds
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds build/layout
 	@rm -f $@
 	@printf 'if {[catch {source layout/%s.tcl} msg]} {puts stderr "layout/%s.tcl: $$msg"; exit 1}\nquit -noprompt\n' $* $* > build/layout/$*.run.tcl

@@ -10,32 +10,8 @@ load pisco_bias
 snap internal
 box 0 0 0 0
 
-# helpers
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-# via1 at (x, y), metal1 enclosure longer along d1 and metal2 along d2 (h or v)
-proc v1 {x y {d1 v} {d2 h}} {
-    set a 0.13
-    set b 0.16
-    if {$d1 == "v"} {rect metal1 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal1 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    if {$d2 == "v"} {rect metal2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal2 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    rect via1 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
-}
-# via2 at (x, y), metal2 enclosure longer along d2
-proc v2 {x y {d2 v}} {
-    set a 0.14
-    set b 0.185
-    if {$d2 == "v"} {rect metal2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal2 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    rect metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via2 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
-}
+# helpers (and those of layout/draw.tcl)
+source layout/draw.tcl
 proc v3 {x y} {
     rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
@@ -77,32 +53,6 @@ proc mos {inst type w l nf x y extra} {
 proc half {type l nf} {
     expr {$nf/2.0*($l + 0.29) + 0.57 + ($type == "nfet_01v8" ? 0.21 : 0.265)}
 }
-# metal1 bar over a row of gate contacts (side t or b), from x1 to x2 at least
-proc gbar {d side x1 x2} {
-    set fx [dict get $d fx]
-    set h [expr {[dict get $d pw]/2.0}]
-    set a [expr {min([lindex $fx 0] - $h, $x1)}]
-    set b [expr {max([lindex $fx end] + $h, $x2)}]
-    if {$side == "t"} {
-        set yc [dict get $d pt]
-        rect metal1 $a [expr {$yc-0.115}] $b [expr {$yc+0.145}]
-        return [expr {$yc + 0.015}]
-    } else {
-        set yc [dict get $d pb]
-        rect metal1 $a [expr {$yc+0.115}] $b [expr {$yc-0.145}]
-        return [expr {$yc - 0.015}]
-    }
-}
-# the unused gate contacts of a short device grown to metal1's minimum area
-# (notes/layout-flip-gate-pad-area.md)
-proc padfill {d side} {
-    if {[dict get $d l] > 0.26} return
-    set h [expr {[dict get $d pw]/2.0}]
-    foreach x [dict get $d fx] {
-        if {$side == "t"} {set y [dict get $d pt]; rect metal1 [expr {$x-$h}] [expr {$y-0.115}] [expr {$x+$h}] [expr {$y+0.185}]} \
-        else {set y [dict get $d pb]; rect metal1 [expr {$x-$h}] [expr {$y+0.115}] [expr {$x+$h}] [expr {$y-0.185}]}
-    }
-}
 # the kit's MIM, its bounding box (the bottom plate's metal3) centred at (x, y)
 proc place_mim {inst w x y} {
     box 0 0 0 0
@@ -114,11 +64,6 @@ proc place_mim {inst w x y} {
     if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
     if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
     select clear
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
 }
 # extents: of the metal2 straps (net@level) and of the channel lines
 set ext [dict create]
@@ -231,8 +176,9 @@ foreach {rowname row type y tie cx} [list n $nrow nfet_01v8 $y0n {viagt 100} 0.6
         }
         # gate: a bar on the channel side, stacked to metal3 at the gate's drop
         set gx [expr {$x + $gdx}]
-        set yg [gbar $d [expr {$rowname == "n" ? "b" : "t"}] [expr {$gx-0.16}] [expr {$gx+0.16}]]
-        padfill $d [expr {$rowname == "n" ? "t" : "b"}]
+        set yg [gbar_to $d [expr {$rowname == "n" ? "b" : "t"}] [expr {$gx-0.16}] [expr {$gx+0.16}]]
+        # the gate pads of the minimum-length devices grown to metal1's minimum area
+        if {$l <= 0.26} {padfill $d [expr {$rowname == "n" ? "t" : "b"}]}
         stack $gx $yg
         set yl [dict get $line $g]
         m3v $gx [expr {min($yg,$yl)-0.165}] [expr {max($yg,$yl)+0.165}]
@@ -258,8 +204,7 @@ set xrr [expr {$xr + [half nfet_01v8 10 1]}]
 set xh [expr {$xrr + 0.4 + [half nfet_01v8 0.5 1]}]
 set hold [mos xmhold nfet_01v8 0.42 0.5 1 $xh [expr {$y1p - 0.21}] {viagt 100}]
 set xhr [expr {$xh + [half nfet_01v8 0.5 1]}]
-padfill $rref t
-set yg [gbar $rref b [expr {$xr-0.16}] [expr {$xr+0.16}]]
+set yg [gbar_to $rref b [expr {$xr-0.16}] [expr {$xr+0.16}]]
 rect metal1 [expr {$xr-0.15}] $vdd_y1 [expr {$xr+0.15}] $yg
 set ys [expr {$y1p - 0.23}]
 set xk [lindex [dict get $rref xs] 0]
@@ -273,7 +218,7 @@ set xb [lindex [dict get $hold xs] 0]
 v1 $xa $ys v h
 v1 $xb $ys v h
 rect metal2 $xa [expr {$ys-0.15}] $xb [expr {$ys+0.15}]
-set yg [gbar $hold b [expr {$xh+1.0}] [expr {$xh+1.3}]]
+set yg [gbar_to $hold b [expr {$xh+1.0}] [expr {$xh+1.3}]]
 stack [expr {$xh+1.15}] $yg
 m3v [expr {$xh+1.15}] [expr {$yg-0.165}] [expr {[dict get $line slpb]+0.165}]
 v2 [expr {$xh+1.15}] [dict get $line slpb] h

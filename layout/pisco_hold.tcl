@@ -7,29 +7,8 @@ load pisco_hold
 snap internal
 box 0 0 0 0
 
-# helpers
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-# via1 at (x, y), metal1 enclosure longer along d1 and metal2 along d2 (h or v)
-proc v1 {x y {d1 v} {d2 h}} {
-    set a 0.13
-    set b 0.16
-    if {$d1 == "v"} {rect metal1 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal1 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    if {$d2 == "v"} {rect metal2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal2 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    rect via1 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
-}
-# via2 at (x, y)
-proc v2 {x y} {
-    rect metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
-    rect metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
+# helpers (and those of layout/draw.tcl)
+source layout/draw.tcl
 # a one-finger device from the kit's generator centred at (x, y); returns its stripe
 # centres xs, gate contact rows pt and pb, and guard ring centre lines rb rt
 proc mos {inst type w x y extra} {
@@ -47,11 +26,6 @@ proc mos {inst type w x y extra} {
     return [dict create xs [list [expr {$x-0.22}] [expr {$x+0.22}]] \
         pt [expr {$y + $w/2.0 + $gp}] pb [expr {$y - $w/2.0 - $gp}] \
         rb [expr {$y - $w/2.0 - $gr}] rt [expr {$y + $w/2.0 + $gr}]]
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
 }
 
 # the columns: centres 0.79 um from the axis, so that the mirrored rings' sides lie

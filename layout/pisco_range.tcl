@@ -8,32 +8,8 @@ load pisco_range
 snap internal
 box 0 0 0 0
 
-# helpers
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-# via1 at (x, y), metal1 enclosure longer along d1 and metal2 along d2 (h or v)
-proc v1 {x y {d1 v} {d2 h}} {
-    set a 0.13
-    set b 0.16
-    if {$d1 == "v"} {rect metal1 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal1 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    if {$d2 == "v"} {rect metal2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal2 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    rect via1 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
-}
-# via2 at (x, y), metal2 enclosure longer along d2
-proc v2 {x y {d2 v}} {
-    set a 0.14
-    set b 0.185
-    if {$d2 == "v"} {rect metal2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal2 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    rect metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via2 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
-}
+# helpers (and those of layout/draw.tcl)
+source layout/draw.tcl
 proc stack {x y} {
     v1 $x $y h h
     v2 $x $y h
@@ -71,28 +47,9 @@ proc half {type l nf} {
     if {$nf > 1 && $l < 0.26} {set pitch 0.48} else {set pitch [expr {$l + 0.29}]}
     expr {$nf/2.0*$pitch + 0.57 + ($type == "nfet_01v8" ? 0.21 : 0.265)}
 }
-# metal1 bar over a row of gate contacts (side t or b) from x1 to x2 at least; returns
-# its centre y
-proc gbar {d side {x1 {}} {x2 {}}} {
-    set fx [dict get $d fx]
-    set h [expr {[dict get $d pw]/2.0}]
-    set a [expr {[lindex $fx 0] - $h}]
-    set b [expr {[lindex $fx end] + $h}]
-    if {$x1 ne {}} {set a [expr {min($a, $x1)}]}
-    if {$x2 ne {}} {set b [expr {max($b, $x2)}]}
-    if {$side == "t"} {
-        set yc [dict get $d pt]
-        rect metal1 $a [expr {$yc-0.115}] $b [expr {$yc+0.145}]
-        return [expr {$yc + 0.015}]
-    } else {
-        set yc [dict get $d pb]
-        rect metal1 $a [expr {$yc+0.115}] $b [expr {$yc-0.145}]
-        return [expr {$yc - 0.015}]
-    }
-}
 # an unused gate contact of a one-finger device grown to metal1's minimum area
 # (notes/layout-flip-gate-pad-area.md)
-proc padfill {d side} {
+proc padfill_first {d side} {
     set h [expr {[dict get $d pw]/2.0}]
     set x [lindex [dict get $d fx] 0]
     if {$side == "t"} {set y [dict get $d pt]; rect metal1 [expr {$x-$h}] [expr {$y-0.115}] [expr {$x+$h}] [expr {$y+0.185}]} \
@@ -118,11 +75,6 @@ proc grow {name args} {
             dict set ext $name [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
         } else {dict set ext $name [list $x $x]}
     }
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
 }
 
 # heights: the gates' 10 um fingers centred on y = 0 with the drains' straps (pa, pb)
@@ -165,8 +117,8 @@ foreach {inst type nf dnet snet g} $gates {
     grow $snet {*}[vias $d $outer [dict get $ytrk $snet]]
     # gate: the generator puts the fingers' contacts at alternate ends, so both rows are
     # barred and stacked to one metal3 strap up to the gate's line
-    set yt [gbar $d t]
-    set yb [gbar $d b]
+    set yt [gbar_to $d t]
+    set yb [gbar_to $d b]
     stack $x $yt
     stack $x $yb
     set yg [expr {$g == "on" ? $yon : $yonb}]
@@ -207,18 +159,18 @@ foreach {k dn dp kd kr net} $parks {
     grow vref $xr
     # gates: the nfet's (on_b) from its top contact, the pfet's (on) from its bottom one,
     # on metal3 either side of the column up to their lines
-    set yg [gbar $dn t [expr {$x-0.86}]]
+    set yg [gbar_to $dn t [expr {$x-0.86}]]
     stack [expr {$x-0.7}] $yg
     rect metal3 [expr {$x-0.865}] [expr {$yg-0.165}] [expr {$x-0.535}] [expr {$yonb+0.165}]
     v2 [expr {$x-0.7}] $yonb h
     grow on_b [expr {$x-0.7}]
-    set yg [gbar $dp b {} [expr {$x+0.86}]]
+    set yg [gbar_to $dp b {} [expr {$x+0.86}]]
     stack [expr {$x+0.7}] $yg
     rect metal3 [expr {$x+0.535}] [expr {$yg-0.165}] [expr {$x+0.865}] [expr {$yon+0.165}]
     v2 [expr {$x+0.7}] $yon h
     grow on [expr {$x+0.7}]
-    padfill $dn b
-    padfill $dp t
+    padfill_first $dn b
+    padfill_first $dp t
     rect metal1 [expr {$x-0.5}] $vss_y1 [expr {$x+0.5}] [dict get $dn rb]
     rect metal1 [expr {$x-0.5}] [dict get $dp rt] [expr {$x+0.5}] $vdd_y0
 }
@@ -232,8 +184,8 @@ foreach {inst out} {xinv on xinv_b on_b} {
     set dn [mos ${inst}_n nfet_01v8 1 0.15 1 $x $ysn {viagb 70}]
     set dp [mos ${inst}_p pfet_01v8 2 0.25 1 $x $ysp {viagt 70}]
     set cx [expr {$x + [half pfet_01v8 0.25 1] + 0.4}]
-    padfill $dn b
-    padfill $dp t
+    padfill_first $dn b
+    padfill_first $dp t
     rect metal1 [expr {$x-0.115}] [expr {[dict get $dn pt]-0.115}] [expr {$x+0.115}] [expr {[dict get $dp pb]+0.115}]
     rect metal1 [expr {$x-0.115}] [expr {$ygap-0.13}] [expr {$x+0.61}] [expr {$ygap+0.13}]
     v1 [expr {$x+0.45}] $ygap h h

@@ -9,55 +9,13 @@ load pisco_trimcap
 snap internal
 box 0 0 0 0
 
-# helpers
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# via1 at (x, y); the metal enclosure's longer side runs along d1 (metal1) and d2
-# (metal2), h or v
-proc v1 {x y {d1 v} {d2 h}} {
-    set a 0.13
-    set b 0.16
-    if {$d1 == "v"} {rect metal1 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal1 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    if {$d2 == "v"} {rect metal2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal2 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    rect via1 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
-}
-
-# via2 at (x, y), metal2 enclosure longer along d2
-proc v2 {x y {d2 h}} {
-    set a 0.14
-    set b 0.185
-    if {$d2 == "v"} {rect metal2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal2 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    rect metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via2 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
-}
+# helpers (and those of layout/draw.tcl)
+source layout/draw.tcl
 
 # via4 (0.8 um cut) at (x, y) from a top plate to the pa straps
 proc v4 {x y} {
     rect metal4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
     rect via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
-}
-
-# a generator's cell, its bounding box centred at (x, y), turned by rot degrees
-proc place {gen inst p x y {rot 0}} {
-    box 0 0 0 0
-    magic::gencell sky130::$gen $inst {*}$p
-    snap internal
-    select cell $inst
-    if {$rot != 0} {clockwise $rot}
-    lassign [box values] bx1 by1 bx2 by2
-    set dx [expr {round($x*200) - ($bx1+$bx2)/2}]
-    set dy [expr {round($y*200) - ($by1+$by2)/2}]
-    if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
-    if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
-    select clear
 }
 
 # a single-finger switch centred at (x, y); returns its geometry: stripes xs (west,
@@ -79,7 +37,7 @@ proc mos {inst type w x y {extra {}}} {
 }
 
 # the bottom gate contact's metal1 bar; returns its centre y
-proc gbar {d} {
+proc gbar1 {d} {
     set x [dict get $d x]
     set yc [dict get $d pb]
     rect metal1 [expr {$x-0.2}] [expr {$yc+0.115}] [expr {$x+0.2}] [expr {$yc-0.145}]
@@ -87,16 +45,10 @@ proc gbar {d} {
 }
 
 # the unused top gate contact: its metal1 grown to the minimum area
-proc padfill {d} {
+proc padfill1 {d} {
     set x [dict get $d x]
     set y [dict get $d pt]
     rect metal1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.185}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
 }
 
 # the unit array
@@ -322,12 +274,12 @@ foreach {k ws} $sizes {
         v1 $s1 $yc v v
         v2 $s1 $yc v
         rect metal3 [expr {$s1-0.165}] $yc [expr {$s1+0.165}] $y2
-        padfill $d
+        padfill1 $d
     }
     # gates: on_k to the parking pfet and the nfet of the gate, on_k_b to the others
     foreach d [list $pkp $pkn $tgn $tgp] yg [list $y3 $y4 $y3 $y4] {
         set x [dict get $d x]
-        set yb [gbar $d]
+        set yb [gbar1 $d]
         rect metal1 [expr {$x-0.115}] $yg [expr {$x+0.115}] $yb
         v1 $x $yg v h
     }

@@ -5,54 +5,15 @@
 # on metal4 columns, in the order of pisco_trimcap's ports: on4..on0, then on4_b..on0_b;
 # units um
 
-# helpers
+# helpers (and those of layout/draw.tcl)
+source layout/draw.tcl
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [format %.3f $x1]um [format %.3f $y1]um [format %.3f $x2]um [format %.3f $y2]um
-    paint $layer
-}
-
-# via1 at (x, y); the metal enclosure's longer side runs along d1 (metal1) and d2
-# (metal2), h or v
-proc v1 {x y {d1 v} {d2 h}} {
-    set a 0.13
-    set b 0.16
-    if {$d1 == "v"} {rect metal1 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal1 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    if {$d2 == "v"} {rect metal2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]} \
-    else {rect metal2 [expr {$x-$b}] [expr {$y-$a}] [expr {$x+$b}] [expr {$y+$a}]}
-    rect via1 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
-}
-
-# via2 at (x, y), its metal2 enclosure longer along y (a drop's end)
-proc v2 {x y} {
-    rect metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
-    rect metal3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
 
 # via3 at (x, y)
 proc v3 {x y} {
     rect metal3 [expr {$x-0.25}] [expr {$y-0.17}] [expr {$x+0.25}] [expr {$y+0.17}]
     rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-}
-
-# a generator's cell, its bounding box centred at (x, y)
-proc place {gen inst p x y} {
-    box 0 0 0 0
-    magic::gencell sky130::$gen $inst {*}$p
-    snap internal
-    select cell $inst
-    lassign [box values] bx1 by1 bx2 by2
-    set dx [expr {round($x*200) - ($bx1+$bx2)/2}]
-    set dy [expr {round($y*200) - ($by1+$by2)/2}]
-    if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
-    if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
-    select clear
 }
 
 # finger pitch of one finger
@@ -79,33 +40,6 @@ proc mos {inst type w l nf x y {extra {}}} {
         rl [expr {$x - $hx}] rr [expr {$x + $hx}] rb [expr {$y - $hy}] rt [expr {$y + $hy}] \
         bl [expr {$x - $hx - $bb}] br [expr {$x + $hx + $bb}] \
         bb [expr {$y - $hy - $bb}] bt [expr {$y + $hy + $bb}]]
-}
-
-# metal1 bar over a row of gate contacts (side t or b), widened to hold a via1; returns
-# its centre y
-proc gbar {d side} {
-    set fx [dict get $d fx]
-    set h [expr {[dict get $d pw]/2.0}]
-    set x1 [expr {min([lindex $fx 0] - $h, [dict get $d x] - 0.2)}]
-    set x2 [expr {max([lindex $fx end] + $h, [dict get $d x] + 0.2)}]
-    if {$side == "t"} {
-        set yc [dict get $d pt]
-        rect metal1 $x1 [expr {$yc-0.115}] $x2 [expr {$yc+0.145}]
-        return [expr {$yc + 0.015}]
-    } else {
-        set yc [dict get $d pb]
-        rect metal1 $x1 [expr {$yc+0.115}] $x2 [expr {$yc-0.145}]
-        return [expr {$yc - 0.015}]
-    }
-}
-
-# an unused gate contact row of a short device: its metal1 grown to the minimum area
-proc padfill {d side} {
-    set h [expr {[dict get $d pw]/2.0}]
-    foreach x [dict get $d fx] {
-        if {$side == "t"} {set y [dict get $d pt]; rect metal1 [expr {$x-$h}] [expr {$y-0.115}] [expr {$x+$h}] [expr {$y+0.185}]} \
-        else {set y [dict get $d pb]; rect metal1 [expr {$x-$h}] [expr {$y+0.115}] [expr {$x+$h}] [expr {$y-0.185}]}
-    }
 }
 
 # grid

@@ -260,7 +260,8 @@ curves and the records made outside CI.
   at the seven corners of `signoff/dev_crossings.toml`, once, outside CI; it writes
   the table in `doc/crossings.rst`.
 - `make layout`: the nine drawn blocks' GDS in `build/gds/`, one Magic script each
-  (`layout/CELL.tcl`); `make pex`: their extracted netlists, fingers merged and the
+  (`layout/CELL.tcl`; the six blocks drawn last share their drawing procs, vias, ports
+  and gate bars, in `layout/draw.tcl`); `make pex`: their extracted netlists, fingers merged and the
   MIM overlap counted twice taken out, in `build/pex/`; `make pictures`: the layout
   pictures in `doc/layout/`.
 - `make model-tb`: the real-number model's self-checking testbench in Icarus Verilog.
@@ -295,7 +296,7 @@ failing item stands in `signoff/pending`.
 ## Repository
 
 `cells/` the blocks (`pisco_chan.spice` is the top level); `layout/` the drawn
-blocks' Magic scripts and the finger merge; `benches/` ngspice decks and command
+blocks' Magic scripts, their shared drawing procs and the extraction step; `benches/` ngspice decks and command
 benches (`pisco_tb.inc` is the chip around the channel: sources with their
 impedances, photodiode and dummy models, the ADC's switches and 2 pF); `trim/` the
 production trim; `model/` the real-number model, its testbench and reading bench,
