@@ -522,6 +522,11 @@ range-low close-out kept, at each corner's supply and temperature (no second tri
   extracted gaps read as designed; its schematic alone now reads the gaps short
   (2.66 ns at ff_hot against 3.83 ns extracted), so it is judged on its extraction
   only (review L7).
+- The bias block's schematic keeps its wide devices in one or two fingers; the layout
+  draws them in the finger of the OTA device each copies (xmcin in 8, xmnc1 in 4, the
+  40 um pfets in 2). LVS merges the fingers; simulated from the extraction, the OTA's
+  tail reads 59.5 uA at tt against 60.8 uA on the schematic (the ota bench, run apart
+  while the block was drawn).
 - The model's INL comes from the OTA's DC transfer alone: its capacitances are
   linear (the kit's MIM model has no voltage coefficient), and the flip switches'
   junctions, which are not linear, enter at the start-of-integrate levels of the

@@ -63,6 +63,11 @@ The clean-clone run of commit 828bcfa (the docs, the plots, this table and a pri
 of the trim bench changed since ce3827a) also exited 0 with SIGNOFF PASS for all ten
 configurations and a values.csv identical to ce3827a's: 16 minutes 50 s, 5834 s user and
 105 s system, 99.0 CPU-minutes.
+The clean-clone run of commit b0e8edc (comments moved in the decks and cells, the six
+scripts' shared drawing procs in layout/draw.tcl with the same GDS geometry, the fault
+patches regenerated) exited 0 with SIGNOFF PASS for all ten configurations and a
+values.csv identical to ce3827a's: 17 minutes 57 s, 6194 s user and 110 s system, 105.1
+CPU-minutes (the sum of its bench runs read as above: 112 minutes).
 
 ## Single runs while the settled start was built
 
