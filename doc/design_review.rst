@@ -353,7 +353,7 @@ budget; *minor* a case that leaves every row met but hides a failure.
        settling is held to 1.3 us without mismatch (1.5 us less the 0.14 us by which
        the 40 seeds spread in range low), and the 40 seeds in range high are a record.
        The photodiode's contract for range high is measured: full scale in pulses down
-       to 125 ns, 64 uA, reads as over 1 us (``make pd-max``).
+       to 125 ns, 64 uA, reads as over 1 us at code 15 (``make pd-max``).
      - Row ``range_settling`` at ss_cold and ss_hot; ``make cycle-range``
        (``docs/datasheet.md``, records).
    * - P5

@@ -233,7 +233,7 @@ names each run).
 | pin | kind | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| pd | analog in | photodiode cathode; photocurrent flows out of the pin; full scale (4 pC, or 8 pC in range high) is read in full from pulses of 125 ns and longer, up to 32 uA (range low) and 64 uA (range high), the shortest run (record `make pd-max`) |
+| pd | analog in | photodiode cathode; photocurrent flows out of the pin; full scale (4 pC, or 8 pC in range high) is read in full at code 15 from pulses of 125 ns and longer, up to 32 uA (range low) and 64 uA (range high), the shortest run (record `make pd-max`) |
 | dmy | analog in | matched 10 pF dummy |
 | outp, outn | analog out | to the ADC's 2 pF sampling capacitors; `outp - outn = +Q/Cint` |
 | trk | digital out | the ADC's track signal, inside the integrate phase |

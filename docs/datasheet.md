@@ -68,7 +68,7 @@ test or run that covers it.
 | Pin | Kind | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| pd | analog in | photodiode cathode (anode at vss); photocurrent flows out of the pin. Signal light flows only during integrate (`clk` low) and ends at least 1 us before `clk` rises; ambient light may flow all the time, and its charge over integrate counts in the full scale (4 pC, or 8 pC in range high; 0.2 uA over 5 us leaves 3 pC of the 4 for the signal). The output follows the light's current: full scale in a pulse as short as 125 ns (32 uA in range low, 64 uA in range high) reads within 0.09 % of the same charge over 1 us, at every corner (record `make pd-max`, below); shorter pulses were not run |
+| pd | analog in | photodiode cathode (anode at vss); photocurrent flows out of the pin. Signal light flows only during integrate (`clk` low) and ends at least 1 us before `clk` rises; ambient light may flow all the time, and its charge over integrate counts in the full scale (4 pC, or 8 pC in range high; 0.2 uA over 5 us leaves 3 pC of the 4 for the signal). The output follows the light's current: full scale in a pulse as short as 125 ns (32 uA in range low, 64 uA in range high) reads within 0.09 % of the same charge over 1 us at code 15 (untrimmed), at every corner (record `make pd-max`, below); shorter pulses were not run. At a trimmed code, where full scale reaches 1.0 V, a 125 ns pulse of 64 uA in range high at ss_hot fails this bound, and the record's 0.1 % too |
 | dmy | analog in | the matched 10 pF dummy input |
 | outp, outn | analog out | to the ADC's 2 pF sampling capacitors; common mode at `vref` |
 | trk | digital out | the ADC's track signal: high only while `phi` is closed, rising at least 3 ns after `phi` closes and falling at least 3 ns before it opens; the ADC holds when it falls |
@@ -439,7 +439,7 @@ ending 1 us before `clk` rises, each reading against the 1 us pulse's:
 | Figure | Range low | Range high |
 |---|---|---|
 | Largest error of the 500, 250 and 125 ns pulses, any corner (%) | 0.082 (tt, 125 ns) | 0.050 (ss_hot, 125 ns) |
-| Current of the shortest pulse, read within 0.1 % at every corner (uA) | 32 | 64 |
+| Current of the shortest pulse, read within 0.1 % at code 15, at every corner (uA) | 32 | 64 |
 | Fall of the summing node `pd` during a 1 us full-scale pulse (mV) | 139 to 154 | 213 to 244 |
 | The same during the 125 ns pulse (mV) | 249 to 267 | 440 to 475 |
 
