@@ -68,6 +68,15 @@ scripts' shared drawing procs in layout/draw.tcl with the same GDS geometry, the
 patches regenerated) exited 0 with SIGNOFF PASS for all ten configurations and a
 values.csv identical to ce3827a's: 17 minutes 57 s, 6194 s user and 110 s system, 105.1
 CPU-minutes (the sum of its bench runs read as above: 112 minutes).
+The clean-clone run of commit e4c62e0 (four places in the datasheet, the README and
+the design review changed; no cell, bench or configuration) exited 0 with SIGNOFF PASS for
+all ten configurations: 19 minutes 19 s, 6862 s user and 117 s system, 116.3 CPU-minutes
+(the sum of its bench runs read as above: 126 minutes). Its spec/table.md and values.csv,
+put through docs/results.py and docs/characteristics.py under the committed run labels,
+leave the README's and the datasheet's tables unchanged. The same benches ran up to 37 %
+longer a run than in the table's run of ce3827a (chan 97 to 123 s against 84 to 97 s,
+trim 242 to 277 s against 199 to 207 s, the cycle bench's samples up to 82 s against
+71 s), with the same circuits and decks; the cause was not analysed.
 
 ## Single runs while the settled start was built
 
