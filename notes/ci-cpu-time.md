@@ -77,6 +77,9 @@ leave the README's and the datasheet's tables unchanged. The same benches ran up
 longer a run than in the table's run of ce3827a (chan 97 to 123 s against 84 to 97 s,
 trim 242 to 277 s against 199 to 207 s, the cycle bench's samples up to 82 s against
 71 s), with the same circuits and decks; the cause was not analysed.
+The clean-clone run of commit 10604e1 (this note alone changed since e4c62e0) exited 0
+with SIGNOFF PASS for all ten configurations and a values.csv identical to e4c62e0's run:
+20 minutes 50 s, 7277 s user and 120 s system, 123.3 CPU-minutes.
 
 ## Single runs while the settled start was built
 
